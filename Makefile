@@ -1,0 +1,40 @@
+# Hutquad build and checks
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+STEP_RUN := build/signoff/hutquad.sim.step/spec
+
+.PHONY: all venv test run check clean
+
+all: venv
+
+# Python environment for the measurements and tests
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/installed
+
+test: venv
+	$(PY) -m pytest -v tests
+
+# Whole filter step response at tt, its plot and the result table
+run: venv
+	signoff sim signoff/hutquad.toml step --corner tt
+	$(PY) -m measure.plot_step $(STEP_RUN) doc/step_tt.png
+	cat $(STEP_RUN)/../table.md 2>/dev/null || true
+
+# Build, tests, then the sign-off on every configuration
+check: venv test
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build $(VENV)

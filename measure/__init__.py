@@ -1,0 +1,1 @@
+"""Measurements on the Hutquad benches' waveforms."""
