@@ -1,0 +1,30 @@
+Hutquad SFDR for a 0.6 Vppd tone at fclk/64
+
+.include ../cells/hq_core.spice
+
+* timing in clock cycles
+.param fclk=10e6
+.param tper={1/fclk}
+.param tpd={3*tper}
+.param trst={6.24*tper}
+.param tstop={135*tper}
+.param vtone=0.6
+
+* differential tone from reset release, 64 cycles a period
+vinp inp_src 0 sin({vdd/2} {vtone/4} {fclk/64} {trst})
+vinn inn_src 0 sin({vdd/2} {-vtone/4} {fclk/64} {trst})
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+.include filter_bench.inc
+
+.save v(smp) v(sampp) v(sampn) v(inp) v(inn)
+.tran 1n {tstop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata sfdr.txt v(smp) v(sampp) v(sampn) v(inp) v(inn)
+quit
+.endc

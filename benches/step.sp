@@ -1,0 +1,36 @@
+Hutquad step response against the difference equation
+
+.include ../cells/hq_core.spice
+
+* timing in clock cycles
+.param fclk=10e6
+.param tper={1/fclk}
+.param tpd={3*tper}
+.param trst={6.24*tper}
+.param tstep={26.24*tper}
+.param tstop={67*tper}
+.param vstep=0.3
+.param vicm=0
+
+* differential input step in the middle of phi1
+vinp inp_src 0 pwl(0 {vdd/2+vicm} {tstep} {vdd/2+vicm} {tstep+1n} {vdd/2+vicm+vstep/2})
+vinn inn_src 0 pwl(0 {vdd/2+vicm} {tstep} {vdd/2+vicm} {tstep+1n} {vdd/2+vicm-vstep/2})
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+.include filter_bench.inc
+
+* supply power over 10 cycles before the step
+.meas tran ivdd_avg avg i(vvdd) from={tstep-12*tper} to={tstep-2*tper}
+.meas tran power_mw param='-ivdd_avg*vdd*1e3'
+
+.save v(smp) v(sampp) v(sampn) v(inp) v(inn) v(outp) v(outn) v(xdut.vo1p) v(xdut.vo1n) i(vvdd)
+.tran 1n {tstop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(smp) v(sampp) v(sampn) v(inp) v(inn) v(outp) v(outn) v(xdut.vo1p) v(xdut.vo1n)
+quit
+.endc

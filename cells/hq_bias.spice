@@ -1,0 +1,65 @@
+* Hutquad bias generator
+
+.subckt hq_bias VDD VSS IREF PD VBP VBPC VBNC VBN
+
+* reference input, self-cascoded N_u diode
+xref_top IREF IREF ref_mid VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8x N_u strength, holds ref_mid near 0.13 V
+xref ref_mid IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+
+* VBPC: 20 uA into two Pc_u diodes on 10 kohm, so a cascode source sits I*R below VDD
+xvbpc_sink_top1 VBPC IREF vbpc_tail VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same stack as the reference
+xvbpc_sink1 vbpc_tail IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+xvbpc_sink_top2 VBPC IREF vbpc_tail VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same stack as the reference
+xvbpc_sink2 vbpc_tail IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+xvbpc_diode1 VBPC VBPC vbpc_source VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
+xvbpc_diode2 VBPC VBPC vbpc_source VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
+xvbpc_res VDD vbpc_source VSS rppd w=1u l=38u $ 10 kohm, 0.2 V at 20 uA
+
+* VBP: two P_u under Pc_u cascodes, diode taken at the cascode drain
+xvbp_sink_top1 VBP IREF vbp_tail VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same stack as the reference
+xvbp_sink1 vbp_tail IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+xvbp_sink_top2 VBP IREF vbp_tail VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same stack as the reference
+xvbp_sink2 vbp_tail IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+xvbp_cascode1 VBP VBPC vbp_cascode VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
+xvbp_cascode2 VBP VBPC vbp_cascode VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
+xvbp_source1 vbp_cascode VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
+xvbp_source2 vbp_cascode VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
+
+* VBNC: 20 uA into two Nc_u diodes on 10 kohm, so a cascode source sits I*R above VSS
+xvbnc_source1 VBNC VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
+xvbnc_source2 VBNC VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
+xvbnc_diode1 VBNC VBNC vbnc_source VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
+xvbnc_diode2 VBNC VBNC vbnc_source VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
+xvbnc_res vbnc_source VSS VSS rppd w=1u l=38u $ 10 kohm, 0.2 V at 20 uA
+
+* VBN: cascoded P_u feed into two N_u under Nc_u cascodes, diode taken at the cascode drain
+xvbn_source1 vbn_feed VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
+xvbn_source2 vbn_feed VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
+xvbn_feed1 VBN VBPC vbn_feed VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
+xvbn_feed2 VBN VBPC vbn_feed VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
+xvbn_cascode1 VBN VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
+xvbn_cascode2 VBN VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
+xvbn_sink1 vbn_cascode VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+xvbn_sink2 vbn_cascode VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+
+* power-down inverter
+xpd_n pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum
+xpd_p pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static, minimum
+
+* power-down switches, IREF is sunk to VSS
+xoff_iref IREF PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a few mV at 10 uA
+xoff_vbp VBP pdb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries only leakage
+xoff_vbpc VBPC pdb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries only leakage
+xoff_vbnc VBNC PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries only leakage
+xoff_vbn VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries only leakage
+
+* Clamp the stack midpoints in power-down, because a node set by leakage alone can stall
+* the operating point at ss and -40 C. Each is clamped to the side that leaves the wider
+* device of its stack without drain voltage, to keep the leakage low.
+xclamp_ref ref_mid PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, no current
+xclamp_vbpc vbpc_tail pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, no current
+xclamp_vbp vbp_tail pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, no current
+xclamp_vbp_cascode vbp_cascode pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, no current
+xclamp_vbn_feed vbn_feed PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, no current
+xclamp_vbn_cascode vbn_cascode PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, no current
+.ends hq_bias
