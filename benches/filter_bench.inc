@@ -23,19 +23,39 @@ rrst rst_src rst 50
 xdut vdd vss inp inn outp outn vcm vcmi iref clk pd rst smp hq_core
 
 * ADC sampler, 1 pF a side
-* It opens 2 ns after SMP falls, the latest the datasheet allows, holds for 10 ns and then resets to VCM until SMP
-* rises. Delay lines and controlled sources stand for the ADC's clock path, because XSPICE devices would cut
-* ngspice's truncation-error tolerance (trtol) to 1 and slow the whole run several times.
-esmp smp_copy 0 smp 0 1
-rsmp_2n_src smp_copy smp_2n_line 50
-tsmp_2n smp_2n_line 0 smp_2n 0 z0=50 td=2n
-rsmp_2n smp_2n 0 50
-rsmp_12n_src smp_copy smp_12n_line 50
-tsmp_12n smp_12n_line 0 smp_12n 0 z0=50 td=12n
-rsmp_12n smp_12n 0 50
-etrack track 0 smp_2n 0 2
+* Its gates track the output from 2.5 ns after SMP rises and open 2.5 ns after SMP falls; from 12 ns after SMP
+* falls until SMP rises they reset the capacitors to VCM, as a converter does, so the output sees the sampler's
+* kick and load as it will in use. The ADC's clock path is a chain of RC delays, each
+* squared up by a smooth controlled source (2 ns a stage, exact at the 20 MHz clock too). Transmission lines made
+* ngspice set breakpoints at every small wiggle of SMP and took four times as many time points; XSPICE gates would
+* cut its truncation-error tolerance (trtol) to 1.
+.param tdel=2n
+bd0 d0 0 v=v(vdd)*(0.5+0.5*tanh((v(smp)-0.5*v(vdd))/0.01))
+rdel_2n d0 rc_2n 1e3
+cdel_2n rc_2n 0 {tdel/(1e3*ln(2))}
+bd2 d2 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_2n)-0.5*v(vdd))/0.01))
+rdel_4n d2 rc_4n 1e3
+cdel_4n rc_4n 0 {tdel/(1e3*ln(2))}
+bd4 d4 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_4n)-0.5*v(vdd))/0.01))
+rdel_6n d4 rc_6n 1e3
+cdel_6n rc_6n 0 {tdel/(1e3*ln(2))}
+bd6 d6 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_6n)-0.5*v(vdd))/0.01))
+rdel_8n d6 rc_8n 1e3
+cdel_8n rc_8n 0 {tdel/(1e3*ln(2))}
+bd8 d8 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_8n)-0.5*v(vdd))/0.01))
+rdel_10n d8 rc_10n 1e3
+cdel_10n rc_10n 0 {tdel/(1e3*ln(2))}
+bd10 d10 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_10n)-0.5*v(vdd))/0.01))
+rdel_12n d10 rc_12n 1e3
+cdel_12n rc_12n 0 {tdel/(1e3*ln(2))}
+bd12 d12 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_12n)-0.5*v(vdd))/0.01))
+* the gates open 0.5 ns after the held output has frozen, as a bottom-plate converter's top plates do
+rdel_2n5 d2 rc_2n5 1e3
+cdel_2n5 rc_2n5 0 {0.25*tdel/(1e3*ln(2))}
+bd2n5 d2n5 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_2n5)-0.5*v(vdd))/0.01))
+etrack track 0 d2n5 0 1
 etrackb trackb 0 vdd track 1
-breset reset 0 v=v(vdd)*(1-min(max(v(smp)/v(vdd),0),1))*(1-min(max(2*v(smp_12n)/v(vdd),0),1))
+breset reset 0 v=(v(vdd)-v(d0))*(1-v(d12)/v(vdd))
 eresetb resetb 0 vdd reset 1
 vadc_ref adc_ref 0 {vdd/2}
 xsmp_p outp sampp track trackb vdd vss hq_tg
@@ -44,3 +64,15 @@ xrst_p sampp adc_ref reset resetb vdd vss hq_tg
 xrst_n sampn adc_ref reset resetb vdd vss hq_tg
 csmp_p sampp 0 1p
 csmp_n sampn 0 1p
+
+* Held output, an ideal sample of OUTP and OUTN 2 ns after SMP falls, the latest sampling instant that the
+* datasheet allows, as a converter samples on its bottom plates
+* A probe of 10 fF that follows through a controlled conductance and keeps its charge after, so the figures read
+* what the converter holds, without the bench switches' own charge injection.
+* The 1e12 ohm leak defines it for the operating point and moves it by less than 1 uV in a hold.
+bheld_p 0 heldp i=1e-3*v(d2)/v(vdd)*(v(outp)-v(heldp))
+rheld_p heldp outp 1e12
+cheld_p heldp 0 10f
+bheld_n 0 heldn i=1e-3*v(d2)/v(vdd)*(v(outn)-v(heldn))
+rheld_n heldn outn 1e12
+cheld_n heldn 0 10f

@@ -18,13 +18,13 @@ rinn inn_src inn 1k
 
 .include filter_bench.inc
 
-.save v(smp) v(sampp) v(sampn) v(inp) v(inn)
+.save v(smp) v(heldp) v(heldn) v(inp) v(inn)
 .tran 1n {tstop}
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata sfdr.txt v(smp) v(sampp) v(sampn) v(inp) v(inn)
+wrdata sfdr.txt v(smp) v(heldp) v(heldn) v(inp) v(inn)
 quit
 .endc

@@ -34,18 +34,16 @@ xdut vdd vss inp inn outp outn vcm vcmi iref clk pd rst smp hq_core
 cload_p outp 0 1p
 cload_n outn 0 1p
 
-* output common mode of both integrators against mid-supply
-.meas tran cm1 find par('(v(xdut.vo1p)+v(xdut.vo1n))/2') at={tcheck}
-.meas tran cm2 find par('(v(outp)+v(outn))/2') at={tcheck}
-.meas tran cm1_err_mv param='1e3*abs(cm1-vdd/2)'
-.meas tran cm2_err_mv param='1e3*abs(cm2-vdd/2)'
-
-.save v(xdut.vo1p) v(xdut.vo1n) v(outp) v(outn)
+* output common mode of both integrators against mid-supply, at the end of the run (tcheck)
+.save v(xdut.vo1p) v(xdut.vo1n) v(outp) v(outn) v(vdd)
 .tran 1n {tcheck} uic
 
 .control
 run
-echo "cm_err_mv = $&cm1_err_mv"
-echo "cm_err_mv = $&cm2_err_mv"
+let last = length(time) - 1
+let cm1_err = 1e3*abs((v(xdut.vo1p)[last] + v(xdut.vo1n)[last])/2 - v(vdd)[last]/2)
+let cm2_err = 1e3*abs((v(outp)[last] + v(outn)[last])/2 - v(vdd)[last]/2)
+echo "cm_err_mv = $&cm1_err"
+echo "cm_err_mv = $&cm2_err"
 quit
 .endc

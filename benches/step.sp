@@ -24,13 +24,22 @@ rinn inn_src inn 1k
 .meas tran ivdd_avg avg i(vvdd) from={tstep-12*tper} to={tstep-2*tper}
 .meas tran power_mw param='-ivdd_avg*vdd*1e3'
 
-.save v(smp) v(sampp) v(sampn) v(inp) v(inn) v(outp) v(outn) v(xdut.vo1p) v(xdut.vo1n) i(vvdd)
+* OTA1 input common mode before and after the step, printed for the input common-mode row
+.meas tran vg1p_pre avg v(xdut.xint1.vgp) from={tstep-12*tper} to={tstep-2*tper}
+.meas tran vg1n_pre avg v(xdut.xint1.vgn) from={tstep-12*tper} to={tstep-2*tper}
+.meas tran vg1p_post avg v(xdut.xint1.vgp) from={tstop-12*tper} to={tstop-2*tper}
+.meas tran vg1n_post avg v(xdut.xint1.vgn) from={tstop-12*tper} to={tstop-2*tper}
+.meas tran ota1_icm_pre_mv param='500*(vg1p_pre+vg1n_pre)'
+.meas tran ota1_icm_post_mv param='500*(vg1p_post+vg1n_post)'
+
+.save v(smp) v(heldp) v(heldn) v(inp) v(inn) v(outp) v(outn) v(xdut.vo1p) v(xdut.vo1n) i(vvdd)
++ v(xdut.xint1.vgp) v(xdut.xint1.vgn)
 .tran 1n {tstop}
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(smp) v(sampp) v(sampn) v(inp) v(inn) v(outp) v(outn) v(xdut.vo1p) v(xdut.vo1n)
+wrdata step.txt v(smp) v(heldp) v(heldn) v(inp) v(inn) v(outp) v(outn) v(xdut.vo1p) v(xdut.vo1n)
 quit
 .endc

@@ -1,8 +1,9 @@
 """Passband output noise of the sampled filter, estimated from .noise and kT/C.
 
 Each noise source is sampled once a cycle when a switch opens, so it enters the difference equations as a white
-sequence added to one integrator's state. Its variance comes from ngspice's .noise (the total output noise of a
-phase held static, which ends up frozen on the capacitors) or from kT/C of a capacitor reset in phi1. Each
+sequence added to one integrator's state. Its variance comes from ngspice's .noise in a phase held static (the
+total noise across an integrating capacitor at the end of phi2, which its charge keeps, and of VO1 in phi1, which
+CR2 samples) or from kT/C of a capacitor reset in phi1. Each
 sequence is shaped by its own transfer to the sampled output and integrated from DC to f0.
 """
 
@@ -47,7 +48,7 @@ def read_totals(path):
     if not path.is_file():
         raise MeasureError(f"{path}: no such log")
     found = dict(re.findall(r"(?m)^(vn_\w+_v2) = ([-+0-9.eE]+)\s*$", path.read_text(errors="replace")))
-    wanted = ["vn_phi2_vo1_v2", "vn_phi2_vo2_v2", "vn_phi1_vo1_v2"]
+    wanted = ["vn_phi2_ci1_v2", "vn_phi2_ci2_v2", "vn_phi1_vo1_v2"]
     missing = [name for name in wanted if name not in found]
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)} in the log")
@@ -62,11 +63,12 @@ def estimate(totals, temperature_c, capacitors, fclk=10e6, f0=500e3):
     a = ratios()
     kt = BOLTZMANN * (temperature_c + 273.15)
     gain = {point: passband_gain(impulse_response(point, **a), f0, fclk) for point in ("vo1", "vo2")}
-    # A kick into an integrator is its charge over the integrating capacitor. A capacitor reset in phi1 holds
-    # 2kT/C across the differential pair and dumps it through its own ratio.
+    # A kick into an integrator is its charge over the integrating capacitor. The second integrator's recursion
+    # carries CR3's share too, so its kick is (1 + a3) times the voltage that CI2 keeps. A capacitor reset in phi1
+    # holds 2kT/C across the differential pair and dumps it through its own ratio.
     contributions = {
-        "phi2 settled, VO1": totals["vn_phi2_vo1_v2"] * gain["vo1"],
-        "phi2 settled, VO2": totals["vn_phi2_vo2_v2"] * (1 + a["a3"]) ** 2 * gain["vo2"],
+        "phi2 settled, CI1": totals["vn_phi2_ci1_v2"] * gain["vo1"],
+        "phi2 settled, CI2": totals["vn_phi2_ci2_v2"] * (1 + a["a3"]) ** 2 * gain["vo2"],
         "CR1 reset": 2 * kt / capacitors["cr1"] * a["a1"] ** 2 * gain["vo1"],
         "CR4 reset": 2 * kt / capacitors["cr4"] * a["a4"] ** 2 * gain["vo1"],
         "CR3 reset": 2 * kt / capacitors["cr3"] * a["a3"] ** 2 * gain["vo2"],

@@ -36,7 +36,7 @@ def finite_gain_response(x, gain, a1=0.220329, a2=0.55938, a3=0.55938, a4=0.2203
 
 
 def write_waveform(path, x, y, period=PERIOD, rising=False):
-    """A wrdata file as the step bench writes it: SMP, the sampler's two plates and the input pins."""
+    """A wrdata file as the step bench writes it: SMP, the held output and the input pins."""
     step_s = 0.5e-9
     time = np.arange(0, len(x) * period, step_s)
     phase = (time % period) / period
@@ -54,7 +54,7 @@ def write_waveform(path, x, y, period=PERIOD, rising=False):
     columns = [time, smp, 0.6 + output / 2, 0.6 - output / 2, 0.6 + differential_in / 2, 0.6 - differential_in / 2]
     if rising:
         columns[1] = 1.2 - smp
-    header = "time v(smp) v(sampp) v(sampn) v(inp) v(inn)"
+    header = "time v(smp) v(heldp) v(heldn) v(inp) v(inn)"
     np.savetxt(path, np.column_stack(columns), header=header, comments="")
     return path
 
@@ -206,7 +206,7 @@ def test_noise_shaping_of_the_input_follows_the_butterworth_response():
 def test_noise_log_without_totals_fails(tmp_path):
     print("noise log without its totals")
     log = tmp_path / "run.log"
-    log.write_text("vn_phi2_vo1_v2 = 1e-9\nvn_phi2_vo2_v2 = nan\n")
+    log.write_text("vn_phi2_ci1_v2 = 1e-9\nvn_phi2_ci2_v2 = nan\n")
     with pytest.raises(MeasureError):
         noise.read_totals(log)
     with pytest.raises(MeasureError, match="no such"):

@@ -1,0 +1,169 @@
+* Hutquad static bench: both integrators with their switches held in one phase
+* Included by the ota, loop and noise decks, which set .param phi1 (1 holds phi1, 0 holds phi2) and add
+* their own sources between the drv and out nets. The virtual grounds come out as vg1p vg1n vg2p vg2n.
+
+* The wiring follows the integrator cells, except that each OTA output comes out on two nets,
+* the OTA side (drv) and the load side (out), with a drive source between them. Bench-only
+* servos through 1e12 H set the operating point and are open at AC.
+
+.subckt filter_phase vdd vss vcm vcmi vbp vbpc vbnc vbn p1 p1b p1e p2 p2b p2e
++ drv1p drv1n out1p out1n drv2p drv2n out2p out2n vg1p vg1n vg2p vg2n
+.param lservo=1e12
+
+* first integrator
+vsupply1 vdd vdd1 0
+xota1 vdd1 vss vg1p vg1n drv1p drv1n out1p out1n cmc1 vcm vbp vbpc vbnc vbn p1 p1b p2 p2b hq_otacm
+xci1p vg1n out1p cap_cmim w=36.46u l=36.46u
+xci1n vg1p out1n cap_cmim w=36.46u l=36.46u
+xcr1p t1p s1p cap_cmim w=17.085u l=17.085u
+xcr1n t1n s1n cap_cmim w=17.085u l=17.085u
+xs1p_in s1p inp p2 p2b vdd vss hq_tg
+xs1n_in s1n inn p2 p2b vdd vss hq_tg
+xs1_join s1p s1n p1 p1b vdd vss hq_tg
+xt1p_vg t1p vg1n p2e vss hq_nsw
+xt1n_vg t1n vg1p p2e vss hq_nsw
+xt1p_cm t1p vcmi p1e vss hq_nsw
+xt1n_cm t1n vcmi p1e vss hq_nsw
+xcr4p t4p s4p cap_cmim w=17.085u l=17.085u
+xcr4n t4n s4n cap_cmim w=17.085u l=17.085u
+xs4p_fb s4p out2p p2 p2b vdd vss hq_tg
+xs4n_fb s4n out2n p2 p2b vdd vss hq_tg
+xs4p_cm s4p vcm p1 p1b vdd vss hq_tg
+xs4n_cm s4n vcm p1 p1b vdd vss hq_tg
+xt4p_vg t4p vg1n p2e vss hq_nsw
+xt4n_vg t4n vg1p p2e vss hq_nsw
+xt4p_cm t4p vcmi p1e vss hq_nsw
+xt4n_cm t4n vcmi p1e vss hq_nsw
+xr1_s1p s1p vcm vss vdd vdd vss hq_tg
+xr1_s1n s1n vcm vss vdd vdd vss hq_tg
+xr1_vgp vg1p vcmi vss vss hq_nsw
+xr1_vgn vg1n vcmi vss vss hq_nsw
+xr1_outp out1p vcm vss vdd vdd vss hq_tg
+xr1_outn out1n vcm vss vdd vdd vss hq_tg
+xr1_cmc cmc1 vbn vss vss hq_nsw
+
+* second integrator
+vsupply2 vdd vdd2 0
+xota2 vdd2 vss vg2p vg2n drv2p drv2n out2p out2n cmc2 vcm vbp vbpc vbnc vbn p1 p1b p2 p2b hq_otacm
+xci2p vg2n out2p cap_cmim w=36.46u l=36.46u
+xci2n vg2p out2n cap_cmim w=36.46u l=36.46u
+xcr2p t2p s2p cap_cmim w=27.255u l=27.255u
+xcr2n t2n s2n cap_cmim w=27.255u l=27.255u
+xs2p_in s2p out1p p1 p1b vdd vss hq_tg
+xs2n_in s2n out1n p1 p1b vdd vss hq_tg
+xs2p_cm s2p vcm p2 p2b vdd vss hq_tg
+xs2n_cm s2n vcm p2 p2b vdd vss hq_tg
+xt2p_cm t2p vcmi p1e vss hq_nsw
+xt2n_cm t2n vcmi p1e vss hq_nsw
+xt2p_vg t2p vg2n p2e vss hq_nsw
+xt2n_vg t2n vg2p p2e vss hq_nsw
+xcr3p t3p s3p cap_cmim w=27.255u l=27.255u
+xcr3n t3n s3n cap_cmim w=27.255u l=27.255u
+xs3p_out s3p out2p p2 p2b vdd vss hq_tg
+xs3n_out s3n out2n p2 p2b vdd vss hq_tg
+xs3p_cm s3p vcm p1 p1b vdd vss hq_tg
+xs3n_cm s3n vcm p1 p1b vdd vss hq_tg
+xt3p_vg t3p vg2n p2e vss hq_nsw
+xt3n_vg t3n vg2p p2e vss hq_nsw
+xt3p_cm t3p vcmi p1e vss hq_nsw
+xt3n_cm t3n vcmi p1e vss hq_nsw
+xr2_vgp vg2p vcmi vss vss hq_nsw
+xr2_vgn vg2n vcmi vss vss hq_nsw
+xr2_outp out2p vcm vss vdd vdd vss hq_tg
+xr2_outn out2n vcm vss vdd vdd vss hq_tg
+xr2_cmc cmc2 vbn vss vss hq_nsw
+
+* ADC sampler, tracks in phi1 and resets to VCM in phi2
+xsmp_p out2p sampp p1 p1b vdd vss hq_tg
+xsmp_n out2n sampn p1 p1b vdd vss hq_tg
+xsrst_p sampp vcm p2 p2b vdd vss hq_tg
+xsrst_n sampn vcm p2 p2b vdd vss hq_tg
+csmp_p sampp vss 1p
+csmp_n sampn vss 1p
+
+* filter input, 1 kohm a side from VCM
+rinp vcm inp 1k
+rinn vcm inn 1k
+
+* estimated wire loads, as in the integrator and core cells
+xw1_vgp vg1p vss cparasitic c=15f
+xw1_vgn vg1n vss cparasitic c=15f
+xw1_outp out1p vss cparasitic c=90f
+xw1_outn out1n vss cparasitic c=90f
+xw2_vgp vg2p vss cparasitic c=15f
+xw2_vgn vg2n vss cparasitic c=15f
+xw2_outp out2p vss cparasitic c=100f
+xw2_outn out2n vss cparasitic c=100f
+xw_s1p s1p vss cparasitic c=5f
+xw_s1n s1n vss cparasitic c=5f
+xw_t1p t1p vss cparasitic c=5f
+xw_t1n t1n vss cparasitic c=5f
+xw_s4p s4p vss cparasitic c=5f
+xw_s4n s4n vss cparasitic c=5f
+xw_t4p t4p vss cparasitic c=5f
+xw_t4n t4n vss cparasitic c=5f
+xw_s2p s2p vss cparasitic c=5f
+xw_s2n s2n vss cparasitic c=5f
+xw_t2p t2p vss cparasitic c=5f
+xw_t2n t2n vss cparasitic c=5f
+xw_s3p s3p vss cparasitic c=5f
+xw_s3n s3n vss cparasitic c=5f
+xw_t3p t3p vss cparasitic c=5f
+xw_t3n t3n vss cparasitic c=5f
+
+* Hold each output at VCM and servo CMC and the input DM until the holding currents vanish, so
+* the operating point is the one the CMFB sets. Held outputs converge where free ones did not,
+* and the tanh limits keep CMC within 0.4 V of VBN, which rules out a false point far below VSS.
+lh1p out1p hold1p {lservo}
+lh1n out1n hold1n {lservo}
+vh1p hold1p vcm 0
+vh1n hold1n vcm 0
+bc1 sc1 vss v = v(vbn) + 0.4*tanh(2.5e4*(i(vh1p) + i(vh1n)))
+lc1 sc1 cmc1 {lservo}
+bg1p sg1p vss v = v(vcmi) - 0.05*tanh(1e5*(i(vh1p) - i(vh1n)))
+bg1n sg1n vss v = v(vcmi) + 0.05*tanh(1e5*(i(vh1p) - i(vh1n)))
+lg1p sg1p vg1p {lservo}
+lg1n sg1n vg1n {lservo}
+lh2p out2p hold2p {lservo}
+lh2n out2n hold2n {lservo}
+vh2p hold2p vcm 0
+vh2n hold2n vcm 0
+bc2 sc2 vss v = v(vbn) + 0.4*tanh(2.5e4*(i(vh2p) + i(vh2n)))
+lc2 sc2 cmc2 {lservo}
+bg2p sg2p vss v = v(vcmi) - 0.05*tanh(1e5*(i(vh2p) - i(vh2n)))
+bg2n sg2n vss v = v(vcmi) + 0.05*tanh(1e5*(i(vh2p) - i(vh2n)))
+lg2p sg2p vg2p {lservo}
+lg2n sg2n vg2n {lservo}
+
+* Give the joined CR1 input plates a DC path in phi1
+ls1 vcm s1p {lservo}
+.ends filter_phase
+
+* supply, references and bias
+vvdd vdd 0 {vdd}
+vvcm vcm_src 0 {vdd/2}
+rvcm vcm_src vcm 1k
+vvcmi vcmi_src 0 {vcmi}
+rvcmi vcmi_src vcmi 1k
+* Stand in for the core's reference decoupling
+cvcm vcm 0 4p
+cvcmi vcmi 0 4p
+iref 0 iref {iref}
+rref iref 0 10meg
+vpd pd 0 0
+xbias vdd 0 iref pd vbp vbpc vbnc vbn hq_bias
+
+* clock phases, held static: phi1 with phi1=1, phi2 with phi1=0
+vp1 p1 0 {vdd*phi1}
+vp1b p1b 0 {vdd*(1 - phi1)}
+vp1e p1e 0 {vdd*phi1}
+vp2 p2 0 {vdd*(1 - phi1)}
+vp2b p2b 0 {vdd*phi1}
+vp2e p2e 0 {vdd*(1 - phi1)}
+
+xfilter vdd 0 vcm vcmi vbp vbpc vbnc vbn p1 p1b p1e p2 p2b p2e
++ drv1p drv1n out1p out1n drv2p drv2n out2p out2n vg1p vg1n vg2p vg2n filter_phase
+
+* Start CMC and the virtual grounds near their targets, which the operating point needs at ss -40 C
+.nodeset v(xfilter.cmc1)=0.45 v(xfilter.cmc2)=0.45
+.nodeset v(vg1p)={vcmi} v(vg1n)={vcmi} v(vg2p)={vcmi} v(vg2n)={vcmi}

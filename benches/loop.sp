@@ -1,0 +1,122 @@
+Hutquad OTA loop stability
+
+.include cells/hq_ota.spice
+.include cells/hq_cmfb.spice
+.include cells/hq_otacm.spice
+.include cells/hq_tg.spice
+.include cells/hq_nsw.spice
+.include cells/hq_bias.spice
+
+* Both integrators, phi1 first; the control block switches to phi2
+.param phi1=1
+.include filter_phase.inc
+
+* loop-break probes, one set per OTA
+vbrkp1 out1p drv1p dc 0 ac 0
+vbrkn1 out1n drv1n dc 0 ac 0
+iinjp1 0 drv1p dc 0 ac 0
+iinjn1 0 drv1n dc 0 ac 0
+vbrkp2 out2p drv2p dc 0 ac 0
+vbrkn2 out2n drv2n dc 0 ac 0
+iinjp2 0 drv2p dc 0 ac 0
+iinjn2 0 drv2n dc 0 ac 0
+
+.control
+set num_threads=1
+* The project's options skip ngspice's first direct Newton step (noopiter), which the whole-filter and clock
+* generator operating points need at ss -40 C. This bench's phi2 operating point fails there without that step,
+* so the bench takes it again.
+option noopiter=0
+let holdlimit = 5
+let cmclimit = 200
+
+foreach ph 1 2
+ * Hold the switches in this phase
+ * Every analysis starts from a reset circuit: an operating point taken right after another one
+ * failed to converge at ss -40 C.
+ if $ph = 2
+  alterparam phi1=0
+ end
+
+ * Check that each servo balanced its OTA
+ reset
+ set before = $curplot
+ op
+ strcmp same $curplot $before
+ if $same = 0
+  echo "Error: no operating point in phi$ph"
+  quit 1
+ end
+ foreach ota 1 2
+  let hold = 1e6*(i(v.xfilter.vh{$ota}p) + i(v.xfilter.vh{$ota}n))
+  let cmc = 1000*(v(xfilter.cmc{$ota}) - v(vbn))
+  echo "hold_ua = $&hold (OTA$ota, phi$ph)"
+  echo "cmc_mv = $&cmc (OTA$ota, phi$ph, from VBN)"
+  if abs(hold) > holdlimit
+   echo "Error: OTA$ota in phi$ph needs $&hold uA to hold its output CM"
+   quit 1
+  end
+  if abs(cmc) > cmclimit
+   echo "Error: CMC of OTA$ota in phi$ph is $&cmc mV from VBN"
+   quit 1
+  end
+ end
+
+ * Break each loop with a voltage and then a current injection
+ * With Tv = -v(drv)/v(out) and Ti = i(drv)/i(out), the return ratio is
+ * T = (Tv Ti - 1)/(Tv + Ti + 2), exact for a single break point.
+ foreach ota 1 2
+  foreach sg -1 1
+   if $sg < 0
+    set mode = dm
+    set half = -0.5
+   else
+    set mode = cm
+    set half = 0.5
+   end
+
+   reset
+   alter vbrkp{$ota} acmag = 0.5
+   alter vbrkn{$ota} acmag = $half
+   set before = $curplot
+   ac dec 20 1k 10g
+   strcmp same $curplot $before
+   if $same = 0
+    echo "Error: voltage injection failed, OTA$ota phi$ph $mode"
+    quit 1
+   end
+   set vplot = $curplot
+   let tv = -(v(drv{$ota}p) + $sg*v(drv{$ota}n))/(v(out{$ota}p) + $sg*v(out{$ota}n))
+
+   reset
+   alter iinjp{$ota} acmag = 0.5
+   alter iinjn{$ota} acmag = $half
+   set before = $curplot
+   ac dec 20 1k 10g
+   strcmp same $curplot $before
+   if $same = 0
+    echo "Error: current injection failed, OTA$ota phi$ph $mode"
+    quit 1
+   end
+   let iload = -(i(vbrkp{$ota}) + $sg*i(vbrkn{$ota}))
+   let ti = (1 - iload)/iload
+
+   * Read the margin at the first fall through unity
+   let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+   let tmag = mag(t)
+   let tdeg = 180/pi*cph(t)
+   let t1k = db(t[0])
+   meas ac fc when tmag=1 fall=1
+   meas ac phc find tdeg when tmag=1 fall=1
+   let pm = 180 + phc
+   let fcmhz = fc/1e6
+   echo "t1k_ota{$ota}_phi{$ph}_{$mode}_db = $&t1k"
+   echo "fc_ota{$ota}_phi{$ph}_{$mode}_mhz = $&fcmhz"
+   echo "pm_ota{$ota}_phi{$ph}_{$mode}_deg = $&pm"
+   echo "pm_deg = $&pm"
+  end
+ end
+end
+.endc
+
+.end

@@ -1,0 +1,122 @@
+Design notes
+============
+
+Each design failure met while building Hutquad is kept here with its cause and its fix. Figures are schematic
+level unless a note says otherwise, and each names the bench and corner that gave it.
+
+Switches
+--------
+
+Minimum-length transmission gate off at ss, -40 C
+   A TG of 10/20 um at L = 0.13 um read 86.6 kohm worst case over VCM +- 0.2 V at ss_cold (``sw`` bench).
+   Cause: the short-channel threshold of both devices, which leaves neither on near mid-supply at 1.08 V.
+   Fix: the length was scanned at fixed gate area. NMOS 12/0.4 um (two fingers) with PMOS 20/0.2 um (four
+   fingers) reads 1092 ohm at ss_cold against the 2 kohm budget, and 348 ohm at tt.
+
+Narrow fingers raise the NMOS threshold
+   The same 12 um NMOS read 1193 ohm as three fingers and 1092 ohm as two. Fix: two fingers of 6 um, each within
+   the model's 10 um finger limit.
+
+Charge injection balance
+   A 10/20 um gate injected +1.5 fC into 0.44 pF at VCM and tt, because the wider PMOS couples more gate charge.
+   Fix: the NMOS was widened to 12 um, which gives -0.36 fC and lower on-resistance. The single-ended figure at
+   VCM +- 0.2 V still reaches about 6 fC, so the filter relies on bottom-plate switching and the differential
+   structure for the rest.
+
+OTA and common-mode feedback
+----------------------------
+
+Output common mode 15 to 20 mV above VCM
+   The first OTA needed CMC 13.3 mV above VBN at tt and 20.1 mV at ss_hot to balance its folding nodes (``ota``
+   bench, ``cmc_mv``), and the switched-capacitor CMFB turns that into the same output common-mode error: the first
+   whole-filter step run at tt held 0.6145 V in phi2 and 0.6196 V in phi1, and the start-up row read 14.7 mV
+   against 20 mV. Cause: the PMOS tail sits at about 0.45 V drain-source voltage against the 0.19 V of the bias
+   reference, so with L = 1 um it carries a few percent more than its 18 units. Fix: 17 units in the tail. CMC
+   now sits 5.3 mV above VBN at tt, 9.5 mV at ss_hot and 4.8 mV at ff_cold; the gain is 70.7 dB at tt and 63.3 dB
+   at ss_hot.
+
+Bias generator
+--------------
+
+Unit currents off by -15% and +7% over the corners
+   Plain diode references sit at Vds = Vgs, while the OTA's current sources sit at about 0.2 V under their
+   cascodes. Fix: cascoded reference diodes and a self-cascoded IREF input. The unit currents now stay within 3%
+   (``bias`` bench, every corner).
+
+Power-down current after the clamps were added
+   Clamping the stack midpoints in power-down raised the bias current to 0.25 uA at ss_hot, because the wide
+   stacked devices then saw the whole supply. Fix: each midpoint is clamped toward the side that leaves the wider
+   device without drain voltage, which gives 0.043 uA.
+
+Clock generator
+---------------
+
+Operating point fell back to a transient one
+   Stack midpoints were set by leakage alone in power-down. Fix: the device that is on in power-down sits next to
+   VSS in each stack, and PD clamps the rest, so the latch has one operating point. At ss, -40 C the direct Newton
+   step still failed and left gmin and source stepping stuck. Fix: ``noopiter`` in the simulator options, after
+   which gmin stepping converges at every corner tried, the whole filter included.
+
+SMP lead too short
+   Eight delay stages gave 2.88 ns of SMP lead at ff_cold against 3 ns. Fix: twelve long-channel stages, 4.88 ns
+   at ff_cold (``clk`` bench).
+
+Gap and early lead spread too widely
+   Gate delays spread 2.4:1 between ff_cold and ss_hot, which nearly filled the 1 to 3 ns non-overlap window. A
+   cap_cmim RC still spread 1.9:1, because the corners move rppd and cap_cmim together. Fix: rppd with MOS
+   capacitance, which spreads 1.5:1 (1.49 to 2.55 ns of non-overlap over the corners).
+
+Slow phase edges
+   The first drivers gave 0.66 ns edges at tt. Fix: wider final stages, 0.475 ns at ss_hot into 1.5 pF.
+
+Benches
+-------
+
+Filter transient ran twice
+   A deck with a ``.tran`` card and a ``.control`` block that calls ``run`` is simulated twice by ngspice in batch
+   mode, once for the block and once for the card. Fix: the filter benches end their control block with
+   ``quit``.
+
+ADC sampler captured the phi2 disturbance
+   With the first clock generator, the bench sampler, opening 2 ns after SMP falls, held -0.311 V where VO2 had
+   settled at -0.300 V, because P2 already connected CR3 and CR4 to VO2. This is the case that the datasheet's
+   SMP timing now covers (``smp_lead`` row).
+
+Whole-filter run time
+   One step run of 67 cycles takes about 7.5 minutes at tt on one core. Device evaluation of the PSP models takes
+   nearly all of it, and the clock edges set the time step. Neither KLU, a looser trtol nor trapezoidal
+   integration shortened it. The bench sampler uses delay lines and controlled sources rather than XSPICE gates,
+   which would cut trtol to 1, although that change alone did not shorten the run either.
+
+ADC sampler's own injection read as a 3.6% gain error
+   The first step run with the real OTAs read 3.71% at tt while f0 fitted 500.4 kHz. VO2 settled to -0.2999 V for
+   the 0.3 V step, but the bench sampler held -0.3107 V: its transmission gates, opening with the capacitor's other
+   plate grounded, injected a charge that follows the signal. A bottom-plate sampler was tried next; its floating
+   bottom plate, with the parasitic capacitance of its switch, still moved the held value by 2.9 mV when the top
+   plate opened (1.0% step error in one mismatch sample), and at tt the run stopped on a time step too small when
+   three of its switches changed at once. Fix: the sampler stays as the output's load and kick, and the figures
+   read a held output that samples OUTP and OUTN ideally at the instant the sampler's gates open, 2 ns after SMP
+   falls. The converter's own injection is its designer's to budget, not the filter's.
+
+Delay lines quadrupled the run time
+   A 10-cycle piece of the step run took 27660 time points at reltol 1e-3 and 27656 at 1e-4, so the tolerance did
+   not set the step. The bench's transmission-line delays set a breakpoint at every small wiggle of SMP, and the
+   points crowded into the 20 ns after each clock edge. Fix: RC delays squared up by smooth controlled sources;
+   the same piece took 6189 points and 52 s instead of 167 s on one core.
+
+Static benches lost their operating point at ss, -40 C
+   With ``noopiter`` in the project's options, the ota bench's phi2 operating point and the noise bench's failed
+   at ss_cold and fell back to a transient one, which failed too. Fix: those benches take ngspice's first Newton
+   step again (``option noopiter=0`` in the control block), solve phi1 first as the starting guess for phi2, and
+   probe the integrating capacitors with linear controlled sources; behavioural sources there had broken the phi1
+   operating point.
+
+Noise estimate counted the OTA's closed-loop output noise as integrator charge
+   The first noise estimate, 384 uVrms at tt, took the whole noise of VO1 at the end of phi2 as a kick into the
+   first integrator. Only the noise across CI1 stays when the switches open; the rest is the OTA's own output
+   noise, which CR2 samples in phi1 and which the estimate already counts there. Fix: the bench probes the voltage
+   across each integrating capacitor; the estimate reads 175 uVrms at tt (``noise`` bench).
+
+Start-up bench measured nothing
+   ``.meas`` expressions with ``par()`` need vectors that the bench's ``.save`` list left out. Fix: the bench
+   reads the output common mode at the last time point in its control block.

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the specification and the plan only, with hand
+calculations and short recursions of the charge-balance equations. No circuit was simulated for it. A second
+reading of the plan later added case SR1. Each fault below is open until the test or run that covers it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - DR1
+     - At 60 dB of OTA gain the step error peaks 11 samples after the step at 0.30% of step, not at the 0.20% that
+       the DC error suggests (0.53% at 55 dB), so the typical budget summed to 0.60% against 0.5%.
+     - high
+     - OTA gain of at least 66 dB at tt and 60 dB at every corner, step budget rebuilt to 0.45% at tt
+     - ``test_finite_gain_of_1000_reads_0p30_percent``; step bench at tt beside the ota bench's gain
+     - covered
+   * - DR2
+     - With CI = 1 pF and 60 dB, all six mismatch samples meet 0.5% with a probability of only about 0.015.
+     - high
+     - CI1 = CI2 = 2 pF and at least 66 dB at tt
+     - the step_err_mm row (six samples); a Monte Carlo of the difference equation with the kit's capacitor
+       sigma as a make target
+     - open: the make target is not written yet
+   * - DR3
+     - Planting CR2 on swapped phases only scales and advances the sampled output, so the fit still reads 500 kHz,
+       and the fit cannot see a one-sample lead.
+     - high
+     - plant CR3 on swapped phases (about 480 kHz, Q about 1.04); the fit gives no f0 when its residual exceeds 1%
+       of the step
+     - ``test_sample_lead_or_lag_gives_no_f0``; the planted CR3 fault on the model row
+     - open: the planted fault waits for the model
+   * - DR4
+     - A CMFB sized for 60 degrees in the hold phase gives about 44 degrees in phi2, where Cs lies across Cc.
+     - medium
+     - size for the phi2 common-mode loops and OTA1's differential loop, and measure all eight loops
+     - loop bench at every corner
+     - covered (schematic)
+   * - DR5
+     - 36 long runs at 5 minutes fill 25 of the 30 minutes that CI aims at.
+     - medium
+     - transients end about 40 cycles after the step; the 20 MHz run keeps the cycle count
+     - wall time of one step run at tt and of the first whole CI, in the design notes
+     - covered
+   * - DR6
+     - A minimum-length transmission gate is off from about 0.40 to 0.67 V at ss, -40 C and 1.08 V.
+     - high
+     - switch length and width chosen from the sw bench at ss_cold first
+     - sw bench at every corner (project row sw_ron)
+     - covered
+   * - DR7
+     - With CR1's input plates reset to VCM, OTA1's input common mode follows half the input common-mode offset and
+       the PMOS tail loses headroom at ss, -40 C and 1.08 V.
+     - high
+     - CR1's two input plates are joined to each other in phi1
+     - step bench at ss_cold with the input common mode at VCM +- 0.1 V (project row step_err_icm), printing
+       OTA1's input common mode
+     - covered
+   * - DR8
+     - PD reached only the bias, and EN falling with CLK stopped never passed the synchroniser.
+     - medium
+     - PD also stops the clock drivers; the controller asserts PD and RST at once when EN falls
+     - controller bench cases; supply current with EN low at tt and ss_hot
+     - open: the controller is not built yet
+   * - DR9
+     - A 0.8 Vppd step takes VO1 beyond the +-0.2 V for which the cascodes are sized at ss, -40 C and 1.08 V.
+     - medium
+     - input full scale 0.7 Vppd
+     - full-scale step at ss_cold as a make target
+     - open: the make target is not written yet
+   * - DR10
+     - Holding CMC with a source in the static benches sets the output common mode only to about +-50 mV and
+       shorts the loop being measured.
+     - high
+     - bench-only DC servos through large inductors, open at AC; each bench prints its output common mode and
+       fails beyond +-20 mV
+     - ota and loop benches
+     - covered (schematic)
+   * - DR11
+     - At 45% duty the usable phase is 41 ns, and no bench exercised the duty cycle.
+     - medium
+     - interface narrowed to 48 to 52% duty; benches run at 48%
+     - step rows at ss_hot; the 20 MHz stretch row
+     - covered
+   * - SR1
+     - SMP fell with P1, and P2 may rise 1 ns later at ff_cold, so an ADC that opens its switch 1.5 ns after SMP
+       captures the dip that CR3 and CR4 cause on VO2. The step bench read the output before P1 fell, not what
+       the sampler holds.
+     - high
+     - SMP falls at least 3 ns before P1E; the datasheet allows the ADC at most 2 ns from SMP falling to its
+       switch opening; the bench sampler opens exactly 2 ns after SMP and the step and SFDR figures come from its
+       held voltage
+     - clk bench (project row smp_lead); step and sfdr benches
+     - covered
