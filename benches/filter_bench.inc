@@ -14,8 +14,10 @@ rref iref 0 10meg
 vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n {0.48*tper-0.5n} {tper})
 rclk clk_src clk 50
 
-* power-down and reset release
-vpd pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
+* power-down low and reset released after the bias has settled
+* The operating point is taken in reset with the bias running. In power-down only leakage holds the OTAs' inner
+* nodes, too little at -40 C for ngspice's operating point; the startup bench releases PD from zero state.
+vpd pd_src 0 0
 rpd pd_src pd 50
 vrst rst_src 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
 rrst rst_src rst 50

@@ -5,7 +5,6 @@ Hutquad SFDR for a 0.6 Vppd tone at fclk/64
 * timing in clock cycles
 .param fclk=10e6
 .param tper={1/fclk}
-.param tpd={3*tper}
 .param trst={6.24*tper}
 .param tstop={135*tper}
 .param vtone=0.6

@@ -5,7 +5,6 @@ Hutquad step response against the difference equation
 * timing in clock cycles
 .param fclk=10e6
 .param tper={1/fclk}
-.param tpd={3*tper}
 .param trst={6.24*tper}
 .param tstep={26.24*tper}
 .param tstop={67*tper}

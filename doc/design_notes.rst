@@ -83,10 +83,12 @@ ADC sampler captured the phi2 disturbance
    SMP timing now covers (``smp_lead`` row).
 
 Whole-filter run time
-   One step run of 67 cycles takes about 7.5 minutes at tt on one core. Device evaluation of the PSP models takes
-   nearly all of it, and the clock edges set the time step. Neither KLU, a looser trtol nor trapezoidal
-   integration shortened it. The bench sampler uses delay lines and controlled sources rather than XSPICE gates,
-   which would cut trtol to 1, although that change alone did not shorten the run either.
+   One step run of 67 cycles takes about 8 minutes of one core at tt (``signoff sim signoff/hutquad.toml step
+   --corner tt --samples 0``: 8 min 20 s of wall time with four runs in parallel), against the 5-minute aim. The
+   PSP model evaluation of about 350 transistors takes nearly all of it, and the settling after each phase edge
+   sets the time step. In earlier runs neither KLU, a looser trtol nor trapezoidal integration shortened it, and
+   a looser reltol did not change the number of time points while the bench's delay lines were in (see below).
+   None of these was tried again after the delay lines went. The aim stays open.
 
 ADC sampler's own injection read as a 3.6% gain error
    The first step run with the real OTAs read 3.71% at tt while f0 fitted 500.4 kHz. VO2 settled to -0.2999 V for
@@ -116,6 +118,13 @@ Noise estimate counted the OTA's closed-loop output noise as integrator charge
    first integrator. Only the noise across CI1 stays when the switches open; the rest is the OTA's own output
    noise, which CR2 samples in phi1 and which the estimate already counts there. Fix: the bench probes the voltage
    across each integrating capacitor; the estimate reads 175 uVrms at tt (``noise`` bench).
+
+Whole-filter operating point failed at ss, -40 C
+   The step and SFDR benches took their operating point with PD and RST high, and at ss_cold ngspice's gmin and
+   source stepping both failed. Cause: in power-down the bias is off and only leakage holds the OTAs' inner nodes,
+   which at -40 C leaves them nearly floating. A shunt of 1 Gohm on every node, as a test, made it converge, and
+   so did the bias running. Fix: the filter benches hold PD low and take the operating point in reset, with the
+   bias running; the startup bench still releases PD from zero state at every corner.
 
 Start-up bench measured nothing
    ``.meas`` expressions with ``par()`` need vectors that the bench's ``.save`` list left out. Fix: the bench

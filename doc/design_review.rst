@@ -20,13 +20,13 @@ reading of the plan later added case SR1. Each fault below is open until the tes
        the DC error suggests (0.53% at 55 dB), so the typical budget summed to 0.60% against 0.5%.
      - high
      - OTA gain of at least 66 dB at tt and 60 dB at every corner, step budget rebuilt to 0.45% at tt
-     - ``test_finite_gain_of_1000_reads_0p30_percent``; step bench at tt beside the ota bench's gain
-     - covered
+     - ``test_finite_gain_of_1000_reads_0p30_percent``; step bench at tt (0.074% with 70.7 dB from the ota bench)
+     - covered (schematic)
    * - DR2
      - With CI = 1 pF and 60 dB, all six mismatch samples meet 0.5% with a probability of only about 0.015.
      - high
      - CI1 = CI2 = 2 pF and at least 66 dB at tt
-     - the step_err_mm row (six samples); a Monte Carlo of the difference equation with the kit's capacitor
+     - the step_err_mm row (six samples at tt); a Monte Carlo of the difference equation with the kit's capacitor
        sigma as a make target
      - open: the make target is not written yet
    * - DR3
@@ -41,14 +41,14 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - A CMFB sized for 60 degrees in the hold phase gives about 44 degrees in phi2, where Cs lies across Cc.
      - medium
      - size for the phi2 common-mode loops and OTA1's differential loop, and measure all eight loops
-     - loop bench at every corner
+     - loop bench at every corner, all eight loops (78.3 deg at least, ff_cold)
      - covered (schematic)
    * - DR5
      - 36 long runs at 5 minutes fill 25 of the 30 minutes that CI aims at.
      - medium
      - transients end about 40 cycles after the step; the 20 MHz run keeps the cycle count
      - wall time of one step run at tt and of the first whole CI, in the design notes
-     - covered
+     - covered: a step run takes about 8 minutes of one core, over the 5-minute aim
    * - DR6
      - A minimum-length transmission gate is off from about 0.40 to 0.67 V at ss, -40 C and 1.08 V.
      - high
@@ -79,8 +79,8 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - Holding CMC with a source in the static benches sets the output common mode only to about +-50 mV and
        shorts the loop being measured.
      - high
-     - bench-only DC servos through large inductors, open at AC; each bench prints its output common mode and
-       fails beyond +-20 mV
+     - bench-only DC servos through large inductors, open at AC; the servos hold each output common mode at VCM,
+       and each bench prints the holding current and CMC and fails when the current exceeds 5 uA
      - ota and loop benches
      - covered (schematic)
    * - DR11
@@ -97,5 +97,6 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - SMP falls at least 3 ns before P1E; the datasheet allows the ADC at most 2 ns from SMP falling to its
        switch opening; the bench sampler opens exactly 2 ns after SMP and the step and SFDR figures come from its
        held voltage
-     - clk bench (project row smp_lead); step and sfdr benches
-     - covered
+     - clk bench (project row smp_lead, 4.88 ns at ff_cold); step and sfdr benches, which read an ideal sample of
+       the output taken 2 ns after SMP falls, with the 1 pF sampler still loading it
+     - covered (schematic); the datasheet that states the 2 ns is not written yet
