@@ -23,9 +23,9 @@ test: venv
 
 # Whole filter step response at tt, its plot and the result table
 run: venv
-	signoff sim signoff/hutquad.toml step --corner tt
+	signoff sim signoff/hutquad.toml step --corner tt --samples 0
 	$(PY) -m measure.plot_step $(STEP_RUN) doc/step_tt.png
-	cat $(STEP_RUN)/../table.md 2>/dev/null || true
+	cat $(STEP_RUN)/table.md
 
 # Build, tests, then the sign-off on every configuration
 check: venv test

@@ -57,7 +57,8 @@ cdel_2n5 rc_2n5 0 {0.25*tdel/(1e3*ln(2))}
 bd2n5 d2n5 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_2n5)-0.5*v(vdd))/0.01))
 etrack track 0 d2n5 0 1
 etrackb trackb 0 vdd track 1
-breset reset 0 v=(v(vdd)-v(d0))*(1-v(d12)/v(vdd))
+* never reset while the gates track, which a short SMP at 20 MHz and ss_hot would otherwise allow
+breset reset 0 v=(v(vdd)-v(d0))*(1-v(d12)/v(vdd))*(1-v(track)/v(vdd))
 eresetb resetb 0 vdd reset 1
 vadc_ref adc_ref 0 {vdd/2}
 xsmp_p outp sampp track trackb vdd vss hq_tg

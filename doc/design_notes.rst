@@ -84,7 +84,8 @@ ADC sampler captured the phi2 disturbance
 
 Whole-filter run time
    One step run of 67 cycles takes about 8 minutes of one core at tt (``signoff sim signoff/hutquad.toml step
-   --corner tt --samples 0``: 8 min 20 s of wall time with four runs in parallel), against the 5-minute aim. The
+   --corner tt --samples 0``: 8 min 20 s of wall time with four runs in parallel), against the 5-minute aim. An
+   SFDR run of 135 cycles took 21 to 24 minutes of wall time at each corner with ten runs sharing eight cores. The
    PSP model evaluation of about 350 transistors takes nearly all of it, and the settling after each phase edge
    sets the time step. In earlier runs neither KLU, a looser trtol nor trapezoidal integration shortened it, and
    a looser reltol did not change the number of time points while the bench's delay lines were in (see below).
@@ -118,6 +119,11 @@ Noise estimate counted the OTA's closed-loop output noise as integrator charge
    first integrator. Only the noise across CI1 stays when the switches open; the rest is the OTA's own output
    noise, which CR2 samples in phi1 and which the estimate already counts there. Fix: the bench probes the voltage
    across each integrating capacitor; the estimate reads 175 uVrms at tt (``noise`` bench).
+
+Bench sampler shorted the output at 20 MHz, ss_hot
+   The 20 MHz step read 42% at ss_hot. SMP was only about 10 ns high there, so the bench sampler's reset, timed
+   12 ns after SMP, began while its gates still tracked and tied VO2 to VCM through two gates (110 mV dip). Fix:
+   the sampler never resets while its gates track.
 
 Whole-filter operating point failed at ss, -40 C
    The step and SFDR benches took their operating point with PD and RST high, and at ss_cold ngspice's gmin and

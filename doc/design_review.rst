@@ -61,8 +61,8 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - high
      - CR1's two input plates are joined to each other in phi1
      - step bench at ss_cold with the input common mode at VCM +- 0.1 V (project row step_err_icm), printing
-       OTA1's input common mode
-     - covered
+       OTA1's input common mode; 0.090% step error at worst
+     - covered (schematic)
    * - DR8
      - PD reached only the bias, and EN falling with CLK stopped never passed the synchroniser.
      - medium
@@ -87,8 +87,8 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - At 45% duty the usable phase is 41 ns, and no bench exercised the duty cycle.
      - medium
      - interface narrowed to 48 to 52% duty; benches run at 48%
-     - step rows at ss_hot; the 20 MHz stretch row
-     - covered
+     - step rows at ss_hot (0.197%); the 20 MHz stretch row
+     - covered (schematic); the 20 MHz stretch row is missed (1.47% at tt)
    * - SR1
      - SMP fell with P1, and P2 may rise 1 ns later at ff_cold, so an ADC that opens its switch 1.5 ns after SMP
        captures the dip that CR3 and CR4 cause on VO2. The step bench read the output before P1 fell, not what

@@ -23,15 +23,34 @@ P2E; the two CR1 input plates are joined to each other in phi1, so the filter pa
 
 ## Results
 
-First cut, schematic level: every figure comes from the schematic (with junction areas and estimated wire loads),
-none yet from an extracted layout or from the model, which are not built. Each figure names the run that made it:
-`signoff sim signoff/hutquad.toml BENCH --corner CORNER` on 2026-12-24, this commit's circuit. The corners are
-tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+This is the first cut at schematic level. Every figure comes from the schematic, with junction areas and
+estimated wire loads, and none yet from an extracted layout or from the model, which are not built. Each figure
+was made by `signoff sim signoff/hutquad.toml BENCH --corner CORNER` (with `--samples 0` for step and sfdr) on
+this circuit. The corners are tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold
+(1.32 V, -40 C).
 
-RESULTS_TABLE
+| row | limit | value | corner | source | run (`signoff sim` bench) |
+|---|---|---|---|---|---|
+| step_err_tt, step error against the difference equation | at most 0.5% | 0.074% | tt | schematic | step |
+| step_err, step error at every corner | at most 1% | 0.197% worst (0.084% ss_cold, 0.028% ff_cold) | ss_hot | schematic | step |
+| f0 from a second-order fit | 485 to 515 kHz | 499.45 to 499.89 kHz | all four | schematic | step |
+| power while filtering | at most 2.5 mW | 1.31 mW | tt | schematic | step |
+| ota_gain, OTA DC gain under its load | at least 55 dB | 63.3 dB (70.7 dB at tt) | ss_hot | schematic | ota |
+| ota_pm, all eight loops | at least 60 deg | 78.3 deg worst | ff_cold | schematic | loop |
+| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | 84.3 dB worst (95.9 dB at tt) | ff_cold | schematic | sfdr |
+| startup, output common mode after power-up | at most 20 mV | 10.6 mV worst | ss_hot | schematic | startup |
+| noise, passband output noise (stretch), an estimate from .noise | at most 300 uVrms | 212 uVrms worst (175 at tt) | ss_hot | schematic | noise |
+| step_err_20mhz (stretch) | at most 1% | missed: 1.47% at tt, 7.56% at ss_cold, 0.22% at ff_cold | tt, ss_cold | schematic | step |
+| step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.090% | ss_cold | schematic | step |
+| sw_ron (project row), transmission gate over VCM +- 0.2 V | at most 2 kohm | 1092 ohm | ss_cold | schematic | sw |
 
-Open items are in [signoff/pending](signoff/pending), which `make check` prints; the design record is in
-[doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
+The mismatch rows (step_err_mm, sfdr_mm, offset) run six fixed-seed samples at tt in CI's `signoff run`, whose
+report holds their figures; they were not run on their own. The 20 MHz figures above came before a fix of the
+bench sampler's reset timing (see the design notes), and CI's run gives the current ones. The model row and the
+controller's rows have no bench yet and are open.
+
+You can find the open items in [signoff/pending](signoff/pending), which `make check` prints, the design record
+in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
 [doc/design_review.rst](doc/design_review.rst).
 
 ![Step response at tt](doc/step_tt.png)
@@ -50,8 +69,8 @@ Open items are in [signoff/pending](signoff/pending), which `make check` prints;
 | RST | high: integrators and every switched node cleared |
 | SMP | the ADC's sampling clock: high in phi1, falling at least 3 ns before the branch switches open |
 
-The ADC must open its sampling switch within 2 ns after SMP falls. The benches sample the output exactly 2 ns after
-SMP falls and take every figure from that held value.
+Your ADC must open its sampling switch within 2 ns after SMP falls. The benches sample the output exactly 2 ns
+after SMP falls and take every figure from that held value.
 
 ## Commands
 
@@ -60,8 +79,8 @@ make run      # the whole filter's step response at tt, doc/step_tt.png and the 
 make check    # Python environment, measurement tests, then signoff run on each configuration in signoff/
 ```
 
-Both set up what they need on a fresh machine (a Python venv with numpy, scipy, pytest and matplotlib). They need
-ngspice, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the project's sign-off tool, which must be installed
+Both set up what they need on a fresh machine (a Python venv with numpy, scipy, pytest and matplotlib). You need
+ngspice, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off tool that the project needs, installed
 (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all
 that failed is on the pending list. `.ci/run` installs what CI uses and calls `make check`.
 
