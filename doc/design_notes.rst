@@ -31,9 +31,9 @@ Output common mode 15 to 20 mV above VCM
    bench, ``cmc_mv``), and the switched-capacitor CMFB turns that into the same output common-mode error: the first
    whole-filter step run at tt held 0.6145 V in phi2 and 0.6196 V in phi1, and the start-up row read 14.7 mV
    against 20 mV. Cause: the PMOS tail sits at about 0.45 V drain-source voltage against the 0.19 V of the bias
-   reference, so with L = 1 um it carries a few percent more than its 18 units. Fix: 17 units in the tail. CMC
-   now sits 5.3 mV above VBN at tt, 9.5 mV at ss_hot and 4.8 mV at ff_cold; the gain is 70.7 dB at tt and 63.3 dB
-   at ss_hot.
+   reference, so with L = 1 um it carries more than its 18 units. Fix: 17 units in the tail, which removed most
+   of the offset but not all of it. CMC now sits 5.3 mV above VBN at tt, 9.5 mV at ss_hot and 4.8 mV at ff_cold,
+   the gain is 70.7 dB at tt and 63.3 dB at ss_hot, and the start-up row reads 10.6 mV at worst (ss_hot).
 
 Bias generator
 --------------
@@ -89,7 +89,13 @@ Whole-filter run time
    PSP model evaluation of about 350 transistors takes nearly all of it, and the settling after each phase edge
    sets the time step. In earlier runs neither KLU, a looser trtol nor trapezoidal integration shortened it, and
    a looser reltol did not change the number of time points while the bench's delay lines were in (see below).
-   None of these was tried again after the delay lines went. The aim stays open.
+   None of these was tried again after the delay lines went. The aim stays open. The first whole CI run
+   (``.ci/run`` on a clean clone) took 59 minutes of wall time and 414 minutes of CPU time on eight cores, against
+   the 30 minutes that CI aims at.
+
+20 MHz step error at ss, -40 C
+   The 20 MHz stretch row reads 7.57% at ss_cold, 1.47% at tt, 1.10% at ss_hot and 0.21% at ff_cold (CI's run).
+   Its cause has not been analysed yet. The row is a stretch row, printed by CI and gating nothing.
 
 ADC sampler's own injection read as a 3.6% gain error
    The first step run with the real OTAs read 3.71% at tt while f0 fitted 500.4 kHz. VO2 settled to -0.2999 V for

@@ -48,7 +48,7 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - medium
      - transients end about 40 cycles after the step; the 20 MHz run keeps the cycle count
      - wall time of one step run at tt and of the first whole CI, in the design notes
-     - covered: a step run takes about 8 minutes of one core, over the 5-minute aim
+     - covered: a step run takes about 8 minutes of one core and the whole CI 59 minutes, over both aims
    * - DR6
      - A minimum-length transmission gate is off from about 0.40 to 0.67 V at ss, -40 C and 1.08 V.
      - high

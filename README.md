@@ -24,30 +24,31 @@ P2E; the two CR1 input plates are joined to each other in phi1, so the filter pa
 ## Results
 
 This is the first cut at schematic level. Every figure comes from the schematic, with junction areas and
-estimated wire loads, and none yet from an extracted layout or from the model, which are not built. Each figure
-was made by `signoff sim signoff/hutquad.toml BENCH --corner CORNER` (with `--samples 0` for step and sfdr) on
-this circuit. The corners are tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold
-(1.32 V, -40 C).
+estimated wire loads, and none yet from an extracted layout or from the model, which are not built. Every figure
+below was made by CI's `signoff run signoff/hutquad.toml` (`.ci/run` on a clean clone of commit 91e1b49, 59
+minutes on eight cores), which ended SIGNOFF OPEN with every row met but the five that have no bench yet. The
+corners are tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 
-| row | limit | value | corner | source | run (`signoff sim` bench) |
-|---|---|---|---|---|---|
-| step_err_tt, step error against the difference equation | at most 0.5% | 0.074% | tt | schematic | step |
-| step_err, step error at every corner | at most 1% | 0.197% worst (0.084% ss_cold, 0.028% ff_cold) | ss_hot | schematic | step |
-| f0 from a second-order fit | 485 to 515 kHz | 499.45 to 499.89 kHz | all four | schematic | step |
-| power while filtering | at most 2.5 mW | 1.31 mW | tt | schematic | step |
-| ota_gain, OTA DC gain under its load | at least 55 dB | 63.3 dB (70.7 dB at tt) | ss_hot | schematic | ota |
-| ota_pm, all eight loops | at least 60 deg | 78.3 deg worst | ff_cold | schematic | loop |
-| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | 84.3 dB worst (95.9 dB at tt) | ff_cold | schematic | sfdr |
-| startup, output common mode after power-up | at most 20 mV | 10.6 mV worst | ss_hot | schematic | startup |
-| noise, passband output noise (stretch), an estimate from .noise | at most 300 uVrms | 212 uVrms worst (175 at tt) | ss_hot | schematic | noise |
-| step_err_20mhz (stretch) | at most 1% | missed: 1.47% at tt, 7.56% at ss_cold, 0.22% at ff_cold | tt, ss_cold | schematic | step |
-| step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.090% | ss_cold | schematic | step |
-| sw_ron (project row), transmission gate over VCM +- 0.2 V | at most 2 kohm | 1092 ohm | ss_cold | schematic | sw |
+| row | limit | value | corner | source |
+|---|---|---|---|---|
+| step_err_tt, step error against the difference equation | at most 0.5% | 0.075% | tt | schematic |
+| step_err, step error at every corner | at most 1% | 0.197% worst (0.028% at ff_cold) | ss_hot | schematic |
+| step_err_mm, six mismatch samples | at most 0.5% | 0.146% worst | tt | schematic |
+| f0 from a second-order fit | 485 to 515 kHz | 499.45 to 499.89 kHz | all four | schematic |
+| power while filtering | at most 2.5 mW | 1.31 mW | tt | schematic |
+| ota_gain, OTA DC gain under its load | at least 55 dB | 63.3 dB | ss_hot | schematic |
+| ota_pm, all eight loops | at least 60 deg | 78.3 deg worst | ff_cold | schematic |
+| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | 84.3 dB worst (96.3 dB at best) | ff_cold | schematic |
+| sfdr_mm, six mismatch samples | at least 60 dB | 94.5 dB worst | tt | schematic |
+| startup, output common mode after power-up | at most 20 mV | 10.6 mV worst | ss_hot | schematic |
+| noise (stretch), passband output noise, an estimate from .noise | at most 300 uVrms | 212 uVrms worst (175 at tt) | ss_hot | schematic |
+| step_err_20mhz (stretch) | at most 1% | missed: 1.47% at tt, 1.10% at ss_hot, 7.57% at ss_cold, 0.21% at ff_cold | ss_cold | schematic |
+| offset (stretch), untrimmed | no limit | 2.0 mV sigma of six samples | tt | schematic |
+| step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.090% | ss_cold | schematic |
+| sw_ron (project row), transmission gate over VCM +- 0.2 V | at most 2 kohm | 1092 ohm | ss_cold | schematic |
 
-The mismatch rows (step_err_mm, sfdr_mm, offset) run six fixed-seed samples at tt in CI's `signoff run`, whose
-report holds their figures; they were not run on their own. The 20 MHz figures above came before a fix of the
-bench sampler's reset timing (see the design notes), and CI's run gives the current ones. The model row and the
-controller's rows have no bench yet and are open.
+The model row and the controller's four rows have no bench yet and are open. The project's rows on the clock
+generator and the bias generator are all met, and their figures are in CI's report.
 
 You can find the open items in [signoff/pending](signoff/pending), which `make check` prints, the design record
 in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
