@@ -7,11 +7,12 @@ Hutquad output noise, estimated from .noise in each phase held static
 .include cells/hq_nsw.spice
 .include cells/hq_bias.spice
 
-* Both integrators, phi2 first; the control block switches to phi1
+* Both integrators, phi1 first, whose operating point is the starting guess for phi2 (at ss -40 C the phi2 one
+* fails from scratch); the control block switches to phi2
 * ngspice has no periodic noise analysis and its devices are silent in transient. The figure is an estimate: the
 * total noise of each node in a phase held static is what the opening switches freeze on the capacitors, and
 * measure.noise shapes it with the filter's own transfer from that point and adds kT/C of the branch capacitors.
-.param phi1=0
+.param phi1=1
 .include filter_phase.inc
 
 * Bench-only probes of the voltage across each integrating capacitor, differential: the charge that it keeps when
@@ -41,8 +42,6 @@ option noopiter=0
 foreach ph 1 2
  if $ph = 2
   alterparam phi1=0
- end
- if $ph = 2
   set probes = ( ci1 ci2 )
  else
   set probes = ( vo1 )

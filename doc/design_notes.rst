@@ -124,7 +124,13 @@ Noise estimate counted the OTA's closed-loop output noise as integrator charge
    The first noise estimate, 384 uVrms at tt, took the whole noise of VO1 at the end of phi2 as a kick into the
    first integrator. Only the noise across CI1 stays when the switches open; the rest is the OTA's own output
    noise, which CR2 samples in phi1 and which the estimate already counts there. Fix: the bench probes the voltage
-   across each integrating capacitor; the estimate reads 175 uVrms at tt (``noise`` bench).
+   across each integrating capacitor.
+
+Noise bench measured VO1 in the wrong phase
+   The noise bench started with the switches held in phi2 and only switched to phi2 again, so the VO1 noise that
+   CR2 samples in phi1 came from phi2 (7.0e-8 V^2 at tt instead of 4.4e-8). Fix: the bench starts in phi1. The
+   estimate reads 171 uVrms at tt and 206 uVrms at worst, ss_hot (``signoff sim`` of the ``noise`` bench at each
+   corner); CI's first run, with the fault, read 175 and 212.
 
 Bench sampler shorted the output at 20 MHz, ss_hot
    The 20 MHz step read 42% at ss_hot. SMP was only about 10 ns high there, so the bench sampler's reset, timed

@@ -41,13 +41,15 @@ corners are tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) an
 | sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | 84.3 dB worst (96.3 dB at best) | ff_cold | schematic |
 | sfdr_mm, six mismatch samples | at least 60 dB | 94.5 dB worst | tt | schematic |
 | startup, output common mode after power-up | at most 20 mV | 10.6 mV worst | ss_hot | schematic |
-| noise (stretch), passband output noise, an estimate from .noise | at most 300 uVrms | 212 uVrms worst (175 at tt) | ss_hot | schematic |
+| noise (stretch), passband output noise, an estimate from .noise | at most 300 uVrms | 206 uVrms worst (171 at tt), see below | ss_hot | schematic |
 | step_err_20mhz (stretch) | at most 1% | missed: 1.47% at tt, 1.10% at ss_hot, 7.57% at ss_cold, 0.21% at ff_cold | ss_cold | schematic |
 | offset (stretch), untrimmed | no limit | 2.0 mV sigma of six samples | tt | schematic |
 | step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.090% | ss_cold | schematic |
 | sw_ron (project row), transmission gate over VCM +- 0.2 V | at most 2 kohm | 1092 ohm | ss_cold | schematic |
 
-The model row and the controller's four rows have no bench yet and are open. The project's rows on the clock
+The noise figures come from `signoff sim signoff/hutquad.toml noise --corner CORNER` after CI's run, once a bench
+fault was mended (see the design notes); CI's run read 212 uVrms worst. The model row and the controller's four
+rows have no bench yet and are open. The project's rows on the clock
 generator and the bias generator are all met, and their figures are in CI's report.
 
 You can find the open items in [signoff/pending](signoff/pending), which `make check` prints, the design record
