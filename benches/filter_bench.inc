@@ -27,34 +27,24 @@ xdut vdd vss inp inn outp outn vcm vcmi iref clk pd rst smp hq_core
 * ADC sampler, 1 pF a side
 * Its gates track the output from 2.5 ns after SMP rises and open 2.5 ns after SMP falls; from 12 ns after SMP
 * falls until SMP rises they reset the capacitors to VCM, as a converter does, so the output sees the sampler's
-* kick and load as it will in use. The ADC's clock path is a chain of RC delays, each
-* squared up by a smooth controlled source (2 ns a stage, exact at the 20 MHz clock too). Transmission lines made
+* kick and load as it will in use. The ADC's clock path is a chain of RC delays, each squared up by a smooth
+* controlled source (2 ns a stage, exact at the 20 MHz clock too). Transmission lines made
 * ngspice set breakpoints at every small wiggle of SMP and took four times as many time points; XSPICE gates would
 * cut its truncation-error tolerance (trtol) to 1.
-.param tdel=2n
+.subckt bench_delay in out vdd delay=2n
+rdel in rc 1e3
+cdel rc 0 {delay/(1e3*ln(2))}
+bsquare out 0 v=v(vdd)*(0.5+0.5*tanh((v(rc)-0.5*v(vdd))/0.01))
+.ends bench_delay
 bd0 d0 0 v=v(vdd)*(0.5+0.5*tanh((v(smp)-0.5*v(vdd))/0.01))
-rdel_2n d0 rc_2n 1e3
-cdel_2n rc_2n 0 {tdel/(1e3*ln(2))}
-bd2 d2 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_2n)-0.5*v(vdd))/0.01))
-rdel_4n d2 rc_4n 1e3
-cdel_4n rc_4n 0 {tdel/(1e3*ln(2))}
-bd4 d4 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_4n)-0.5*v(vdd))/0.01))
-rdel_6n d4 rc_6n 1e3
-cdel_6n rc_6n 0 {tdel/(1e3*ln(2))}
-bd6 d6 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_6n)-0.5*v(vdd))/0.01))
-rdel_8n d6 rc_8n 1e3
-cdel_8n rc_8n 0 {tdel/(1e3*ln(2))}
-bd8 d8 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_8n)-0.5*v(vdd))/0.01))
-rdel_10n d8 rc_10n 1e3
-cdel_10n rc_10n 0 {tdel/(1e3*ln(2))}
-bd10 d10 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_10n)-0.5*v(vdd))/0.01))
-rdel_12n d10 rc_12n 1e3
-cdel_12n rc_12n 0 {tdel/(1e3*ln(2))}
-bd12 d12 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_12n)-0.5*v(vdd))/0.01))
+xdel_2n d0 d2 vdd bench_delay
+xdel_4n d2 d4 vdd bench_delay
+xdel_6n d4 d6 vdd bench_delay
+xdel_8n d6 d8 vdd bench_delay
+xdel_10n d8 d10 vdd bench_delay
+xdel_12n d10 d12 vdd bench_delay
 * the gates open 0.5 ns after the held output has frozen, as a bottom-plate converter's top plates do
-rdel_2n5 d2 rc_2n5 1e3
-cdel_2n5 rc_2n5 0 {0.25*tdel/(1e3*ln(2))}
-bd2n5 d2n5 0 v=v(vdd)*(0.5+0.5*tanh((v(rc_2n5)-0.5*v(vdd))/0.01))
+xdel_2n5 d2 d2n5 vdd bench_delay delay=0.5n
 etrack track 0 d2n5 0 1
 etrackb trackb 0 vdd track 1
 * never reset while the gates track, which a short SMP at 20 MHz and ss_hot would otherwise allow
