@@ -12,6 +12,7 @@ Hutquad OTA loop stability
 .include filter_phase.inc
 
 * loop-break probes, one set per OTA
+* loop.py runs this deck with both OTAs as hq_otacm_brk, which adds the booster breaks
 vbrkp1 out1p drv1p dc 0 ac 0
 vbrkn1 out1n drv1n dc 0 ac 0
 iinjp1 0 drv1p dc 0 ac 0
@@ -114,6 +115,49 @@ foreach ph 1 2
    echo "fc_ota{$ota}_phi{$ph}_{$mode}_mhz = $&fcmhz"
    echo "pm_ota{$ota}_phi{$ph}_{$mode}_deg = $&pm"
    echo "pm_deg = $&pm"
+  end
+ end
+
+ * Break each gain-boost loop at its booster's input, on one side at a time
+ * loop.py brings out both sides of each booster input as b<ota><node>_drive and _gate, with a probe between.
+ foreach ota 1 2
+  foreach node foldp foldn srcp srcn
+   reset
+   alter v.xfilter.vbb{$ota}{$node} acmag = 1
+   set before = $curplot
+   ac dec 20 1k 10g
+   strcmp same $curplot $before
+   if $same = 0
+    echo "Error: voltage injection failed, booster $node of OTA$ota phi$ph"
+    quit 1
+   end
+   set vplot = $curplot
+   let tv = -v(xfilter.b{$ota}{$node}_drive)/v(xfilter.b{$ota}{$node}_gate)
+
+   reset
+   alter i.xfilter.ibb{$ota}{$node} acmag = 1
+   set before = $curplot
+   ac dec 20 1k 10g
+   strcmp same $curplot $before
+   if $same = 0
+    echo "Error: current injection failed, booster $node of OTA$ota phi$ph"
+    quit 1
+   end
+   let iload = -i(v.xfilter.vbb{$ota}{$node})
+   let ti = (1 - iload)/iload
+
+   let tb = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+   let tbmag = mag(tb)
+   let tbdeg = 180/pi*cph(tb)
+   let tb1k = db(tb[0])
+   meas ac fcb when tbmag=1 fall=1
+   meas ac phb find tbdeg when tbmag=1 fall=1
+   let pmb = 180 + phb
+   let fcbmhz = fcb/1e6
+   echo "boost_t1k_ota{$ota}_phi{$ph}_{$node}_db = $&tb1k"
+   echo "boost_fc_ota{$ota}_phi{$ph}_{$node}_mhz = $&fcbmhz"
+   echo "boost_pm_ota{$ota}_phi{$ph}_{$node}_deg = $&pmb"
+   echo "boost_pm_deg = $&pmb"
   end
  end
 end

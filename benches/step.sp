@@ -31,6 +31,18 @@ rinn inn_src inn 1k
 .meas tran ota1_icm_pre_mv param='500*(vg1p_pre+vg1n_pre)'
 .meas tran ota1_icm_post_mv param='500*(vg1p_post+vg1n_post)'
 
+* output extremes after the step, each side against mid-supply, for the full-scale run
+.meas tran vo1p_hi max v(xdut.vo1p) from={tstep} to={tstop}
+.meas tran vo1p_lo min v(xdut.vo1p) from={tstep} to={tstop}
+.meas tran vo1n_hi max v(xdut.vo1n) from={tstep} to={tstop}
+.meas tran vo1n_lo min v(xdut.vo1n) from={tstep} to={tstop}
+.meas tran vo2p_hi max v(outp) from={tstep} to={tstop}
+.meas tran vo2p_lo min v(outp) from={tstep} to={tstop}
+.meas tran vo2n_hi max v(outn) from={tstep} to={tstop}
+.meas tran vo2n_lo min v(outn) from={tstep} to={tstop}
+.meas tran vo1_swing_mv param='1e3*max(max(vo1p_hi-vdd/2, vdd/2-vo1p_lo), max(vo1n_hi-vdd/2, vdd/2-vo1n_lo))'
+.meas tran vo2_swing_mv param='1e3*max(max(vo2p_hi-vdd/2, vdd/2-vo2p_lo), max(vo2n_hi-vdd/2, vdd/2-vo2n_lo))'
+
 .save v(smp) v(heldp) v(heldn) v(inp) v(inn) v(outp) v(outn) v(xdut.vo1p) v(xdut.vo1n) i(vvdd)
 + v(xdut.xint1.vgp) v(xdut.xint1.vgn)
 .tran 1n {tstop}

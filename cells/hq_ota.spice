@@ -37,36 +37,36 @@ xprefd PRB PRB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * The folding node drives the input whose drain goes to VSS, so the mirrored side pulls GNP down
 * when the node rises. At balance the doubled mirror sinks exactly the P_u load.
 xbnpt BNPT VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
-xbnpr BNPM NREF BNPT BNPT sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ weak inversion at 5 uA, works with inputs near 0.2 V
-xbnpf VSS FOLDP BNPT BNPT sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matches xbnpr
-xbnpd BNPM BNPM VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2u for booster output resistance
-xbnpm GNP BNPM VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ twice the diode
+xbnpr BNPM NREF BNPT BNPT sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion at 5 uA, short and narrow to keep the folding node light
+xbnpf VSS FOLDP BNPT BNPT sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xbnpr
+xbnpd BNPM BNPM VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, so the mirror pole sits near 1 GHz, far above the booster crossover
+xbnpm GNP BNPM VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u $ twice the diode
 xbnpl GNP VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
 
 * NMOS cascode booster, OUTN side
 xbnnt BNNT VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
-xbnnr BNNM NREF BNNT BNNT sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as xbnpr
-xbnnf VSS FOLDN BNNT BNNT sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as xbnpr
-xbnnd BNNM BNNM VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xbnpd
-xbnnm GNN BNNM VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ twice the diode
+xbnnr BNNM NREF BNNT BNNT sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xbnpr
+xbnnf VSS FOLDN BNNT BNNT sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xbnpr
+xbnnd BNNM BNNM VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xbnpd
+xbnnm GNN BNNM VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u $ twice the diode
 xbnnl GNN VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
 
 * PMOS cascode booster, OUTP side
 * The input pair runs in strong inversion and the PMOS diode in weak inversion, so the pair's
 * sources stay a saturation voltage below the diode with inputs 0.2 V under VDD.
-xbppt BPPT VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
-xbppr BPPM PREF BPPT VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ narrow and long for a large VGS
-xbppf VDD SRCP BPPT VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xbppr
-xbppd BPPM BPPM VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ wide for a small VSG
-xbppm GPP BPPM VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ twice the diode
-xbppl GPP VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+xbppt BPPT VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ 3 N_u, 30 uA, puts the crossover above the main loops
+xbppr BPPM PREF BPPT VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow and long for a large VGS, small on the source node
+xbppf VDD SRCP BPPT VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xbppr
+xbppd BPPM BPPM VDD VDD sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ wide for a small VSG, short so the mirror pole stays far above the crossover
+xbppm GPP BPPM VDD VDD sg13_lv_pmos w=16u l=0.25u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ twice the diode
+xbppl GPP VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ 3 N_u, 30 uA
 
 * PMOS cascode booster, OUTN side
-xbpnt BPNT VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
-xbpnr BPNM PREF BPNT VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xbppr
-xbpnf VDD SRCN BPNT VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xbppr
-xbpnd BPNM BPNM VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as xbppd
-xbpnm GPN BPNM VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ twice the diode
-xbpnl GPN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+xbpnt BPNT VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ as xbppt
+xbpnr BPNM PREF BPNT VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xbppr
+xbpnf VDD SRCN BPNT VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xbppr
+xbpnd BPNM BPNM VDD VDD sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as xbppd
+xbpnm GPN BPNM VDD VDD sg13_lv_pmos w=16u l=0.25u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ twice the diode
+xbpnl GPN VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ as xbppl
 
 .ends hq_ota

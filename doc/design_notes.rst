@@ -35,6 +35,51 @@ Output common mode 15 to 20 mV above VCM
    of the offset but not all of it. CMC now sits 5.3 mV above VBN at tt, 9.5 mV at ss_hot and 4.8 mV at ff_cold,
    the gain is 70.7 dB at tt and 63.3 dB at ss_hot, and the start-up row reads 10.6 mV at worst (ss_hot).
 
+Gain-boost loops with 24 degrees of phase margin
+   With every booster loop broken at its booster's input gate (``loop`` bench), the first NMOS boosters read
+   23.6 to 23.9 deg at 131 MHz at tt and the PMOS boosters 64.1 to 64.5 deg at 74 MHz. Cause: the NMOS booster's
+   2/2 um and 4/2 um mirror put a pole near 100 MHz at BNPM, right at the crossover, and the PMOS booster's
+   16/0.5 um and 32/0.5 um mirror one near 90 MHz. Fix: both mirrors shortened (NMOS 0.5/0.5 and 1/0.5 um, PMOS
+   8/0.25 and 16/0.25 um, the same VSG), the NMOS booster's input pair at 4/0.25 um, which takes about 40 fF off
+   each folding node, the PMOS booster's input pair at 1/0.5 um, and 30 uA instead of 10 uA in the PMOS boosters,
+   which lifts their crossover to the main loops'. The table gives the schematic's figures (``signoff sim
+   signoff/hutquad.toml loop ota --corner tt,ss_hot,ss_cold,ff_cold --samples 0``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - NMOS boosters
+        - PMOS boosters
+        - main loops' crossover
+        - OTA gain
+      * - tt
+        - 72.1 deg, 201 MHz
+        - 84.6 deg, 171 MHz
+        - 84 to 144 MHz
+        - 67.3 dB
+      * - ss_hot
+        - 75.0 deg, 149 MHz
+        - 90.9 deg, 115 MHz
+        - 66 to 110 MHz
+        - 60.3 dB
+      * - ss_cold
+        - 70.7 deg, 231 MHz
+        - 84.5 deg, 198 MHz
+        - 108 to 208 MHz
+        - 69.9 dB
+      * - ff_cold
+        - 70.4 deg, 243 MHz
+        - 81.9 deg, 215 MHz
+        - 103 to 177 MHz
+        - 71.1 dB
+
+   Every booster now crosses over above the main loops, except the PMOS boosters at ss_cold, whose 198 MHz lies
+   just under the 208 MHz of OTA1's differential loop in phi1. The gain fell by 3.4 dB at tt and 3.0 dB at
+   ss_hot, because the shorter mirrors and the larger PMOS booster current lower the boosters' own gain. The main
+   loops' phase margin rose from 78.3 to 87.7 deg at worst (ff_cold), as the ringing boosters had taken phase from
+   them.
+
 Bias generator
 --------------
 
