@@ -27,6 +27,13 @@ run: venv
 	$(PY) -m measure.plot_step $(STEP_RUN) doc/step_tt.png
 	cat $(STEP_RUN)/table.md
 
+# Drawn core's GDS from its klayout.db script, built before the sign-off
+.PHONY: gds
+gds:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hq_otacm.py
+
+check: gds
+
 # Build, tests, then the sign-off on every configuration
 check: venv test
 	@for config in $(CONFIGS); do \
@@ -35,6 +42,19 @@ check: venv test
 	done
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
+
+# Capacitor mismatch Monte Carlo of the difference equation, recorded in runs/montecarlo.txt
+.PHONY: montecarlo full-scale crossings
+montecarlo: venv
+	$(PY) -m measure.montecarlo --output runs/montecarlo.txt
+
+# Full-scale step at ss_cold and ss_hot against the 0.3 V step, recorded in runs/full_scale.txt
+full-scale: venv
+	$(PY) runs/full_scale.py
+
+# Each block's shortest bench at the crossings of the ranges, tabled in doc/crossings.rst
+crossings: venv
+	$(PY) runs/crossings.py
 
 clean:
 	rm -rf build $(VENV)

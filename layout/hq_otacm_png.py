@@ -1,0 +1,33 @@
+# hq_otacm layout picture
+
+import os
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "gds", "hq_otacm.gds")
+PNG = os.environ.get("HQ_OTACM_PNG", os.path.join(ROOT, "doc", "hq_otacm_layout.png"))
+LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+# layers shown, the rest hidden to keep the picture readable
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (31, 0), (36, 0), (30, 2)}
+
+view = pya.LayoutView()
+view.load_layout(GDS, True)
+view.load_layer_props(LYP)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.max_hier()
+
+# hide every layer that is not listed
+layers = view.begin_layers()
+while not layers.at_end():
+    props = layers.current()
+    props.visible = (props.source_layer, props.source_datatype) in SHOWN
+    view.set_layer_properties(layers, props)
+    layers.next()
+
+view.zoom_fit()
+view.save_image(PNG, 900, 900)
+print("wrote %s, %d bytes" % (PNG, os.path.getsize(PNG)))
