@@ -134,9 +134,59 @@ Whole-filter run time
    PSP model evaluation of about 350 transistors takes nearly all of it, and the settling after each phase edge
    sets the time step. In earlier runs neither KLU, a looser trtol nor trapezoidal integration shortened it, and
    a looser reltol did not change the number of time points while the bench's delay lines were in (see below).
-   None of these was tried again after the delay lines went. The aim stays open. The first whole CI run
-   (``.ci/run`` on a clean clone) took 59 minutes of wall time and 414 minutes of CPU time on eight cores, against
-   the 30 minutes that CI aims at.
+   None of these was tried again after the delay lines went. The first whole CI run (``.ci/run`` on a clean
+   clone) took 59 minutes of wall time and 414 minutes of CPU time on eight cores, against the 30 minutes that CI
+   aims at.
+
+Step run brought to 25,000 time points
+   Of the 68,338 points of the first cut's step run at tt, 93% fall in the 20 ns after each clock edge
+   (phi1 starting with the sampler's kick on VO2, phi2 starting with the charge transfer), and about 50 a cycle
+   are set by the largest time step of 1 ns (the ``.tran`` step) in the quiet rest of each cycle. The truncation
+   error control, not one node, sets the step: in a 24-cycle piece of the deck at reltol 1e-3 the bench sampler
+   cost about 15% of the points, the 1 ns largest step about 10%, and the redesigned boosters, which no longer
+   ring, changed the count by less than 0.1%. Softer edges of the sampler's delay stages changed it by 3%.
+   The step deck now runs at reltol 1e-3 with a largest step of 5 ns. Its figures were judged against a reference
+   of the same deck (schematic, redesigned boosters, tt) at reltol 1e-5, where gear and trapezoidal integration
+   agree within 0.0001%. The wall times are for runs sharing eight cores with eight to twelve others.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run
+        - time points
+        - err_pct
+        - f0
+        - wall time
+      * - gear, reltol 1e-5, largest step 1 ns (reference)
+        - 142,935
+        - 0.12882%
+        - 499.768 kHz
+        - 2997 s
+      * - trapezoidal, reltol 1e-5, largest step 1 ns (reference)
+        - 105,026
+        - 0.12893%
+        - 499.768 kHz
+        - 2664 s
+      * - gear, reltol 1e-4, largest step 1 ns (the first cut's setting)
+        - 68,283
+        - 0.12836%
+        - 499.766 kHz
+        - 1501 s
+      * - gear, reltol 3e-4, largest step 5 ns
+        - 44,585
+        - 0.12758%
+        - 499.762 kHz
+        - 1186 s
+      * - gear, reltol 1e-3, largest step 5 ns (chosen)
+        - 24,506
+        - 0.12447%
+        - 499.742 kHz
+        - 1384 s
+
+   The chosen setting reads err_pct 0.0044% and f0 0.026 kHz below the reference. With the drawn core's
+   extraction in place the same deck took 24,321 points at tt and read 0.1216% (``signoff sim
+   signoff/hutquad.toml step --corner tt --samples 0``). The err_pct of the first cut, 0.0745%, is not comparable:
+   the redesigned boosters cost 3.4 dB of OTA gain at tt.
 
 20 MHz step error at ss, -40 C
    The 20 MHz stretch row reads 7.57% at ss_cold, 1.47% at tt, 1.10% at ss_hot and 0.21% at ff_cold (CI's run).

@@ -100,3 +100,29 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - clk bench (project row smp_lead, 4.88 ns at ff_cold); step and sfdr benches, which read an ideal sample of
        the output taken 2 ns after SMP falls, with the 1 pF sampler still loading it
      - covered (schematic); the datasheet that states the 2 ns is not written yet
+
+Review of the first cut
+-----------------------
+
+The first cut's cells, benches and measurements were read again with short simulations, and the step bench was
+rerun at tt with its waveforms read. An independent implementation of the difference equation read 0.089% where
+the bench read 0.075%, with f0 499.8 kHz, Q 0.707 and a DC gain of -0.9996.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - FC1
+     - A voltage break at the NMOS booster's input (OTA1, phi2 static bench) read 24.1 deg of phase margin at
+       131 MHz at tt, 21.7 deg at ff_cold and 28.2 deg at ss_hot, with the crossover on the main loops'. The loop
+       bench broke no booster loop, and extraction adds capacitance at FOLDP and GNP.
+     - high
+     - mirrors of both boosters shortened, smaller booster input pairs, 30 uA in the PMOS boosters
+     - every booster loop broken in the loop bench (project row boost_pm, at least 60 deg at every corner)
+     - covered (schematic): 70.4 deg at worst, ff_cold
