@@ -49,11 +49,11 @@ montecarlo: venv
 	$(PY) -m measure.montecarlo --output runs/montecarlo.txt
 
 # Full-scale step at ss_cold and ss_hot against the 0.3 V step, recorded in runs/full_scale.txt
-full-scale: venv
+full-scale: venv gds
 	$(PY) runs/full_scale.py
 
 # Each block's shortest bench at the crossings of the ranges, tabled in doc/crossings.rst
-crossings: venv
+crossings: venv gds
 	$(PY) runs/crossings.py
 
 clean:

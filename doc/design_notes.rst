@@ -114,6 +114,15 @@ Gap and early lead spread too widely
 Slow phase edges
    The first drivers gave 0.66 ns edges at tt. Fix: wider final stages, 0.475 ns at ss_hot into 1.5 pF.
 
+Idle current at ff, 125 C
+   With PD high and CLK running the clock generator draws 2.18 uA at ff, 125 C and 1.08 V (``clk`` bench,
+   ``idle_ua``, a crossing of the ranges), and 2.61 uA at 1.32 V, against 1 uA. The operating point alone gives the
+   same current, so it is the subthreshold leakage of the devices that are off in power-down, 1.50 uA of it in the
+   six phase output stages sized for 0.6 ns edges into 1.5 pF. Three attempts gated the drivers' supply rails with
+   PD: an 80 um header with a 40 um footer read 0.66 uA but 0.83 ns edges at ss_hot, a 160 um header with a 64 um
+   footer 0.89 uA and 0.62 ns, and the same with 15 pF of decoupling on each gated rail 0.84 uA and 0.68 ns.
+   None met both rows, so the cell is unchanged and the project row ``clk_idle_ff_hot`` stays open at 2.18 uA.
+
 Benches
 -------
 
@@ -242,3 +251,31 @@ Whole-filter operating point failed at ss, -40 C
 Start-up bench measured nothing
    ``.meas`` expressions with ``par()`` need vectors that the bench's ``.save`` list left out. Fix: the bench
    reads the output common mode at the last time point in its control block.
+
+Corners, crossings and mismatch
+-------------------------------
+
+Capacitor mismatch of the difference equation
+   ``make montecarlo`` draws every capacitor of both integrators 10,000 times with the kit's cap_cmim sigma
+   (1% / sqrt(area in um2) for each instance, from the kit's mismatch library) and runs each half's own difference
+   equation, with ideal OTAs. Every draw meets 0.5% of step error against the nominal equation: the mean is 0.057%,
+   the sigma 0.035% and the worst 0.237%. f0 reads 499.968 kHz on average with a sigma of 0.137 kHz, from 499.45
+   to 500.51 kHz (``runs/montecarlo.txt``, seed 20240).
+
+Start-up common mode at the hot crossings
+   ``make crossings`` read the start-up row at 31.8 mV at ss, 125 C with bcs passives and 20.002 mV at ff, 125 C
+   and 1.08 V, against 20 mV, on the first cut's schematic (``doc/crossings.rst``). Rerun on the redesigned
+   boosters with the drawn core, the same cases read 36.4 mV and 23.7 mV, with the OTA's CMC 30.8 and 20.3 mV from
+   VBN. Cause: the CMC offset of the OTA, which is largest where the bias generator's resistor-set cascode voltage
+   is lowest (0.173 V of drain voltage on the PMOS unit against 0.200 V at ss_cold) and the die is hot. It is not
+   mended yet, because a change in hq_bias moves the balance of the 17-unit tail at every corner.
+
+Full-scale step
+   ``make full-scale`` steps the input from -0.35 V to +0.35 V differential about VCM, the whole 0.7 Vppd full scale,
+   at ss_cold and ss_hot (``runs/full_scale.txt``). On the redesigned boosters with the drawn core the step error
+   reads 1.15% at ss_cold and 0.93% at ss_hot, and VO1 reaches 232 and 244 mV from mid-supply, VO2 260 and 263 mV,
+   phase-edge kicks included. On the first cut the same step read 1.20% and 1.07%, where the 0.3 V step read 0.085%
+   and 0.197%. The full-scale step shows the gain that the review found at outputs near VCM +- 0.2 V, and more:
+   1.07% behaves like about 49 dB of gain in the finite-gain recursion, where 56.2 dB predicts 0.46%. The OTA is not
+   mended yet, so the case stays open.
+

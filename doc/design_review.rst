@@ -28,7 +28,7 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - CI1 = CI2 = 2 pF and at least 66 dB at tt
      - the step_err_mm row (six samples at tt); a Monte Carlo of the difference equation with the kit's capacitor
        sigma as a make target
-     - open: the make target is not written yet
+     - covered: ``make montecarlo``, 10,000 draws, every one within 0.5% (0.237% worst), f0 sigma 0.14 kHz
    * - DR3
      - Planting CR2 on swapped phases only scales and advances the sampled output, so the fit still reads 500 kHz,
        and the fit cannot see a one-sample lead.
@@ -48,7 +48,8 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - medium
      - transients end about 40 cycles after the step; the 20 MHz run keeps the cycle count
      - wall time of one step run at tt and of the first whole CI, in the design notes
-     - covered: a step run takes about 8 minutes of one core and the whole CI 59 minutes, over both aims
+     - covered: a step run at tt takes 24,321 time points with the drawn core (68,338 at first); the whole CI's
+       wall time is in the design notes
    * - DR6
      - A minimum-length transmission gate is off from about 0.40 to 0.67 V at ss, -40 C and 1.08 V.
      - high
@@ -73,8 +74,8 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - A 0.8 Vppd step takes VO1 beyond the +-0.2 V for which the cascodes are sized at ss, -40 C and 1.08 V.
      - medium
      - input full scale 0.7 Vppd
-     - full-scale step at ss_cold as a make target
-     - open: the make target is not written yet
+     - full-scale step at ss_cold and ss_hot as a make target (``make full-scale``)
+     - open: the 0.7 V step about VCM reads 1.15% at ss_cold and 0.93% at ss_hot, against 1% at the corners
    * - DR10
      - Holding CMC with a source in the static benches sets the output common mode only to about +-50 mV and
        shorts the loop being measured.
@@ -126,3 +127,18 @@ the bench read 0.075%, with f0 499.8 kHz, Q 0.707 and a DC gain of -0.9996.
      - mirrors of both boosters shortened, smaller booster input pairs, 30 uA in the PMOS boosters
      - every booster loop broken in the loop bench (project row boost_pm, at least 60 deg at every corner)
      - covered (schematic): 70.4 deg at worst, ff_cold
+   * - FC2
+     - One 10 MHz step run took 68,338 time points for 67 cycles, about 8 minutes of one core, and CI 59 minutes
+       on eight cores before the drawn core, the model's bench and the planted faults add runs.
+     - high
+     - the step and SFDR decks run at reltol 1e-3 with a 5 ns largest step, judged against a reference at reltol
+       1e-5
+     - the run-cost study in the design notes (24,506 points, err_pct 0.0044% and f0 0.026 kHz from the
+       reference); CI's wall time in the design notes
+     - covered (schematic, then 24,321 points with the drawn core)
+   * - FC3
+     - The OTA gain with its outputs held at VCM +- 0.2 V read 56.2 dB at ss_hot against the plan's 60 dB.
+     - medium
+     - none yet
+     - ``make full-scale``
+     - open: the full-scale step reads 1.15% at ss_cold and 0.93% at ss_hot

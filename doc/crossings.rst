@@ -1,0 +1,568 @@
+Crossings of the ranges
+=======================
+
+The sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The specification's ranges also allow the crossings below, and each block's shortest bench is run once at each of them, outside CI. Every figure in this page comes from ``signoff sim`` of the configuration ``runs/crossings.toml``, which includes the sign-off configuration and adds the crossing corners. The table of netlists below says which blocks each bench simulated from their schematics, with junction areas and estimated wire loads, and the rest come from their extracted layout. The runs below were made by ``runs/crossings.py``, which ``make crossings`` calls, on commit 23edc40, with the output extremes added to the step bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process, supply, temperature, passives
+     - corner and settings
+   * - slow_cold
+     - ss, 1.08 V, -40 C, wcs passives (the sign-off corner)
+     - ``ss_cold``
+   * - fast_hot_low
+     - ff, 1.08 V, 125 C, bcs passives
+     - ``ff_cold`` ``--at vdd=1.08`` ``--at temp=125``
+   * - ss_bcs_cold
+     - ss, 1.08 V, -40 C, bcs passives
+     - ``ss_bcs_cold``
+   * - ss_bcs_hot
+     - ss, 1.08 V, 125 C, bcs passives
+     - ``ss_bcs_hot``
+   * - ff_wcs_cold
+     - ff, 1.32 V, -40 C, wcs passives
+     - ``ff_wcs_cold``
+   * - ff_wcs_hot
+     - ff, 1.32 V, 125 C, wcs passives
+     - ``ff_wcs_hot``
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - block
+     - netlists
+   * - step
+     - whole filter
+     - Schematic of hq_tg, hq_bias, hq_clkgen, hq_otacm, hq_nsw
+   * - startup
+     - whole filter
+     - Schematic of hq_bias, hq_clkgen, hq_otacm, hq_tg, hq_nsw
+   * - loop
+     - OTA core
+     - Schematic of hq_bias, hq_otacm, hq_tg, hq_nsw
+   * - ota
+     - OTA core
+     - Schematic of hq_bias, hq_otacm, hq_tg, hq_nsw
+   * - clk
+     - clock generator
+     - Schematic of hq_clkgen
+   * - sw
+     - switches
+     - Schematic of hq_tg, hq_nsw
+   * - bias
+     - bias generator
+     - Schematic of hq_bias
+
+Results
+-------
+
+Each figure is the worst of its run. A row that the configuration restricts to named corners is judged here as well and is marked in the source column. The step runs once for each crossing, at 10 MHz with the input common mode at VCM, so its 20 MHz and input common-mode rows are not run. Mismatch rows are left out (``--samples 0``). The run that made a figure is the one of its bench and crossing in the list of runs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - row
+     - source
+     - limit
+     - slow_cold
+     - fast_hot_low
+     - ss_bcs_cold
+     - ss_bcs_hot
+     - ff_wcs_cold
+     - ff_wcs_hot
+   * - step
+     - step_err_tt
+     - specification, holds at tt only
+     - at most 0.5 %
+     - 0.0847572
+     - 0.237957
+     - 0.0596071
+     - 0.19114
+     - 0.0637042
+     - 0.195711
+   * - step
+     - step_err
+     - specification
+     - at most 1 %
+     - 0.0847572
+     - 0.237957
+     - 0.0596071
+     - 0.19114
+     - 0.0637042
+     - 0.195711
+   * - step
+     - f0
+     - specification
+     - at least 485, at most 515 kHz
+     - 499.45
+     - 500.116
+     - 499.622
+     - 499.961
+     - 499.682
+     - 500.002
+   * - step
+     - power
+     - specification, holds at tt only
+     - at most 2.5 mW
+     - 1.11193
+     - 1.22808
+     - 1.13664
+     - 1.20242
+     - 1.46381
+     - 1.49927
+   * - startup
+     - startup
+     - specification
+     - at most 20 mV
+     - 0.805304
+     - 20.0022 (missed on the schematic)
+     - 5.79699
+     - 31.816 (missed on the schematic)
+     - 0.951214
+     - 1.54691
+   * - loop
+     - ota_pm
+     - specification
+     - at least 60 deg
+     - 87.8145
+     - 76.7078
+     - 84.8921
+     - 79.5835
+     - 78.8681
+     - 77.0789
+   * - ota
+     - ota_gain
+     - specification, holds at ss_hot only
+     - at least 55 dB
+     - 72.9463
+     - 62.4802
+     - 70.9699
+     - 61.1475
+     - 76.0673
+     - 68.165
+   * - clk
+     - clk_nonoverlap_min
+     - project
+     - at least 1 ns
+     - 2.5483
+     - 1.7275
+     - 2.3018
+     - 2.1705
+     - 1.701
+     - 1.743
+   * - clk
+     - clk_nonoverlap_max
+     - project
+     - at most 3 ns
+     - 2.5517
+     - 1.7302
+     - 2.3052
+     - 2.1751
+     - 1.704
+     - 1.746
+   * - clk
+     - clk_early_min
+     - project
+     - at least 0.3 ns
+     - 0.68
+     - 0.547
+     - 0.5658
+     - 0.5487
+     - 0.609
+     - 0.613
+   * - clk
+     - clk_early_max
+     - project
+     - at most 1 ns
+     - 0.6806
+     - 0.548
+     - 0.567
+     - 0.5493
+     - 0.61
+     - 0.614
+   * - clk
+     - smp_lead
+     - project
+     - at least 3 ns
+     - 7.5508
+     - 8.7365
+     - 7.402
+     - 10.4226
+     - 5.024
+     - 7.346
+   * - clk
+     - smp_after_p1
+     - project
+     - at least 0 ns
+     - 0.4756
+     - 0.2908
+     - 0.475
+     - 0.4719
+     - 0.189
+     - 0.2048
+   * - clk
+     - clk_early_rise
+     - project
+     - at least 0 ns
+     - 1.9263
+     - 1.2625
+     - 1.786
+     - 1.6868
+     - 1.168
+     - 1.21
+   * - clk
+     - clk_usable
+     - project
+     - at least 41 ns
+     - 44.4587
+     - 45.4177
+     - 44.819
+     - 44.925
+     - 45.474
+     - 45.3948
+   * - clk
+     - clk_edge
+     - project
+     - at most 0.6 ns
+     - 0.429272
+     - 0.340093
+     - 0.428939
+     - 0.474532
+     - 0.209361
+     - 0.262909
+   * - clk
+     - clk_skew
+     - project
+     - at most 0.2 ns
+     - 0.142
+     - 0.105
+     - 0.142
+     - 0.146
+     - 0.065
+     - 0.078
+   * - clk
+     - clk_idle
+     - project
+     - at most 1 uA
+     - 0.00097361
+     - 2.17701 (missed on the schematic)
+     - 0.000973611
+     - 0.0816395
+     - 0.0358294
+     - 2.61235 (missed on the schematic)
+   * - clk
+     - clk_usable_20mhz
+     - project, stretch
+     - at least 18 ns
+     - 20.4587
+     - 21.4177
+     - 20.8191
+     - 20.9249
+     - 21.4744
+     - 21.3947
+   * - sw
+     - sw_ron
+     - project
+     - at most 2000 ohm
+     - 1091.89
+     - 330.666
+     - 1091.89
+     - 612.976
+     - 198.852
+     - 226.345
+   * - sw
+     - sw_nsw_ron
+     - project
+     - at most 1000 ohm
+     - 311.822
+     - 310.987
+     - 311.822
+     - 404.747
+     - 136.387
+     - 215.489
+   * - bias
+     - bias_p_vds
+     - project
+     - at least 0.15 V
+     - 0.200444
+     - 0.178031
+     - 0.165718
+     - 0.172931
+     - 0.214617
+     - 0.222605
+   * - bias
+     - bias_n_vds
+     - project
+     - at least 0.15 V
+     - 0.218294
+     - 0.229967
+     - 0.19105
+     - 0.226554
+     - 0.241608
+     - 0.261345
+   * - bias
+     - bias_idle
+     - project
+     - at most 1 uA
+     - 2.97065e-05
+     - 0.360594
+     - 2.97061e-05
+     - 0.0430869
+     - 0.000898329
+     - 0.388247
+   * - bias
+     - bias_p_vds_max
+     - project
+     - at most 0.3 V
+     - 0.200444
+     - 0.178031
+     - 0.165718
+     - 0.172931
+     - 0.214617
+     - 0.222605
+   * - bias
+     - bias_n_vds_max
+     - project
+     - at most 0.3 V
+     - 0.218294
+     - 0.229967
+     - 0.19105
+     - 0.226554
+     - 0.241608
+     - 0.261345
+
+Misses and failed runs
+----------------------
+
+- fast_hot_low, row startup (startup bench): 20.0022 mV against at most 20 mV, missed on the schematic, at ff_cold temp=125.0 vdd=1.08; 2 values from 19.276 to 20.002, 1 outside.
+- ss_bcs_hot, row startup (startup bench): 31.816 mV against at most 20 mV, missed on the schematic, at ss_bcs_hot; 2 values from 31.521 to 31.816, 2 outside.
+- fast_hot_low, row clk_idle (clk bench): 2.17701 uA against at most 1 uA, missed on the schematic, at ff_cold temp=125.0 vdd=1.08.
+- ff_wcs_hot, row clk_idle (clk bench): 2.61235 uA against at most 1 uA, missed on the schematic, at ff_wcs_hot.
+
+Runs
+----
+
+Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - bench
+     - command
+     - exit
+     - minutes
+   * - slow_cold
+     - step
+     - ``signoff sim runs/crossings.toml step --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/step --at fclk=10e6 --at vicm=0``
+     - 0
+     - 13.8
+   * - fast_hot_low
+     - step
+     - ``signoff sim runs/crossings.toml step --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/step --at vdd=1.08 --at temp=125 --at fclk=10e6 --at vicm=0``
+     - 0
+     - 10.8
+   * - ss_bcs_cold
+     - step
+     - ``signoff sim runs/crossings.toml step --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/step --at fclk=10e6 --at vicm=0``
+     - 0
+     - 11.0
+   * - ss_bcs_hot
+     - step
+     - ``signoff sim runs/crossings.toml step --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/step --at fclk=10e6 --at vicm=0``
+     - 0
+     - 10.4
+   * - ff_wcs_cold
+     - step
+     - ``signoff sim runs/crossings.toml step --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/step --at fclk=10e6 --at vicm=0``
+     - 0
+     - 12.1
+   * - ff_wcs_hot
+     - step
+     - ``signoff sim runs/crossings.toml step --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/step --at fclk=10e6 --at vicm=0``
+     - 0
+     - 11.2
+   * - slow_cold
+     - startup
+     - ``signoff sim runs/crossings.toml startup --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/startup``
+     - 0
+     - 3.7
+   * - fast_hot_low
+     - startup
+     - ``signoff sim runs/crossings.toml startup --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/startup --at vdd=1.08 --at temp=125``
+     - 1
+     - 3.1
+   * - ss_bcs_cold
+     - startup
+     - ``signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/startup``
+     - 0
+     - 3.2
+   * - ss_bcs_hot
+     - startup
+     - ``signoff sim runs/crossings.toml startup --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/startup``
+     - 1
+     - 3.2
+   * - ff_wcs_cold
+     - startup
+     - ``signoff sim runs/crossings.toml startup --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/startup``
+     - 0
+     - 4.0
+   * - ff_wcs_hot
+     - startup
+     - ``signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/startup``
+     - 0
+     - 3.8
+   * - slow_cold
+     - loop
+     - ``signoff sim runs/crossings.toml loop --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/loop``
+     - 0
+     - 1.1
+   * - fast_hot_low
+     - loop
+     - ``signoff sim runs/crossings.toml loop --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/loop --at vdd=1.08 --at temp=125``
+     - 0
+     - 1.4
+   * - ss_bcs_cold
+     - loop
+     - ``signoff sim runs/crossings.toml loop --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/loop``
+     - 0
+     - 1.1
+   * - ss_bcs_hot
+     - loop
+     - ``signoff sim runs/crossings.toml loop --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/loop``
+     - 0
+     - 1.7
+   * - ff_wcs_cold
+     - loop
+     - ``signoff sim runs/crossings.toml loop --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/loop``
+     - 0
+     - 1.1
+   * - ff_wcs_hot
+     - loop
+     - ``signoff sim runs/crossings.toml loop --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/loop``
+     - 0
+     - 1.2
+   * - slow_cold
+     - ota
+     - ``signoff sim runs/crossings.toml ota --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/ota``
+     - 0
+     - 0.3
+   * - fast_hot_low
+     - ota
+     - ``signoff sim runs/crossings.toml ota --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/ota --at vdd=1.08 --at temp=125``
+     - 0
+     - 0.2
+   * - ss_bcs_cold
+     - ota
+     - ``signoff sim runs/crossings.toml ota --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/ota``
+     - 0
+     - 0.4
+   * - ss_bcs_hot
+     - ota
+     - ``signoff sim runs/crossings.toml ota --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/ota``
+     - 0
+     - 0.3
+   * - ff_wcs_cold
+     - ota
+     - ``signoff sim runs/crossings.toml ota --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/ota``
+     - 0
+     - 0.3
+   * - ff_wcs_hot
+     - ota
+     - ``signoff sim runs/crossings.toml ota --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/ota``
+     - 0
+     - 0.3
+   * - slow_cold
+     - clk
+     - ``signoff sim runs/crossings.toml clk --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/clk``
+     - 0
+     - 3.4
+   * - fast_hot_low
+     - clk
+     - ``signoff sim runs/crossings.toml clk --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/clk --at vdd=1.08 --at temp=125``
+     - 1
+     - 3.5
+   * - ss_bcs_cold
+     - clk
+     - ``signoff sim runs/crossings.toml clk --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/clk``
+     - 0
+     - 3.2
+   * - ss_bcs_hot
+     - clk
+     - ``signoff sim runs/crossings.toml clk --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/clk``
+     - 0
+     - 3.6
+   * - ff_wcs_cold
+     - clk
+     - ``signoff sim runs/crossings.toml clk --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/clk``
+     - 0
+     - 3.6
+   * - ff_wcs_hot
+     - clk
+     - ``signoff sim runs/crossings.toml clk --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/clk``
+     - 1
+     - 3.5
+   * - slow_cold
+     - sw
+     - ``signoff sim runs/crossings.toml sw --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/sw``
+     - 0
+     - 0.0
+   * - fast_hot_low
+     - sw
+     - ``signoff sim runs/crossings.toml sw --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/sw --at vdd=1.08 --at temp=125``
+     - 0
+     - 0.0
+   * - ss_bcs_cold
+     - sw
+     - ``signoff sim runs/crossings.toml sw --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/sw``
+     - 0
+     - 0.0
+   * - ss_bcs_hot
+     - sw
+     - ``signoff sim runs/crossings.toml sw --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/sw``
+     - 0
+     - 0.0
+   * - ff_wcs_cold
+     - sw
+     - ``signoff sim runs/crossings.toml sw --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/sw``
+     - 0
+     - 0.0
+   * - ff_wcs_hot
+     - sw
+     - ``signoff sim runs/crossings.toml sw --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/sw``
+     - 0
+     - 0.0
+   * - slow_cold
+     - bias
+     - ``signoff sim runs/crossings.toml bias --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/bias``
+     - 0
+     - 0.1
+   * - fast_hot_low
+     - bias
+     - ``signoff sim runs/crossings.toml bias --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/bias --at vdd=1.08 --at temp=125``
+     - 0
+     - 0.1
+   * - ss_bcs_cold
+     - bias
+     - ``signoff sim runs/crossings.toml bias --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/bias``
+     - 0
+     - 0.1
+   * - ss_bcs_hot
+     - bias
+     - ``signoff sim runs/crossings.toml bias --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/bias``
+     - 0
+     - 0.1
+   * - ff_wcs_cold
+     - bias
+     - ``signoff sim runs/crossings.toml bias --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/bias``
+     - 0
+     - 0.1
+   * - ff_wcs_hot
+     - bias
+     - ``signoff sim runs/crossings.toml bias --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/bias``
+     - 0
+     - 0.0
