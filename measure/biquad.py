@@ -21,8 +21,8 @@ def capacitance(width_um, length_um):
     return AREA_F_PER_UM2 * width_um * length_um + EDGE_F_PER_UM * 2 * (width_um + length_um)
 
 
-def ratios(root="."):
-    """a1 to a4 from the integrators' capacitor sizes, each half of a differential pair averaged."""
+def capacitor_sizes(root="."):
+    """{(name, half): (width_um, length_um)} of every capacitor of both integrators, CI named ci1 and ci2."""
     sizes = {}
     for stage in (1, 2):
         path = Path(root, "cells", f"hq_int{stage}.spice")
@@ -30,7 +30,15 @@ def ratios(root="."):
             raise MeasureError(f"{path}: no such schematic")
         for name, half, width, length in _CAP.findall(path.read_text()):
             key = "ci%d" % stage if name.lower() == "ci" else name.lower()
-            sizes.setdefault(key, []).append(capacitance(float(width), float(length)))
+            sizes[(key, half.lower())] = (float(width), float(length))
+    return sizes
+
+
+def ratios(root="."):
+    """a1 to a4 from the integrators' capacitor sizes, each half of a differential pair averaged."""
+    sizes = {}
+    for (key, _), size in capacitor_sizes(root).items():
+        sizes.setdefault(key, []).append(capacitance(*size))
     wanted = ["ci1", "ci2", "cr1", "cr2", "cr3", "cr4"]
     if any(len(sizes.get(key, [])) != 2 for key in wanted):
         raise MeasureError(f"expected a p and an n capacitor for each of {', '.join(wanted)}, found {sorted(sizes)}")

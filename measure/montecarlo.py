@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .biquad import _CAP, capacitance, coefficients, ratios, response
+from .biquad import capacitance, capacitor_sizes, coefficients, ratios, response
 from .step import evaluate
 from .waveform import MeasureError
 
@@ -29,14 +29,7 @@ NAMES = ["ci1", "cr1", "cr4", "ci2", "cr2", "cr3"]
 
 def instances(root="."):
     """{(name, half): (width_um, length_um)} of every capacitor of both integrators."""
-    sizes = {}
-    for stage in (1, 2):
-        path = Path(root, "cells", f"hq_int{stage}.spice")
-        if not path.is_file():
-            raise MeasureError(f"{path}: no such schematic")
-        for name, half, width, length in _CAP.findall(path.read_text()):
-            key = f"ci{stage}" if name.lower() == "ci" else name.lower()
-            sizes[(key, half.lower())] = (float(width), float(length))
+    sizes = capacitor_sizes(root)
     wanted = [(name, half) for name in NAMES for half in "pn"]
     missing = [f"{name}{half}" for name, half in wanted if (name, half) not in sizes]
     if missing:
