@@ -21,9 +21,8 @@ rinn inn_src inn 1k
 .tran 1n {tstop} 0 5n
 
 .control
-* Loosen the relative tolerance for this deck alone, because the time points set its run time. Against a
-* reference at reltol 1e-5 (gear and trapezoidal agreeing) the step at tt moved err_pct by 0.004% and f0 by
-* 0.03 kHz, with 24,506 points instead of 68,338 at 1e-4.
+* Loosen the relative tolerance for this deck alone, because the time points set its run time. At tt the
+* spurs, near -94 dBc, then sit 2.3 dB higher than at reltol 1e-4, with 49,037 points instead of 136,950.
 option reltol=1e-3
 run
 set wr_singlescale

@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The specification's ranges also allow the crossings below, and each block's shortest bench is run once at each of them, outside CI. Every figure in this page comes from ``signoff sim`` of the configuration ``runs/crossings.toml``, which includes the sign-off configuration and adds the crossing corners. The table of netlists below says which blocks each bench simulated from their schematics, with junction areas and estimated wire loads, and the rest come from their extracted layout. The runs below were made by ``runs/crossings.py``, which ``make crossings`` calls, on commit 23edc40, with the output extremes added to the step bench.
+The sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The specification's ranges also allow the crossings below, and each block's shortest bench is run once at each of them, outside CI. Every figure in this page comes from ``signoff sim`` of the configuration ``runs/crossings.toml``, which includes the sign-off configuration and adds the crossing corners. The table of netlists below says which blocks each bench simulated from their schematics, with junction areas and estimated wire loads, and the rest come from their extracted layout. The runs below were made by ``runs/crossings.py``, which ``make crossings`` calls, on commit 3a5ee11.
 
 .. list-table::
    :header-rows: 1
@@ -36,16 +36,16 @@ The sign-off corners pair slow transistors with low supply and worst-case passiv
      - netlists
    * - step
      - whole filter
-     - Schematic of hq_tg, hq_bias, hq_clkgen, hq_otacm, hq_nsw
+     - Schematic of hq_tg, hq_bias, hq_clkgen, hq_nsw
    * - startup
      - whole filter
-     - Schematic of hq_bias, hq_clkgen, hq_otacm, hq_tg, hq_nsw
+     - Schematic of hq_bias, hq_clkgen, hq_tg, hq_nsw
    * - loop
      - OTA core
-     - Schematic of hq_bias, hq_otacm, hq_tg, hq_nsw
+     - Schematic of hq_tg, hq_nsw, hq_bias
    * - ota
      - OTA core
-     - Schematic of hq_bias, hq_otacm, hq_tg, hq_nsw
+     - Schematic of hq_bias, hq_tg, hq_nsw
    * - clk
      - clock generator
      - Schematic of hq_clkgen
@@ -78,72 +78,82 @@ Each figure is the worst of its run. A row that the configuration restricts to n
      - step_err_tt
      - specification, holds at tt only
      - at most 0.5 %
-     - 0.0847572
-     - 0.237957
-     - 0.0596071
-     - 0.19114
-     - 0.0637042
-     - 0.195711
+     - 0.114486
+     - 0.38882
+     - 0.105736
+     - 0.464666
+     - 0.0711095
+     - 0.219303
    * - step
      - step_err
      - specification
      - at most 1 %
-     - 0.0847572
-     - 0.237957
-     - 0.0596071
-     - 0.19114
-     - 0.0637042
-     - 0.195711
+     - 0.114486
+     - 0.38882
+     - 0.105736
+     - 0.464666
+     - 0.0711095
+     - 0.219303
    * - step
      - f0
      - specification
      - at least 485, at most 515 kHz
-     - 499.45
-     - 500.116
-     - 499.622
-     - 499.961
-     - 499.682
-     - 500.002
+     - 499.393
+     - 500.044
+     - 499.433
+     - 500.04
+     - 499.627
+     - 499.883
    * - step
      - power
      - specification, holds at tt only
      - at most 2.5 mW
-     - 1.11193
-     - 1.22808
-     - 1.13664
-     - 1.20242
-     - 1.46381
-     - 1.49927
+     - 1.28706
+     - 1.43177
+     - 1.31962
+     - 1.39604
+     - 1.71608
+     - 1.75348
    * - startup
      - startup
      - specification
      - at most 20 mV
-     - 0.805304
-     - 20.0022 (missed on the schematic)
-     - 5.79699
-     - 31.816 (missed on the schematic)
-     - 0.951214
-     - 1.54691
+     - 1.75542
+     - 23.7077 (missed on the schematic)
+     - 5.42779
+     - 36.4143 (missed on the schematic)
+     - 1.27442
+     - 1.64086
    * - loop
      - ota_pm
      - specification
      - at least 60 deg
-     - 87.8145
-     - 76.7078
-     - 84.8921
-     - 79.5835
-     - 78.8681
-     - 77.0789
+     - 92.9252
+     - 87.6057
+     - 90.5762
+     - 88.1679
+     - 86.757
+     - 86.4515
+   * - loop
+     - boost_pm
+     - project
+     - at least 60 deg
+     - 65.9379
+     - 71.0842
+     - 66.4748
+     - 71.559
+     - 64.8233
+     - 68.1376
    * - ota
      - ota_gain
      - specification, holds at ss_hot only
      - at least 55 dB
-     - 72.9463
-     - 62.4802
-     - 70.9699
-     - 61.1475
-     - 76.0673
-     - 68.165
+     - 69.8648
+     - 58.8687
+     - 67.7095
+     - 57.9676
+     - 72.8727
+     - 64.5405
    * - clk
      - clk_nonoverlap_min
      - project
@@ -255,6 +265,16 @@ Each figure is the worst of its run. A row that the configuration restricts to n
      - 0.0358294
      - 2.61235 (missed on the schematic)
    * - clk
+     - clk_idle_ff_hot
+     - project, holds at ff_cold only
+     - at most 1 uA
+     - 0.101385
+     - 2.17701 (missed on the schematic)
+     - 0.101385
+     - 0.101385
+     - 2.61235 (missed on the schematic)
+     - 2.61235 (missed on the schematic)
+   * - clk
      - clk_usable_20mhz
      - project, stretch
      - at least 18 ns
@@ -338,10 +358,13 @@ Each figure is the worst of its run. A row that the configuration restricts to n
 Misses and failed runs
 ----------------------
 
-- fast_hot_low, row startup (startup bench): 20.0022 mV against at most 20 mV, missed on the schematic, at ff_cold temp=125.0 vdd=1.08; 2 values from 19.276 to 20.002, 1 outside.
-- ss_bcs_hot, row startup (startup bench): 31.816 mV against at most 20 mV, missed on the schematic, at ss_bcs_hot; 2 values from 31.521 to 31.816, 2 outside.
+- fast_hot_low, row startup (startup bench): 23.7077 mV against at most 20 mV, missed on the schematic, at ff_cold temp=125.0 vdd=1.08; 2 values from 23.565 to 23.708, 2 outside.
+- ss_bcs_hot, row startup (startup bench): 36.4143 mV against at most 20 mV, missed on the schematic, at ss_bcs_hot; 2 values from 35.386 to 36.414, 2 outside.
 - fast_hot_low, row clk_idle (clk bench): 2.17701 uA against at most 1 uA, missed on the schematic, at ff_cold temp=125.0 vdd=1.08.
 - ff_wcs_hot, row clk_idle (clk bench): 2.61235 uA against at most 1 uA, missed on the schematic, at ff_wcs_hot.
+- fast_hot_low, row clk_idle_ff_hot (clk bench): 2.17701 uA against at most 1 uA, missed on the schematic, at ff_cold temp=125.0 vdd=1.08. The row holds at ff_cold only, so it does not bind here.
+- ff_wcs_cold, row clk_idle_ff_hot (clk bench): 2.61235 uA against at most 1 uA, missed on the schematic, at ff_wcs_cold temp=125 vdd=1.32; 2 values from 2.177 to 2.6124, 2 outside. The row holds at ff_cold only, so it does not bind here.
+- ff_wcs_hot, row clk_idle_ff_hot (clk bench): 2.61235 uA against at most 1 uA, missed on the schematic, at ff_wcs_hot temp=125 vdd=1.32; 2 values from 2.177 to 2.6124, 2 outside. The row holds at ff_cold only, so it does not bind here.
 
 Runs
 ----
@@ -360,102 +383,102 @@ Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/
      - step
      - ``signoff sim runs/crossings.toml step --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/step --at fclk=10e6 --at vicm=0``
      - 0
-     - 13.8
+     - 12.7
    * - fast_hot_low
      - step
      - ``signoff sim runs/crossings.toml step --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/step --at vdd=1.08 --at temp=125 --at fclk=10e6 --at vicm=0``
      - 0
-     - 10.8
+     - 12.1
    * - ss_bcs_cold
      - step
      - ``signoff sim runs/crossings.toml step --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/step --at fclk=10e6 --at vicm=0``
      - 0
-     - 11.0
+     - 12.6
    * - ss_bcs_hot
      - step
      - ``signoff sim runs/crossings.toml step --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/step --at fclk=10e6 --at vicm=0``
      - 0
-     - 10.4
+     - 9.6
    * - ff_wcs_cold
      - step
      - ``signoff sim runs/crossings.toml step --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/step --at fclk=10e6 --at vicm=0``
      - 0
-     - 12.1
+     - 13.1
    * - ff_wcs_hot
      - step
      - ``signoff sim runs/crossings.toml step --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/step --at fclk=10e6 --at vicm=0``
      - 0
-     - 11.2
+     - 12.1
    * - slow_cold
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/startup``
      - 0
-     - 3.7
+     - 13.6
    * - fast_hot_low
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/startup --at vdd=1.08 --at temp=125``
      - 1
-     - 3.1
+     - 12.8
    * - ss_bcs_cold
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/startup``
      - 0
-     - 3.2
+     - 13.8
    * - ss_bcs_hot
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/startup``
      - 1
-     - 3.2
+     - 11.1
    * - ff_wcs_cold
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/startup``
      - 0
-     - 4.0
+     - 13.9
    * - ff_wcs_hot
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/startup``
      - 0
-     - 3.8
+     - 11.6
    * - slow_cold
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/loop``
      - 0
-     - 1.1
+     - 8.6
    * - fast_hot_low
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/loop --at vdd=1.08 --at temp=125``
      - 0
-     - 1.4
+     - 19.8
    * - ss_bcs_cold
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/loop``
      - 0
-     - 1.1
+     - 7.5
    * - ss_bcs_hot
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/loop``
      - 0
-     - 1.7
+     - 9.1
    * - ff_wcs_cold
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/loop``
      - 0
-     - 1.1
+     - 8.2
    * - ff_wcs_hot
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/loop``
      - 0
-     - 1.2
+     - 7.1
    * - slow_cold
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/ota``
      - 0
-     - 0.3
+     - 0.7
    * - fast_hot_low
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/ota --at vdd=1.08 --at temp=125``
      - 0
-     - 0.2
+     - 0.9
    * - ss_bcs_cold
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/ota``
@@ -465,52 +488,52 @@ Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/ota``
      - 0
-     - 0.3
+     - 0.5
    * - ff_wcs_cold
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/ota``
      - 0
-     - 0.3
+     - 0.4
    * - ff_wcs_hot
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/ota``
      - 0
-     - 0.3
+     - 0.7
    * - slow_cold
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/clk``
      - 0
-     - 3.4
+     - 8.8
    * - fast_hot_low
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/clk --at vdd=1.08 --at temp=125``
      - 1
-     - 3.5
+     - 4.0
    * - ss_bcs_cold
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/clk``
      - 0
-     - 3.2
+     - 9.6
    * - ss_bcs_hot
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/clk``
      - 0
-     - 3.6
+     - 9.7
    * - ff_wcs_cold
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/clk``
-     - 0
-     - 3.6
+     - 1
+     - 9.1
    * - ff_wcs_hot
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/clk``
      - 1
-     - 3.5
+     - 10.1
    * - slow_cold
      - sw
      - ``signoff sim runs/crossings.toml sw --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/sw``
      - 0
-     - 0.0
+     - 0.1
    * - fast_hot_low
      - sw
      - ``signoff sim runs/crossings.toml sw --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/sw --at vdd=1.08 --at temp=125``
@@ -565,4 +588,4 @@ Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/bias``
      - 0
-     - 0.0
+     - 0.1

@@ -197,6 +197,17 @@ Step run brought to 25,000 time points
    signoff/hutquad.toml step --corner tt --samples 0``). The err_pct of the first cut, 0.0745%, is not comparable:
    the redesigned boosters cost 3.4 dB of OTA gain at tt.
 
+   The SFDR deck got the same setting. With the drawn core at tt it read 93.9 dB with 49,037 points and about
+   27 minutes of wall time (``signoff sim signoff/hutquad.toml sfdr --corner tt --samples 0``), and the same deck at
+   reltol 1e-4 and a 1 ns largest step read 96.2 dB with 136,950 points in 56 minutes. The largest spur, near
+   -94 dBc, is partly numerical noise, and the looser tolerance raises it by 2.3 dB, 34 dB clear of the 60 dB row.
+   No reference at reltol 1e-5 was run for this deck.
+
+   The whole CI (``.ci/run`` on a clean clone of commit 3a5ee11, with the drawn core's extraction, the new loop
+   bench and both planted faults) took 85 minutes of wall time on eight cores, while three crossings runs shared
+   them. The longest benches were the SFDR runs, 28 to 30 minutes each with ten to eleven runs on eight cores.
+   The aim of 30 minutes is not met yet, and on two cores the same work would approach the 120-minute limit.
+
 20 MHz step error at ss, -40 C
    The 20 MHz stretch row reads 7.57% at ss_cold, 1.47% at tt, 1.10% at ss_hot and 0.21% at ff_cold (CI's run).
    Its cause has not been analysed yet. The row is a stretch row, printed by CI and gating nothing.

@@ -5,7 +5,8 @@ cap_cmim). It has f0 = 500 kHz, Q = 0.707 and 0 dB DC gain (inverting) at a 10 M
 buck controller's current-sense signal ahead of the controller's ADC. Its two OTAs are single-stage, gain-boosted,
 fully differential folded cascodes with PMOS input pairs, compensated only by their load (the integrating,
 sampling and common-mode feedback capacitors), with no Miller capacitor anywhere, so each half phase settles at
-10 MHz.
+10 MHz. The OTA with its common-mode feedback, hq_otacm, is drawn by a klayout.db script, and its C-only
+extraction is what every filter bench simulates.
 
 ```
              phi2, delay-free         phi1 sample / phi2 dump (delayed)
@@ -23,40 +24,51 @@ P2E; the two CR1 input plates are joined to each other in phi1, so the filter pa
 
 ## Results
 
-This is the first cut at schematic level. Every figure comes from the schematic, with junction areas and
-estimated wire loads, and none yet from an extracted layout or from the model, which are not built. Every figure
-below was made by CI's `signoff run signoff/hutquad.toml` (`.ci/run` on a clean clone of commit 91e1b49, 59
-minutes on eight cores), which ended SIGNOFF OPEN with every row met but the five that have no bench yet. The
-corners are tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+The OTA core hq_otacm is drawn, and every filter bench simulates its C-only extraction. The other blocks (switches,
+bias and clock generators, the integrators' capacitors and wiring) stay schematic, with junction areas and
+estimated wire loads between the blocks. signoff labels a row "met on the schematic" while any block of its bench is
+schematic, so every figure below marked "extracted core" comes from the extracted hq_otacm inside otherwise
+schematic benches. The model and the controller are not built yet. Every figure was made by CI's `signoff run`
+(`.ci/run` on a clean clone of commit 3a5ee11, 85 minutes of wall time on eight cores with three crossings runs
+sharing them), which ended SIGNOFF PASS for hq_otacm and SIGNOFF OPEN for hutquad, with every failed row on the
+pending list. The corners are tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold
+(1.32 V, -40 C).
 
 | row | limit | value | corner | source |
 |---|---|---|---|---|
-| step_err_tt, step error against the difference equation | at most 0.5% | 0.075% | tt | schematic |
-| step_err, step error at every corner | at most 1% | 0.197% worst (0.028% at ff_cold) | ss_hot | schematic |
-| step_err_mm, six mismatch samples | at most 0.5% | 0.146% worst | tt | schematic |
-| f0 from a second-order fit | 485 to 515 kHz | 499.45 to 499.89 kHz | all four | schematic |
-| power while filtering | at most 2.5 mW | 1.31 mW | tt | schematic |
-| ota_gain, OTA DC gain under its load | at least 55 dB | 63.3 dB | ss_hot | schematic |
-| ota_pm, all eight loops | at least 60 deg | 78.3 deg worst | ff_cold | schematic |
-| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | 84.3 dB worst (96.3 dB at best) | ff_cold | schematic |
-| sfdr_mm, six mismatch samples | at least 60 dB | 94.5 dB worst | tt | schematic |
-| startup, output common mode after power-up | at most 20 mV | 10.6 mV worst | ss_hot | schematic |
-| noise (stretch), passband output noise, an estimate from .noise | at most 300 uVrms | 206 uVrms worst (171 at tt), see below | ss_hot | schematic |
-| step_err_20mhz (stretch) | at most 1% | missed: 1.47% at tt, 1.10% at ss_hot, 7.57% at ss_cold, 0.21% at ff_cold | ss_cold | schematic |
-| offset (stretch), untrimmed | no limit | 2.0 mV sigma of six samples | tt | schematic |
-| step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.090% | ss_cold | schematic |
+| step_err_tt, step error against the difference equation | at most 0.5% | 0.122% | tt | extracted core |
+| step_err, step error at every corner | at most 1% | 0.413% worst (0.047% at best) | ss_hot | extracted core |
+| step_err_mm, six mismatch samples | at most 0.5% | 0.232% worst | tt | extracted core |
+| f0 from a second-order fit | 485 to 515 kHz | 499.39 to 499.99 kHz | all four | extracted core |
+| power while filtering | at most 2.5 mW | 1.53 mW | tt | extracted core |
+| ota_gain, OTA DC gain under its load | at least 55 dB | 60.3 dB | ss_hot | extracted core |
+| ota_pm, all eight loops | at least 60 deg | 86.8 deg worst | ff_cold | extracted core |
+| boost_pm (project row), all 16 gain-boost loops | at least 60 deg | 65.4 deg worst | ff_cold | extracted core |
+| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | 77.3 dB worst (93.9 dB at tt) | ss_hot | extracted core |
+| sfdr_mm, six mismatch samples | at least 60 dB | 86.1 dB worst | tt | extracted core |
+| startup, output common mode after power-up | at most 20 mV | 11.8 mV worst | ss_hot | extracted core |
+| noise (stretch), passband output noise, an estimate from .noise | at most 300 uVrms | 177 uVrms worst | ss_hot | extracted core |
+| step_err_20mhz (stretch) | at most 1% | missed: 7.66% at ss_cold, 0.27% at best | ss_cold | extracted core |
+| offset (stretch), untrimmed | no limit | 2.78 mV sigma of six samples | tt | extracted core |
+| step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.126% | ss_cold | extracted core |
 | sw_ron (project row), transmission gate over VCM +- 0.2 V | at most 2 kohm | 1092 ohm | ss_cold | schematic |
+| clk_idle_ff_hot (project row), clock generator with PD high | at most 1 uA | missed: 2.61 uA at 1.32 V, 2.18 uA at 1.08 V | ff, 125 C | schematic |
+| otacm_gain (hq_otacm), one OTA under its integrator load | at least 55 dB | 60.3 dB worst | ss_hot | extracted core |
+| layout_rules (hq_otacm), own LU.b and wide-metal rules | 0 violations | 0 | drawn | layout |
 
-The noise figures come from `signoff sim signoff/hutquad.toml noise --corner CORNER` after CI's run, once a bench
-fault was mended (see the design notes); CI's run read 212 uVrms worst. The model row and the controller's four
-rows have no bench yet and are open. The project's rows on the clock
-generator and the bias generator are all met, and their figures are in CI's report.
+The planted faults are caught: the minimum-length NMOS cascodes fail ota_gain (53.8 dB at ss_hot, checked by hand
+before they were planted), and the input pair wired to the wrong diagonal fails LVS. The capacitor Monte Carlo
+(`make montecarlo`) puts every one of 10,000 draws within 0.5%, the full-scale step (`make full-scale`) reads
+1.15% at ss_cold, and the crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst). The model row and
+the controller's four rows have no bench yet and are open.
 
 You can find the open items in [signoff/pending](signoff/pending), which `make check` prints, the design record
 in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
 [doc/design_review.rst](doc/design_review.rst).
 
-![Step response at tt](doc/step_tt.png)
+![Step response at tt, extracted core, from the CI run of commit 3a5ee11](doc/step_tt.png)
+
+![Drawn core hq_otacm, 93 x 95 um](doc/hq_otacm_layout.png)
 
 ## Interface
 
@@ -78,21 +90,32 @@ after SMP falls and take every figure from that held value.
 ## Commands
 
 ```
-make run      # the whole filter's step response at tt, doc/step_tt.png and the result table
-make check    # Python environment, measurement tests, then signoff run on each configuration in signoff/
+make gds         # the drawn core, build/gds/hq_otacm.gds, from layout/hq_otacm.py
+make run         # the whole filter's step response at tt, doc/step_tt.png and the result table
+make check       # Python environment, tests, the GDS, then signoff run on each configuration in signoff/
+make montecarlo  # capacitor mismatch of the difference equation, 10,000 draws, into runs/montecarlo.txt
+make full-scale  # the 0.7 Vppd step at ss_cold and ss_hot, into runs/full_scale.txt
+make crossings   # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 ```
 
-Both set up what they need on a fresh machine (a Python venv with numpy, scipy, pytest and matplotlib). You need
-ngspice, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off tool that the project needs, installed
-(`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all
+They set up what they need on a fresh machine (a Python venv with numpy, scipy, pytest, matplotlib and the
+klayout module). You need ngspice, KLayout, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off tool
+that the project needs, installed (`signoff help`). The last three targets are longer than CI allows and are run
+by hand; their results are committed. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all
 that failed is on the pending list. `.ci/run` installs what CI uses and calls `make check`.
 
 ## Layout of the project
 
 - `cells/`: one block a file, hand-written SPICE. Leaf cells hq_tg, hq_nsw, hq_ota, hq_cmfb, hq_otacm (OTA with
-  CMFB, the core to be drawn), hq_bias, hq_clkgen; the levels above, hq_int1, hq_int2 and hq_core.
+  CMFB, the drawn core), hq_bias, hq_clkgen; the levels above, hq_int1, hq_int2 and hq_core.
+- `layout/`: hq_otacm.py draws the core with the kit's PCells, reading every size from the schematic;
+  rules.py measures LU.b and the wide-metal spacing rules on it, because the kit's LU.b check passes an N+ area
+  when any part of it lies near a tie.
 - `benches/`: plain ngspice decks, one for each row of the specification and for the block budgets.
 - `measure/`: the Python measurements (step error and f0 fit against the difference equation, SFDR, noise
   estimate), tested in `tests/`.
 - `signoff/`: hutquad.limits.toml, an unchanged copy of the locked limits; hutquad.toml, the project's cells,
-  benches and block-budget rows; pending, the open items.
+  benches, block-budget rows and planted circuit fault; hq_otacm.toml, the drawn core's own sign-off (DRC, LVS,
+  extraction, its gain, the own rules and the planted layout fault); pending, the open items.
+- `runs/`: the crossings, full-scale and Monte Carlo scripts and their recorded results.
+- `tests/faults/`: the planted faults, each a patch that signoff applies to a copy.
