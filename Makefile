@@ -24,7 +24,7 @@ test: venv
 # Whole filter step response at tt, its plot and the result table
 run: venv
 	signoff sim signoff/hutquad.toml step --corner tt --samples 0
-	$(PY) -m measure.plot_step $(STEP_RUN) doc/step_tt.png
+	$(PY) -m measure.plot_step build/step_tt.png "$(STEP_RUN)=extracted core, tt"
 	cat $(STEP_RUN)/table.md
 
 # Drawn core's GDS from its klayout.db script, built before the sign-off
@@ -55,6 +55,15 @@ full-scale: venv gds
 # Each block's shortest bench at the crossings of the ranges, tabled in doc/crossings.rst
 crossings: venv gds
 	$(PY) runs/crossings.py
+
+# Step at tt from the schematic and from the extracted core, side by side in the datasheet
+.PHONY: datasheet-step
+datasheet-step: venv gds
+	signoff sim runs/schematic.toml step --corner tt --samples 0 --out build/datasheet/schematic & \
+	signoff sim signoff/hutquad.toml step --corner tt --samples 0 --out build/datasheet/extracted; \
+	status=$$?; wait $$! && [ $$status -eq 0 ]
+	$(PY) -m measure.plot_step doc/step_tt.png "build/datasheet/schematic=schematic, tt" \
+		"build/datasheet/extracted=extracted core, tt"
 
 clean:
 	rm -rf build $(VENV)

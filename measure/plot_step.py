@@ -15,20 +15,13 @@ from .step import SETTLED_SAMPLES, find_step
 from .waveform import MeasureError
 
 
-def main(argv):
-    if len(argv) != 3:
-        print("usage: python -m measure.plot_step RUN_FOLDER PNG", file=sys.stderr)
-        return 2
-    found = sorted(Path(argv[1]).rglob("step.txt"))
+def responses(folder):
+    """Cycles, measured and expected step response of a run folder, each as a share of the step."""
+    found = sorted(Path(folder).rglob("step.txt"))
     if not found:
-        print(f"plot_step: no step.txt under {argv[1]}", file=sys.stderr)
-        return 1
-    try:
-        x, y, period = sampled(found[0])
-        a, b, c = coefficients(**ratios())
-    except MeasureError as error:
-        print(f"plot_step: {error}", file=sys.stderr)
-        return 1
+        raise MeasureError(f"no step.txt under {folder}")
+    x, y, period = sampled(found[0])
+    a, b, c = coefficients(**ratios())
     print(f"plot_step: plotting {found[0]}")
 
     # Align both responses on the settled output before the step
@@ -37,22 +30,38 @@ def main(argv):
     step = x[k] - x[k - 1]
     measured = (y[start:] - np.mean(y[start:k + 1])) / step
     expected = response(x[start:] - x[k - 1], a, b, c) / step
-    cycles = np.arange(len(measured)) - SETTLED_SAMPLES
+    return np.arange(len(measured)) - SETTLED_SAMPLES, measured, expected
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True, height_ratios=[2, 1])
-    top.plot(cycles, expected, "-", color="0.6", label="difference equation")
-    top.plot(cycles, measured, "o", markersize=3, label="transistor level, sampled")
-    top.set_ylabel("output / step")
-    top.legend()
-    top.grid(alpha=0.3)
-    bottom.plot(cycles, 100 * (measured - expected), "o-", markersize=3)
-    bottom.set_ylabel("error (% of step)")
-    bottom.set_xlabel("clock cycles after the step")
-    bottom.grid(alpha=0.3)
-    figure.suptitle(f"Step response, {found[0].parent.name}")
+
+def main(argv):
+    if len(argv) < 3:
+        print("usage: python -m measure.plot_step PNG RUN_FOLDER[=LABEL] ...", file=sys.stderr)
+        return 2
+    runs = [(text.split("=", 1) + [Path(text).name])[:2] for text in argv[2:]]
+    try:
+        curves = [(label, *responses(folder)) for folder, label in runs]
+    except MeasureError as error:
+        print(f"plot_step: {error}", file=sys.stderr)
+        return 1
+
+    # One column for each run, the response above its error
+    figure, axes = plt.subplots(2, len(curves), figsize=(6 * len(curves), 5), sharex=True, sharey="row",
+                                height_ratios=[2, 1], squeeze=False)
+    for column, (label, cycles, measured, expected) in enumerate(curves):
+        top, bottom = axes[0][column], axes[1][column]
+        top.plot(cycles, expected, "-", color="0.6", label="difference equation")
+        top.plot(cycles, measured, "o", markersize=3, label="transistor level, sampled")
+        top.set_title(label)
+        top.grid(alpha=0.3)
+        bottom.plot(cycles, 100 * (measured - expected), "o-", markersize=3)
+        bottom.set_xlabel("clock cycles after the step")
+        bottom.grid(alpha=0.3)
+    axes[0][0].set_ylabel("output / step")
+    axes[0][0].legend()
+    axes[1][0].set_ylabel("error (% of step)")
     figure.tight_layout()
-    figure.savefig(argv[2], dpi=80)
-    print(f"plot_step: wrote {argv[2]}")
+    figure.savefig(argv[1], dpi=80)
+    print(f"plot_step: wrote {argv[1]}")
     return 0
 
 

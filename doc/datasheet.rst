@@ -1,0 +1,208 @@
+Hutquad datasheet
+=================
+
+Hutquad is a fully differential switched-capacitor biquad low-pass filter for IHP SG13G2. It has f0 = 500 kHz,
+Q = 0.707 and a DC gain of -1 (0 dB, inverting) at a 10 MHz clock, and it is meant to filter the inductor-current
+sense signal of a multiphase buck controller ahead of the controller's ADC. Both integrators use single-stage,
+gain-boosted, fully differential folded-cascode OTAs that are compensated by their load alone, so each half phase
+settles within the 10 MHz clock. A small controller sequences power-up and power-down from one enable pin.
+
+.. code-block:: text
+
+                phi2, delay-free          phi1 sample / phi2 dump (delayed)
+    INP/INN --[CR1]--+--> INT1 ------ VO1 --[CR2]--+--> INT2 --+------ OUTP/OUTN --> your ADC (samples on SMP)
+                     |    OTA1, CI1               |    OTA2,  |[CR3] damping, across CI2 in phi2
+                     +----------------[CR4]<-------------------+  (phi2, delay-free, inverting)
+    CLK --> hq_clkgen --> P1 P1B P1E P2 P2B P2E (switches), SMP
+    IREF --> hq_bias --> OTA and CMFB biases
+    EN, RSTN, CLK --> hq_ctrl --> PD (bias and clock drivers off), RST (integrators cleared), READY
+
+The filter's transfer function is H(z) = -a1 a2 z^-1 / (z^-2 - (2 + a3 - a2 a4) z^-1 + 1 + a3), with
+a1 = a4 = 0.2203 and a2 = a3 = 0.5594 set by capacitor ratios (CI1 = CI2 = 2 pF, CR1 = CR4 = 0.44 pF,
+CR2 = CR3 = 1.12 pF). The output is held through phi1, and your ADC samples it when SMP falls, so one output
+sample is produced for each clock cycle. At a 20 MHz clock the same ratios give f0 = 1 MHz.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - INP, INN
+     - analog input
+     - differential input, common mode VCM +- 0.1 V, full scale 0.7 Vppd
+   * - OUTP, OUTN
+     - analog output
+     - differential output, common mode VCM, held through phi1, loaded by your sampler (1 pF each side)
+   * - VCM
+     - analog input
+     - mid-supply reference, VDD/2, decoupled on chip
+   * - VCMI
+     - analog input
+     - OTA input common mode, 0.25 V, decoupled on chip
+   * - IREF
+     - analog input
+     - 10 uA reference current into the IP
+   * - CLK
+     - digital input
+     - filter clock, 10 MHz, 48 to 52% duty, CMOS levels; high is phi1
+   * - EN
+     - digital input
+     - enable; low powers the filter down at once, without a clock
+   * - RSTN
+     - digital input
+     - controller reset, active low; acts as EN low
+   * - READY
+     - digital output
+     - high once the output has settled after EN rises
+   * - SMP
+     - digital output
+     - your ADC's sampling clock, high in phi1; the output is valid when SMP falls
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - minimum
+     - typical
+     - maximum
+     - unit
+   * - supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - junction temperature
+     - -40
+     - 25
+     - 125
+     - C
+   * - CLK frequency
+     -
+     - 10
+     -
+     - MHz
+   * - CLK duty cycle
+     - 48
+     - 50
+     - 52
+     - %
+   * - input common mode against VCM
+     - -0.1
+     - 0
+     - 0.1
+     - V
+   * - input full scale, differential
+     -
+     -
+     - 0.7
+     - Vpp
+   * - IREF
+     -
+     - 10
+     -
+     - uA
+   * - ADC sampling capacitance, each side
+     -
+     - 1
+     -
+     - pF
+   * - ADC sampling switch opening after SMP falls
+     -
+     -
+     - 2
+     - ns
+
+The clock must run whenever EN is high. Drive CLK from a divider, so that its duty cycle stays within 48 to 52%,
+because the usable half phase is budgeted on the shorter half. Your ADC must open its sampling switch at most
+2 ns after SMP falls, because the early phase P1E falls at least 3 ns after SMP (4.9 ns at the fast corner,
+cold), and the output starts to move in the phase that follows. The full scale of 0.7 Vppd keeps both integrator outputs within VCM +- 0.19 V for each side, which
+is the swing that the switches and the OTA cascodes are sized for.
+
+Power-up and power-down
+-----------------------
+
+The controller hq_ctrl is clocked by CLK. While EN or RSTN is low, PD and RST are high and READY is low, and the
+bias generator and the clock drivers are off. When EN rises, a two-stage synchroniser passes it at the second
+rising CLK edge, and PD falls. Eight cycles later, which covers the bias start-up, RST falls on a rising CLK
+edge, so the integrators leave reset at the start of phi1. READY rises exactly 64 cycles after RST falls. The
+filter has then settled on its input to within 0.05% of its final value, which it reaches about 35 cycles after
+RST falls. When EN falls, PD and RST are asserted at once and READY falls, whether CLK runs or not.
+
+.. code-block:: text
+
+    CLK    _/~\_/~\_/~\_/~\_/~\_/~\_  ...  _/~\_/~\_  ...  _/~\_/~\_/~\_/~\_
+    EN     ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_______
+    PD     ~~~~~~~~~~\______________________________________________/~~~~~~~
+    RST    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_________________________/~~~~~~~
+    READY  ____________________________________________/~~~~~~~~~~~~\_______
+              | 2nd edge  | 8 cycles       | 64 cycles  |           | at once
+
+.. list-table::
+   :header-rows: 1
+
+   * - interval
+     - cycles of CLK
+     - at 10 MHz
+   * - EN rising to PD falling
+     - 1 to 2 (the second rising edge)
+     - 0.1 to 0.2 us
+   * - PD falling to RST falling
+     - 8
+     - 0.8 us
+   * - RST falling to READY rising
+     - 64
+     - 6.4 us
+   * - EN falling to PD and RST rising, READY falling
+     - none
+     - the logic's own delay
+
+Electrical characteristics
+--------------------------
+
+Every figure below is taken at the ADC's sampling instant, 2 ns after SMP falls, with the bench sources
+of the sign-off: inputs through 1 kohm for each side, CLK from 50 ohm with 0.5 ns edges at 48% duty, VCM and VCMI
+through 1 kohm, and IREF from a current source. The corners are tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold
+(1.08 V, -40 C) and ff_cold (1.32 V, -40 C). "Extracted core" means that the drawn OTA core hq_otacm is simulated
+from its capacitance extraction, with the switches, the bias and clock generators, the capacitors and the wiring
+between blocks simulated from their schematics with estimated wire loads. The controller acts in every
+whole-filter run through ngspice's d_cosim with Icarus, which leaves the logic's own supply current out.
+
+.. characteristics: begin
+
+.. characteristics: end
+
+Curves
+------
+
+.. figure:: step_tt.png
+
+   Step response at tt against the filter's difference equation, from the schematic and from the extracted core.
+
+.. figure:: model_response.png
+
+   Magnitude and phase response of the real-number model from 10 kHz to 5 MHz, with the block figures of tt.
+
+.. figure:: model_spectrum.png
+
+   Spectrum of a 0.6 Vppd tone at fclk/64 over 4096 samples, from the real-number model.
+
+.. figure:: hq_otacm_layout.png
+
+   Layout of the OTA core hq_otacm, 93 x 95 um.
+
+Limits not met
+--------------
+
+.. unmet: begin
+
+.. unmet: end

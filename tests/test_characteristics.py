@@ -1,0 +1,50 @@
+"""Datasheet characteristics table from a run's values."""
+
+import pytest
+
+from measure import characteristics
+
+
+def write_values(path, rows):
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},{unit},schematic" for row, where, value, unit in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def every_row(value=1.0):
+    return [(row, corner, value, "x") for row, *_ in characteristics.ROWS for corner in ("tt", "ss_hot")]
+
+
+def test_minimum_typical_maximum(tmp_path):
+    print("characteristics: f0 over two corners")
+    rows = [row for row in every_row() if row[0] != "f0"]
+    rows += [("f0", "tt", 499.7, "kHz"), ("f0", "ss_hot", 499.99, "kHz"), ("f0", "ss_cold", 499.39, "kHz")]
+    write_values(tmp_path / "values.csv", rows)
+    text, missing = characteristics.table(characteristics.read_values(tmp_path / "values.csv"))
+    assert not missing
+    block = text.split("f0, second-order fit to the step", 1)[1].split("* -", 1)[0]
+    assert [line.strip("- ").strip() for line in block.strip().splitlines()][1:5] == ["499.4", "499.7", "500", "kHz"]
+
+
+def test_missing_row_is_reported(tmp_path):
+    print("characteristics: a row without a value")
+    write_values(tmp_path / "values.csv", [row for row in every_row() if row[0] != "sfdr"])
+    _, missing = characteristics.table(characteristics.read_values(tmp_path / "values.csv"))
+    assert missing == ["sfdr"]
+
+
+def test_garbled_value_fails(tmp_path):
+    print("characteristics: a value that is not a number")
+    write_values(tmp_path / "values.csv", [("f0", "tt", "nan-ish", "kHz")])
+    with pytest.raises(SystemExit):
+        characteristics.read_values(tmp_path / "values.csv")
+
+
+def test_datasheet_markers(tmp_path):
+    print("characteristics: the table lands between the markers")
+    write_values(tmp_path / "values.csv", every_row())
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(f"Title\n\n{characteristics.BEGIN}\nold\n{characteristics.END}\n\nTail\n")
+    status = characteristics.main([str(tmp_path / "values.csv"), "--datasheet", str(sheet), "--run", "a test run"])
+    assert status == 0
+    text = sheet.read_text()
+    assert "\nold\n" not in text and "Tail" in text and "list-table" in text and "a test run" in text
