@@ -80,6 +80,7 @@ def make_flow(folder, targets=()):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise BenchError("FLOW_HOME is not set")
+    folder.mkdir(parents=True, exist_ok=True)
     run(["make", "-f", Path(flow_home) / "Makefile", f"DESIGN_CONFIG={FLOW_CONFIG}", f"NUM_CORES={CORES}",
          *targets], folder, log=folder / "flow.log", echo=False)
     print("flow finished", flush=True)
@@ -173,7 +174,7 @@ def main():
     arguments = parser.parse_args()
     try:
         {"tb": testbench, "reset": reset, "flow": flow}[arguments.mode](arguments)
-    except BenchError as error:
+    except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
 
