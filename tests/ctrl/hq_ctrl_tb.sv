@@ -168,6 +168,7 @@ module hq_ctrl_tb;
     bit final_known = 1'b0;
     real ready_values[$];
     int ready_rises = 0;
+    int settle_checks = 0;
 
     function automatic real difference();
         return outp - outn;
@@ -192,10 +193,13 @@ module hq_ctrl_tb;
               $sformatf("READY rose %0d cycles after RST, expected %0d", rises - rst_fall_rise, READY_CYCLES));
         check(last_rise == $realtime && clk === 1'b1, "READY rose away from a rising CLK edge");
 
-        // Sample the output held in phi1
-        #10;
-        if (final_known) check_settled(difference());
-        else ready_values.push_back(difference());
+        // Sample the output held in phi1, unless EN or RSTN has cleared READY since
+        #0.5;
+        if (ready === 1'b1) begin
+            settle_checks++;
+            if (final_known) check_settled(difference());
+            else ready_values.push_back(difference());
+        end
     end
 
     task automatic check_settled(input real value);
@@ -504,8 +508,9 @@ module hq_ctrl_tb;
         en = 1'b1;
         run_to_ready("after the random actions");
 
-        $display("READY rose %0d times, %0d checks", ready_rises, checks);
-        check(ready_rises > 50, "too few READY rises for the cases above");
+        $display("READY rose %0d times, output settling checked %0d times, %0d checks", ready_rises,
+                 settle_checks, checks);
+        check(settle_checks > 50, "too few settling checks for the cases above");
         $display("failures = %0d", failures);
         $finish;
     end
