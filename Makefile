@@ -58,3 +58,19 @@ crossings: venv gds
 
 clean:
 	rm -rf build $(VENV)
+
+# Controller benches by hand, into build/ctrl, and the routed block's picture
+CTRL_FLOW := build/ctrl/flow/flow/results/ihp-sg13g2/hq_ctrl/base
+.PHONY: ctrl-tb ctrl-reset ctrl-flow ctrl-layout
+ctrl-tb: venv
+	$(PY) benches/ctrl.py tb
+
+ctrl-reset: venv
+	$(PY) benches/ctrl.py reset
+
+ctrl-flow: venv
+	$(PY) benches/ctrl.py flow
+
+ctrl-layout: ctrl-flow
+	klayout -zz -rd gds=$(CTRL_FLOW)/6_final.gds -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp \
+		-rd png=doc/hq_ctrl_layout.png -r flow/hq_ctrl/layout_png.py
