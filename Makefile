@@ -59,8 +59,8 @@ crossings: venv gds
 clean:
 	rm -rf build $(VENV)
 
-# Controller benches by hand, into build/ctrl, and the routed block's picture
-CTRL_FLOW := build/ctrl/flow/flow/results/ihp-sg13g2/hq_ctrl/base
+# Controller benches by hand, into build/ctrl/hand, and the routed block's picture
+CTRL_FLOW := build/ctrl/hand/flow/flow/results/ihp-sg13g2/hq_ctrl/base
 .PHONY: ctrl-tb ctrl-reset ctrl-flow ctrl-layout
 ctrl-tb: venv
 	$(PY) benches/ctrl.py tb

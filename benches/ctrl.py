@@ -21,8 +21,8 @@ class BenchError(Exception):
 
 
 def work_dir(mode):
-    """Run folder: signoff's, or build/ctrl/MODE by hand."""
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "ctrl" / mode).resolve()
+    """Run folder: signoff's, or build/ctrl/hand/MODE by hand."""
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "ctrl" / "hand" / mode).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
