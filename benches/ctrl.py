@@ -163,8 +163,22 @@ def flow(arguments):
     cells = int(metric(final, "finish__design__instance__count__stdcell", report_path))
     print(f"final: {cells} cells, setup slack {setup:.3f} ns, hold slack {hold:.3f} ns")
 
+    # Report each corner alone from the final database and its extracted parasitics
+    libraries = Path(os.environ["FLOW_HOME"]) / "platforms" / PLATFORM / "lib"
+    os.environ.update(RESULTS=str(results), SLOW_LIB=str(libraries / "sg13g2_stdcell_slow_1p08V_125C.lib"),
+                      FAST_LIB=str(libraries / "sg13g2_stdcell_fast_1p32V_m40C.lib"))
+    output = run(["openroad", "-no_init", "-exit", ROOT / "flow" / "hq_ctrl" / "corner_slack.tcl"], folder,
+                 log=folder / "corner_slack.log", echo=False)
+    corners = {}
+    for corner, delay, value in re.findall(r"^corner (\w+) (max|min)\n(?:.*\n){2}CLK\s+(-?[\d.]+)$", output,
+                                           re.MULTILINE):
+        corners[(corner, delay)] = float(value)
+        print(f"{corner} corner, {'setup' if delay == 'max' else 'hold'} slack {float(value):.4f} ns")
+    if len(corners) != 4:
+        raise BenchError(f"read {len(corners)} of the 4 corner slacks from corner_slack.log")
+
     print(f"violations = {route_drc + route_markers + antenna + drc}")
-    print(f"slack_ns = {min(setup, hold):.4f}")
+    print(f"slack_ns = {min(setup, hold, *corners.values()):.4f}")
 
 
 def main():

@@ -263,6 +263,44 @@ Start-up bench measured nothing
    ``.meas`` expressions with ``par()`` need vectors that the bench's ``.save`` list left out. Fix: the bench
    reads the output common mode at the last time point in its control block.
 
+Controller
+----------
+
+Outputs unknown until the first clock edge
+   The testbench first set RSTN and EN low in their declarations, and PD, RST and READY stayed unknown until the
+   first rising CLK edge at 52 ns. Cause: a clear that is already low at time zero gives the registers'
+   ``negedge`` no event in Icarus, so the asynchronous clear waited for a clock edge. The kit's cell models are
+   level-sensitive, and the reset test passes on the routed netlist. Fix: the testbench drives RSTN and EN 1 ns
+   after time zero. The RTL is unchanged.
+
+Settling sampled after READY was cleared
+   The settling check sampled the output 10 ns after READY rose. Twice EN fell within that time, so the check read
+   the cleared output against the final -0.2997 V. Fix: the output is sampled 0.5 ns after READY rises, and only
+   while READY is still high.
+
+Global density rules on a block
+   The flow's own KLayout deck reported 15 violations on the routed block, one for each global density rule
+   (Activ, GatPoly, Metal1 to Metal5 and their fill, TopMetal1 and TopMetal2) over the 140 x 140 um die. These
+   rules bind a whole chip, which meets them with its fill. Fix: the flow bench runs the kit's full DRC with its
+   antenna rules and with the density rules off, on top of the router's own DRC and antenna counts.
+
+Model output common mode at time zero
+   Against the real-number model as first written, the testbench read 1 failure: the output common mode was 0 V,
+   not VCM, when RST first fell. Cause: the model's output block is an ``always @*``, which runs only when one of
+   its inputs changes, and neither VCM nor the held output had changed since time zero. The model must drive
+   OUTP and OUTN with ``always_comb`` or a continuous assignment. The testbench was not changed.
+
+Controller record
+   ``signoff sim signoff/hutquad.toml ctrl_flow --corner tt --samples 0`` took 3 min 18 s of wall time on 2 cores,
+   of which the flow's stages took 49 s and the kit's DRC 104 s. The routed block has 92 cells: 11 flip-flops, 4
+   clock-tree cells, 27 buffers from timing repair (18 of them hold delay cells) and 50 logic cells. The worst
+   slack is 0.0861 ns, hold at the fast corner (hold 0.515 ns at the slow corner, setup 78.13 ns at the slow and
+   79.11 ns at the fast corner, 5% derate), and the router, its antenna check and the kit's DRC report 0
+   violations. ``ctrl_reset`` read 0 unknowns on the RTL and on the routed netlist in 1 min 20 s. ``ctrl_tb`` takes
+   4 s and read 0 failures in 1,019,930 checks against an ideal difference equation used while the model was
+   written, and 1 against the model as first written (see above). The planted fault that raises READY one cycle
+   early read 1886 failures in a patched copy.
+
 Corners, crossings and mismatch
 -------------------------------
 
