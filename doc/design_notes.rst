@@ -297,7 +297,7 @@ Controller record
    slack is 0.0861 ns, hold at the fast corner (hold 0.515 ns at the slow corner, setup 78.13 ns at the slow and
    79.11 ns at the fast corner, 5% derate), and the router, its antenna check and the kit's DRC report 0
    violations. ``ctrl_reset`` read 0 unknowns on the RTL and on the routed netlist in 1 min 20 s. ``ctrl_tb`` takes
-   4 s and read 0 failures in 1,019,930 checks against an ideal difference equation used while the model was
+   4 s and read 0 failures in 1,020,062 checks against an ideal difference equation used while the model was
    written, and 1 against the model as first written (see above). The planted fault that raises READY one cycle
    early read 1886 failures in a patched copy.
 

@@ -257,7 +257,7 @@ module hq_ctrl_tb;
 
     // Cases
     initial begin
-        int falls_before;
+        int count_before;
         int stage;
         real high_time;
 
@@ -332,7 +332,7 @@ module hq_ctrl_tb;
         at_phase(60.0);
         en = 1'b0;
         wait_cycles(3);
-        falls_before = pd_falls;
+        count_before = pd_falls;
         at_phase(10.0);
         en = 1'b1;
         #20;
@@ -348,7 +348,7 @@ module hq_ctrl_tb;
         #(PERIOD + 0.5);
         en = 1'b0;
         wait_cycles(3);
-        check(pd_falls == falls_before, "PD fell after an EN pulse shorter than the synchroniser");
+        check(pd_falls == count_before, "PD fell after an EN pulse shorter than the synchroniser");
         expect_outputs(1'b1, 1'b1, 1'b0, "after short EN pulses");
 
         // Short EN pulse low
@@ -385,9 +385,11 @@ module hq_ctrl_tb;
                 2: wait_cycles(SYNC_STAGES + BIAS_CYCLES + 20);
                 3: wait_cycles(FULL_SEQUENCE + 1);
             endcase
-            falls_before = rises;
             clock_mode = stage % 2 == 0 ? STOP_LOW : STOP_HIGH;
+            wait_cycles(1);
+            count_before = rises;
             wait_cycles(30);
+            check(rises == count_before, "CLK edge while stopped");
             clock_mode = RUN;
             wait_cycles(FULL_SEQUENCE + 2);
             expect_outputs(1'b0, 1'b0, 1'b1, $sformatf("READY after CLK stopped in stage %0d", stage));
@@ -425,13 +427,13 @@ module hq_ctrl_tb;
             $display("case: CLK stopped %s, EN falls at %0.0f ns", i % 2 == 0 ? "low" : "high", offsets[i]);
             clock_mode = i % 2 == 0 ? STOP_LOW : STOP_HIGH;
             wait_cycles(2);
-            falls_before = rises;
+            count_before = rises;
             at_phase(offsets[i]);
             en = 1'b0;
             #0.01;
             expect_outputs(1'b1, 1'b1, 1'b0, "10 ps after EN fell with CLK stopped");
             wait_cycles(5);
-            check(rises == falls_before, "CLK edge while stopped");
+            check(rises == count_before, "CLK edge while stopped");
             expect_outputs(1'b1, 1'b1, 1'b0, "EN low with CLK stopped");
             clock_mode = RUN;
             wait_cycles(2);
