@@ -291,12 +291,12 @@ Model output common mode at time zero
    OUTP and OUTN with ``always_comb`` or a continuous assignment. The testbench was not changed.
 
 Controller record
-   ``signoff sim signoff/hutquad.toml ctrl_flow --corner tt --samples 0`` took 3 min 18 s of wall time on 2 cores,
-   of which the flow's stages took 49 s and the kit's DRC 104 s. The routed block has 92 cells: 11 flip-flops, 4
+   ``signoff sim signoff/hutquad.toml ctrl_flow --corner tt --samples 0`` took 3 min 14 s of wall time on 2 cores,
+   of which the flow's stages took 44 s and the kit's DRC 107 s. The routed block has 92 cells: 11 flip-flops, 4
    clock-tree cells, 27 buffers from timing repair (18 of them hold delay cells) and 50 logic cells. The worst
    slack is 0.0861 ns, hold at the fast corner (hold 0.515 ns at the slow corner, setup 78.13 ns at the slow and
    79.11 ns at the fast corner, 5% derate), and the router, its antenna check and the kit's DRC report 0
-   violations. ``ctrl_reset`` read 0 unknowns on the RTL and on the routed netlist in 1 min 20 s. ``ctrl_tb`` takes
+   violations. ``ctrl_reset`` read 0 unknowns on the RTL and on the routed netlist in 1 min 26 s. ``ctrl_tb`` takes
    4 s and read 0 failures in 1,020,062 checks against an ideal difference equation used while the model was
    written, and 1 against the model as first written (see above). The planted fault that raises READY one cycle
    early read 1886 failures in a patched copy.
