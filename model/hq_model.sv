@@ -1,0 +1,100 @@
+// Hutquad core real-number model
+`timescale 1ns / 1ps
+
+module hq_model #(
+    // capacitor ratios: CR1/CI1, CR2/CI2, CR3/CI2, CR4/CI1
+    parameter real A1 = 0.220308334804291,
+    parameter real A2 = 0.5593539341574363,
+    parameter real A3 = 0.5593539341574363,
+    parameter real A4 = 0.220308334804291,
+
+    // OTA DC gain (V/V)
+    parameter real GAIN_OTA1 = 2317.0,
+    parameter real GAIN_OTA2 = 2317.0,
+
+    // differential loop crossover of each OTA in each phase (Hz)
+    parameter real FC_OTA1_PHI1 = 144.0e6,
+    parameter real FC_OTA1_PHI2 = 110.0e6,
+    parameter real FC_OTA2_PHI1 = 100.0e6,
+    parameter real FC_OTA2_PHI2 = 84.0e6,
+
+    // differential output slew rate of each OTA under its load in each phase (V/s)
+    parameter real SLEW_OTA1_PHI1 = 200.0e6,
+    parameter real SLEW_OTA1_PHI2 = 200.0e6,
+    parameter real SLEW_OTA2_PHI1 = 200.0e6,
+    parameter real SLEW_OTA2_PHI2 = 200.0e6,
+
+    // settling time of a half phase, the half period less the non-overlap (s)
+    parameter real USABLE_PHASE = 44.0e-9
+) (
+    input  real  INP,
+    input  real  INN,
+    input  real  VCM,
+    input  logic CLK,
+    input  logic PD,
+    input  logic RST,
+    output real  OUTP,
+    output real  OUTN,
+    output logic SMP
+);
+
+    localparam real PI = 3.14159265358979323846;
+
+    // Differential integrator outputs, the charge that CR2 carries from phi1 and the output the ADC samples.
+    real vo1 = 0.0;
+    real vo2 = 0.0;
+    real cr2_sample = 0.0;
+    real held = 0.0;
+    real vin;
+    real slack1, slack2, target1, target2;
+
+    // Linear settling with the closed-loop time constant, slewing first while the demand exceeds the slew rate.
+    function automatic real settle(input real start, input real target, input real fc, input real slew,
+                                   input real duration);
+        real tau, change, size, direction, slewing;
+        tau = 1.0 / (2.0 * PI * fc);
+        change = target - start;
+        size = (change < 0.0) ? -change : change;
+        direction = (change < 0.0) ? -1.0 : 1.0;
+        if (size <= slew * tau)
+            return target - change * $exp(-duration / tau);
+        slewing = size / slew - tau;
+        if (duration <= slewing)
+            return start + direction * slew * duration;
+        return target - direction * slew * tau * $exp(-(duration - slewing) / tau);
+    endfunction
+
+    assign SMP = CLK & ~PD;
+
+    // End of phi2: both integrators have integrated, and phi1 holds them
+    always @(posedge CLK or posedge RST) begin
+        if (RST) begin
+            vo1 = 0.0;
+            vo2 = 0.0;
+            cr2_sample = 0.0;
+            held = 0.0;
+        end else if (!PD) begin
+            vin = INP - INN;
+
+            // INT2: CR2 dumps its phi1 sample of VO1, CR3 damps across CI2, virtual ground at -VO2/A
+            slack2 = 1.0 + 1.0 / GAIN_OTA2;
+            target2 = (slack2 * vo2 + A2 * cr2_sample) / (slack2 * (1.0 + A3) + A2 / GAIN_OTA2);
+            vo2 = settle(vo2, target2, FC_OTA2_PHI2, SLEW_OTA2_PHI2, USABLE_PHASE);
+
+            // INT1: input through CR1 and VO2 through CR4, both delay-free, virtual ground at -VO1/A
+            slack1 = 1.0 + 1.0 / GAIN_OTA1;
+            target1 = (slack1 * vo1 - A1 * vin - A4 * vo2) / (slack1 + (A1 + A4) / GAIN_OTA1);
+            vo1 = settle(vo1, target1, FC_OTA1_PHI2, SLEW_OTA1_PHI2, USABLE_PHASE);
+
+            // phi1: CR2 and the ADC's capacitors start from VCM and follow the held outputs
+            cr2_sample = settle(0.0, vo1, FC_OTA1_PHI1, SLEW_OTA1_PHI1, USABLE_PHASE);
+            held = settle(0.0, vo2, FC_OTA2_PHI1, SLEW_OTA2_PHI1, USABLE_PHASE);
+        end
+    end
+
+    always @* begin
+        OUTP = VCM + 0.5 * held;
+        OUTN = VCM - 0.5 * held;
+    end
+
+endmodule

@@ -1,0 +1,99 @@
+// Hutquad model stimulus bench
+`timescale 1ns / 1ps
+
+module hq_model_tb;
+
+    parameter real PERIOD = 100.0;
+    parameter real DUTY = 0.48;
+    parameter real VCM_LEVEL = 0.6;
+    parameter integer RESET_CYCLES = 2;
+
+    parameter real A1 = 0.220308334804291;
+    parameter real A2 = 0.5593539341574363;
+    parameter real A3 = 0.5593539341574363;
+    parameter real A4 = 0.220308334804291;
+    parameter real GAIN_OTA1 = 2317.0;
+    parameter real GAIN_OTA2 = 2317.0;
+    parameter real FC_OTA1_PHI1 = 144.0e6;
+    parameter real FC_OTA1_PHI2 = 110.0e6;
+    parameter real FC_OTA2_PHI1 = 100.0e6;
+    parameter real FC_OTA2_PHI2 = 84.0e6;
+    parameter real SLEW_OTA1_PHI1 = 200.0e6;
+    parameter real SLEW_OTA1_PHI2 = 200.0e6;
+    parameter real SLEW_OTA2_PHI1 = 200.0e6;
+    parameter real SLEW_OTA2_PHI2 = 200.0e6;
+    parameter real USABLE_PHASE = 44.0e-9;
+
+    real inp = VCM_LEVEL;
+    real inn = VCM_LEVEL;
+    real vcm = VCM_LEVEL;
+    logic clk = 1'b0;
+    logic pd = 1'b0;
+    logic rst = 1'b1;
+    real outp, outn;
+    logic smp;
+
+    hq_model #(
+        .A1(A1), .A2(A2), .A3(A3), .A4(A4),
+        .GAIN_OTA1(GAIN_OTA1), .GAIN_OTA2(GAIN_OTA2),
+        .FC_OTA1_PHI1(FC_OTA1_PHI1), .FC_OTA1_PHI2(FC_OTA1_PHI2),
+        .FC_OTA2_PHI1(FC_OTA2_PHI1), .FC_OTA2_PHI2(FC_OTA2_PHI2),
+        .SLEW_OTA1_PHI1(SLEW_OTA1_PHI1), .SLEW_OTA1_PHI2(SLEW_OTA1_PHI2),
+        .SLEW_OTA2_PHI1(SLEW_OTA2_PHI1), .SLEW_OTA2_PHI2(SLEW_OTA2_PHI2),
+        .USABLE_PHASE(USABLE_PHASE)
+    ) dut (
+        .INP(inp), .INN(inn), .VCM(vcm), .CLK(clk), .PD(pd), .RST(rst),
+        .OUTP(outp), .OUTN(outn), .SMP(smp)
+    );
+
+    string stimulus_name, record_name;
+    integer stimulus, record, cycles;
+    real value, integrated;
+
+    // Latch the input the model integrates, and record it with the output the ADC takes
+    always @(posedge clk) integrated = inp - inn;
+
+    always @(negedge smp) $fwrite(record, "%.17g %.17g\n", integrated, outp - outn);
+
+    // Drive one differential input value for each phi2, changing it in the middle of phi1
+    task automatic drive(input real level);
+        inp = VCM_LEVEL + 0.5 * level;
+        inn = VCM_LEVEL - 0.5 * level;
+    endtask
+
+    initial begin
+        if (!$value$plusargs("stimulus=%s", stimulus_name) || !$value$plusargs("record=%s", record_name)) begin
+            $display("Error: give +stimulus=FILE and +record=FILE");
+            $finish;
+        end
+        stimulus = $fopen(stimulus_name, "r");
+        record = $fopen(record_name, "w");
+        if (stimulus == 0 || record == 0) begin
+            $display("Error: can't open %s or %s", stimulus_name, record_name);
+            $finish;
+        end
+
+        cycles = 0;
+        if ($fscanf(stimulus, "%f", value) == 1) begin
+            drive(value);
+            while (1) begin
+                #((1.0 - DUTY) * PERIOD) clk = 1'b1;
+                #(0.5 * DUTY * PERIOD);
+                if (cycles + 1 == RESET_CYCLES) rst = 1'b0;
+                if ($fscanf(stimulus, "%f", value) != 1) begin
+                    #(0.5 * DUTY * PERIOD) clk = 1'b0;
+                    cycles = cycles + 1;
+                    break;
+                end
+                drive(value);
+                #(0.5 * DUTY * PERIOD) clk = 1'b0;
+                cycles = cycles + 1;
+            end
+        end
+        #1;
+        $fclose(record);
+        $display("hq_model_tb: %0d cycles", cycles);
+        $finish;
+    end
+
+endmodule
