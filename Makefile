@@ -58,3 +58,15 @@ crossings: venv gds
 
 clean:
 	rm -rf build $(VENV)
+
+# Model bench at every corner, recorded in runs/model_corners.txt
+.PHONY: model-corners model-response model-spectrum
+model-corners: venv gds
+	$(PY) runs/model_corners.py
+
+# Model frequency response and 4096-sample spectrum at tt, from the block figures in runs/model_corners.txt
+model-response: venv
+	$(PY) runs/model_response.py
+
+model-spectrum: venv
+	$(PY) runs/model_spectrum.py

@@ -1,6 +1,7 @@
 """Runs of the real-number model hq_model in Icarus."""
 
 import math
+import re
 import shutil
 import subprocess
 import tempfile
@@ -68,3 +69,20 @@ def run(x, parameters, folder=None):
     if table.shape != (len(x), 2):
         raise MeasureError(f"the model recorded {table.shape[0]} samples for {len(x)} input values")
     return table[:, 0], table[:, 1]
+
+
+def recorded_parameters(path, corner):
+    """Model parameters from the block figures that runs/model_corners.txt holds for one corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no record of the model bench")
+    found = dict(re.findall(rf"(?m)^model\.{re.escape(corner)}\.(\w+) = (\S+)$", path.read_text()))
+    try:
+        gain_db = {ota: float(found[f"gain_ota{ota}_db"]) for ota in (1, 2)}
+        fc_mhz = {(ota, phase): float(found[f"fc_ota{ota}_phi{phase}_dm_mhz"]) for ota in (1, 2) for phase in (1, 2)}
+        slew = {(ota, phase): float(found[f"slew_ota{ota}_phi{phase}_v_per_us"]) for ota in (1, 2)
+                for phase in (1, 2)}
+        usable_ns = float(found["usable_phase_ns"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: no usable block figure {error} at {corner}") from None
+    return gain_db, fc_mhz, slew, usable_ns
