@@ -20,7 +20,8 @@ reading of the plan later added case SR1. Each fault below is open until the tes
        the DC error suggests (0.53% at 55 dB), so the typical budget summed to 0.60% against 0.5%.
      - high
      - OTA gain of at least 66 dB at tt and 60 dB at every corner, step budget rebuilt to 0.45% at tt
-     - ``test_finite_gain_of_1000_reads_0p30_percent``; step bench at tt (0.074% with 70.7 dB from the ota bench)
+     - ``test_finite_gain_of_1000_reads_0p30_percent`` on the measurement and on the model in Icarus; step bench at
+       tt (0.074% with 70.7 dB from the ota bench)
      - covered (schematic)
    * - DR2
      - With CI = 1 pF and 60 dB, all six mismatch samples meet 0.5% with a probability of only about 0.015.
@@ -36,7 +37,8 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - plant CR3 on swapped phases (about 480 kHz, Q about 1.04); the fit gives no f0 when its residual exceeds 1%
        of the step
      - ``test_sample_lead_or_lag_gives_no_f0``; the planted CR3 fault on the model row
-     - open: the planted fault waits for the model
+     - covered (extracted core): the patched filter reads 625.2 kHz and Q 0.884 on the transistors at tt, not the
+       plan's 480 kHz, while the model stays at 499.9 kHz, so model_f0 reads 20.0% against 2%
    * - DR4
      - A CMFB sized for 60 degrees in the hold phase gives about 44 degrees in phi2, where Cs lies across Cc.
      - medium

@@ -8,24 +8,26 @@ module hq_model #(
     parameter real A3 = 0.5593539341574363,
     parameter real A4 = 0.220308334804291,
 
+    // Block figures default to the model bench at tt (extracted core)
+
     // OTA DC gain (V/V)
-    parameter real GAIN_OTA1 = 2317.0,
-    parameter real GAIN_OTA2 = 2317.0,
+    parameter real GAIN_OTA1 = 2318.5,
+    parameter real GAIN_OTA2 = 2318.5,
 
     // differential loop crossover of each OTA in each phase (Hz)
-    parameter real FC_OTA1_PHI1 = 144.0e6,
-    parameter real FC_OTA1_PHI2 = 110.0e6,
-    parameter real FC_OTA2_PHI1 = 100.0e6,
-    parameter real FC_OTA2_PHI2 = 84.0e6,
+    parameter real FC_OTA1_PHI1 = 129.94e6,
+    parameter real FC_OTA1_PHI2 = 141.67e6,
+    parameter real FC_OTA2_PHI1 = 127.66e6,
+    parameter real FC_OTA2_PHI2 = 83.361e6,
 
     // differential output slew rate of each OTA under its load in each phase (V/s)
-    parameter real SLEW_OTA1_PHI1 = 200.0e6,
-    parameter real SLEW_OTA1_PHI2 = 200.0e6,
-    parameter real SLEW_OTA2_PHI1 = 200.0e6,
-    parameter real SLEW_OTA2_PHI2 = 200.0e6,
+    parameter real SLEW_OTA1_PHI1 = 650.69e6,
+    parameter real SLEW_OTA1_PHI2 = 281.73e6,
+    parameter real SLEW_OTA2_PHI1 = 226.78e6,
+    parameter real SLEW_OTA2_PHI2 = 574.34e6,
 
     // settling time of a half phase, the half period less the non-overlap (s)
-    parameter real USABLE_PHASE = 44.0e-9
+    parameter real USABLE_PHASE = 45.311e-9
 ) (
     input  real  INP,
     input  real  INN,
