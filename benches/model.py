@@ -59,7 +59,7 @@ def inline(path, seen=()):
 
 def compose(deck_path, header, netlist, edit=None):
     """Title, signoff's header and cells, then the deck's body with its includes filled in."""
-    text = inline(deck_path)
+    text = inline(deck_path).replace("$ROOT", str(ROOT))
     if edit:
         text = edit(text)
     title, _, body = text.partition("\n")
@@ -104,26 +104,33 @@ def without_boosters(text):
 
 
 def short_step(text):
-    """step.sp with the step 12 cycles after the reset release and the run ending 28 cycles after the step."""
-    for name in ("trst", "tstep", "tstop"):
+    """step.sp ending 28 cycles after its step, with the step 12 cycles after the reset release where the deck
+    times that release itself (trst)."""
+    for name in ("tstep", "tstop"):
         if not re.search(rf"(?m)^\.param\s+{name}\s*=", text):
             raise BenchError(f"step.sp: no .param {name}")
-    text = re.sub(r"(?m)^\.param\s+tstep\s*=.*$", f".param tstep={{trst+{SETTLE_CYCLES}*tper}}", text)
+    if re.search(r"(?m)^\.param\s+trst\s*=", text):
+        text = re.sub(r"(?m)^\.param\s+tstep\s*=.*$", f".param tstep={{trst+{SETTLE_CYCLES}*tper}}", text)
     return re.sub(r"(?m)^\.param\s+tstop\s*=.*$", f".param tstop={{tstep+{STEP_CYCLES - 0.24}*tper}}", text)
 
 
 def large_step(text):
-    """step.sp with a rail-to-rail input step 2 cycles after the reset release, ending 3 cycles after it.
+    """step.sp with a rail-to-rail input step, 2 cycles after the reset release where the deck times it (trst),
+    ending 3 cycles after the step.
 
     The step deck's measurements are left out, because their windows reach back before the reset release."""
-    for name in ("trst", "tstep", "tstop", "vstep"):
+    for name in ("tstep", "tstop", "vstep"):
         if not re.search(rf"(?m)^\.param\s+{name}\s*=", text):
             raise BenchError(f"step.sp: no .param {name}")
     text = re.sub(r"(?m)^\.param\s+vstep\s*=.*$", f".param vstep={SLEW_STEP_V}", text)
-    text = re.sub(r"(?m)^\.param\s+tstep\s*=.*$", ".param tstep={trst+2*tper}", text)
+    if re.search(r"(?m)^\.param\s+trst\s*=", text):
+        text = re.sub(r"(?m)^\.param\s+tstep\s*=.*$", ".param tstep={trst+2*tper}", text)
     text = re.sub(r"(?m)^\.param\s+tstop\s*=.*$", f".param tstop={{tstep+{SLEW_CYCLES + 0.76}*tper}}", text)
     text = re.sub(r"(?m)^\.meas\s.*$", "", text)
-    return re.sub(r"(?m)^(\s*wrdata\s+)step\.txt", r"\1slew.txt", text)
+    text, count = re.subn(r"(?m)^(\s*wrdata\s+)step\.txt", r"\1slew.txt", text)
+    if count != 1:
+        raise BenchError("step.sp: no wrdata of step.txt")
+    return text
 
 
 def slew_rates(folder):
@@ -131,7 +138,13 @@ def slew_rates(folder):
 
     Each slope is taken over 0.5 ns. In phi1 it includes the charge sharing through the switches that CR2 and
     the ADC's capacitors start with, so it is an upper bound of the OTA's own slew there."""
-    wave = read(folder / "slew.txt", ["v(smp)", "v(outp)", "v(outn)", "v(xdut.vo1p)", "v(xdut.vo1n)", "v(inp)", "v(inn)"])
+    path = folder / "slew.txt"
+    header = path.read_text().partition("\n")[0].split() if path.is_file() else []
+    first = {side: next((name for name in header if re.fullmatch(rf"v\((\w+\.)*vo1{side}\)", name)), None)
+             for side in "pn"}
+    if None in first.values():
+        raise BenchError(f"{path}: no column of VO1")
+    wave = read(path, ["v(smp)", "v(outp)", "v(outn)", first["p"], first["n"], "v(inp)", "v(inn)"])
     time = wave["time"]
     grid = np.arange(time[0], time[-1], 0.1e-9)
     smp = np.interp(grid, time, wave["v(smp)"]) > 0.5 * np.max(wave["v(smp)"])
@@ -141,7 +154,7 @@ def slew_rates(folder):
         raise BenchError("slew.txt: the input never steps")
     after = grid >= grid[start[0]]
     rates = {}
-    for ota, (plus, minus) in {1: ("v(xdut.vo1p)", "v(xdut.vo1n)"), 2: ("v(outp)", "v(outn)")}.items():
+    for ota, (plus, minus) in {1: (first["p"], first["n"]), 2: ("v(outp)", "v(outn)")}.items():
         output = np.interp(grid, time, wave[plus] - wave[minus])
         slope = np.abs(output[5:] - output[:-5]) / 0.5e-9
         for phase, inside in ((1, smp), (2, ~smp)):
