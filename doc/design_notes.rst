@@ -290,3 +290,104 @@ Full-scale step
    1.07% behaves like about 49 dB of gain in the finite-gain recursion, where 56.2 dB predicts 0.46%. The OTA is not
    mended yet, so the case stays open.
 
+
+Real-number model
+-----------------
+
+The model (``model/hq_model.sv``) takes one charge balance of both integrators at each rising clock edge, the
+end of phi2. INT2 receives the charge of CR2's phi1 sample of VO1 and is damped by CR3 across CI2, and INT1 then
+receives the input through CR1 and the new VO2 through CR4. Each OTA's virtual ground sits at -Vout/A. Each new
+output settles from the old one with the closed-loop time constant 1/(2 pi f_c) of that OTA's differential loop
+in that phase, after slewing at the OTA's slew rate for as long as the change asks for more than the slew rate
+times the time constant. The same settling gives CR2's phi1 sample of VO1 and the value of VO2 that the ADC takes
+when SMP falls, each starting from VCM. The settling time is the usable phase. With ideal blocks the model
+reproduces the difference equation to within 1e-12 of the step, and with a gain of 1000 it reads 0.30%
+(``tests/test_model.py``, in Icarus).
+
+The ``model`` bench takes the model's parameters from block benches at its own corner and runs its own short
+transistor step, so it shares no result with the other benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - source
+   * - OTA gain
+     - the ota deck, each OTA under its integrator load
+   * - crossover f_c of each OTA in each phase
+     - the loop deck without its gain-boost breaks, differential loops
+   * - slew rate of each OTA in each phase
+     - a 1.2 V differential input step of the whole filter, 3 cycles long, the largest output slope over 0.5 ns
+   * - usable phase
+     - the clk deck
+   * - a1 to a4
+     - the schematic capacitor sizes, as the step measurement reads them
+
+The transistor step is the step deck, ending 28 cycles after a step placed 12 cycles after the reset release, and
+the model runs on the input samples that it recorded. Both responses are fitted by the step measurement's
+second-order fit, and the row compares the two f0. Note that the phi1 slopes include the charge sharing through the
+switches with which CR2 and the ADC's capacitors start, so they overstate the OTA's own slew rate there. No step or
+tone of the specification makes the model slew, so the figures below do not depend on it.
+
+The table gives each corner's run (``signoff sim signoff/hutquad.toml model --corner CORNER --samples 0 --out
+build/model/CORNER``, recorded in ``runs/model_corners.txt``). The transistor figures come from the extracted core
+hq_otacm with the other blocks schematic, and the block figures from the same netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OTA gain
+     - f_c, OTA1 phi1, phi2, OTA2 phi1, phi2
+     - slew, same order
+     - usable phase
+     - time points
+     - transistor step error, f0
+     - model step error, f0
+     - f0_err_pct
+   * - tt
+     - 67.3 dB
+     - 129.9, 141.7, 127.7, 83.4 MHz
+     - 651, 282, 227, 574 V/us
+     - 45.3 ns
+     - 16,700
+     - 0.122%, 499.72 kHz
+     - 0.129%, 499.92 kHz
+     - 0.040%
+   * - ss_hot
+     - 60.3 dB
+     - 107.6, 107.2, 102.6, 65.7 MHz
+     - 435, 255, 192, 428 V/us
+     - 44.6 ns
+     - 15,795
+     - 0.415%, 499.98 kHz
+     - 0.288%, 499.86 kHz
+     - 0.024%
+   * - ss_cold
+     - 69.9 dB
+     - 204.6, 176.2, 173.0, 107.7 MHz
+     - 497, 256, 153, 404 V/us
+     - 44.5 ns
+     - 16,555
+     - 0.111%, 499.41 kHz
+     - 0.096%, 499.93 kHz
+     - 0.104%
+
+Static bench transient stopped at its first time point
+   The first slew bench ran a transient of the static bench that the ota and loop decks use (both integrators
+   with their switches held in one phase), with a charge pulse into each virtual ground. At tt ngspice stopped at
+   the first time point with "Timestep too small" in both phases, and it did so without the pulses too. Servo
+   inductors of 10, 1 and 0.1 H in place of 1e12 H, trapezoidal integration, itl4 = 100 and reltol = 1e-3 each
+   still stopped in one phase or the other. The servos' inductors are the likely cause, but it was not isolated
+   further. Fix: the slew rates come from a short transient of the whole filter, the step deck with a 1.2 V
+   differential step 2 cycles after the reset release and 3 cycles after it (4,322 time points at tt).
+
+Planted CR3 fault moves f0 up, not down
+   The plan expected CR3's switches on swapped phases to move f0 to about 480 kHz with Q about 1.04. With CR3
+   across CI2 in phi1 and cleared in phi2, CR3 shares CI2's charge in every hold phase, so VO2 falls to
+   VO2/(1+a3) before the ADC samples it and before the next phi2 integrates onto it. The charge-balance recursion
+   of the patched circuit with ideal OTAs then gives 626 kHz, Q 0.885 and a DC gain of -1/(1+a3) = -0.641. The
+   model bench on a patched copy at tt agrees: the transistors read 625.22 kHz (Q 0.884, DC gain -0.641, step
+   error 39.5%, fit residual 0.0013% of the step), the model, which reads the unchanged capacitor sizes, reads
+   499.92 kHz, and f0_err_pct reads 20.04% against the 2% limit. The fault is planted as
+   ``tests/faults/cr3_swapped_phases.patch`` against the model row.
