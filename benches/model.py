@@ -34,10 +34,11 @@ class BenchError(Exception):
     """The bench can't be built or run."""
 
 
-def inline(path, seen=()):
+def inline(path, leaves, seen=()):
     """A deck's text with its includes filled in, leaving out the leaf cells that the netlist supplies.
 
-    Leaf cells are included as cells/NAME.spice from the project's root, which no deck's own folder holds."""
+    Leaf cells are included as cells/NAME.spice from the project's root, which no deck's own folder holds, or by a
+    file named after a subcircuit of the netlist."""
     path = Path(path)
     if path in seen:
         raise BenchError(f"{path}: included from itself")
@@ -48,8 +49,10 @@ def inline(path, seen=()):
             lines.append(line)
             continue
         target = (path.parent / match.group(1).strip("'\"")).resolve()
+        if target.stem.lower() in leaves:
+            continue
         if target.is_file():
-            lines.append(inline(target, (*seen, path)))
+            lines.append(inline(target, leaves, (*seen, path)))
         elif re.match(r"^cells/hq_\w+\.spice$", match.group(1)):
             continue
         else:
@@ -59,7 +62,8 @@ def inline(path, seen=()):
 
 def compose(deck_path, header, netlist, edit=None):
     """Title, signoff's header and cells, then the deck's body with its includes filled in."""
-    text = inline(deck_path).replace("$ROOT", str(ROOT))
+    leaves = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist)}
+    text = inline(deck_path, leaves).replace("$ROOT", str(ROOT))
     if edit:
         text = edit(text)
     title, _, body = text.partition("\n")
