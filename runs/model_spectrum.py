@@ -71,7 +71,7 @@ def main():
              "transistors' distortion (switch on-resistance, charge injection, OTA gain over the swing) is not "
              "in them; the sfdr bench measures that.",
              *(["# Both figures lie at the rounding floor of double-precision arithmetic (about -290 dBc), so the "
-                "tone made the model slew nowhere."] if sfdr > 250 else []),
+                "slewing that the tone causes settles completely within each phase."] if sfdr > 250 else []),
              f"model_spectrum.{CORNER}.sfdr_db = {sfdr:.2f}",
              f"model_spectrum.{CORNER}.thd_db = {thd:.2f}",
              f"model_spectrum.{CORNER}.tone_vpk = {amplitude:.6f}",
