@@ -372,6 +372,30 @@ hq_otacm with the other blocks schematic, and the block figures from the same ne
      - 0.111%, 499.41 kHz
      - 0.096%, 499.93 kHz
      - 0.104%
+   * - ff_cold
+     - 71.1 dB
+     - 157.1, 176.0, 150.9, 102.9 MHz
+     - 770, 315, 250, 677 V/us
+     - 45.8 ns
+     - 17,279
+     - 0.048%, 499.79 kHz
+     - 0.083%, 499.94 kHz
+     - 0.030%
+
+The model row is met at every corner, by 0.104% at worst (ss_cold) against the specification's 2%. The model
+reads the step error within 0.13% of the transistors, lower at ss_hot (0.288% against 0.415%), because it carries
+no charge injection and no gain change over the swing.
+
+``make model-response`` and ``make model-spectrum`` run the model on the tt block figures of
+``runs/model_corners.txt``. The response from 10 kHz to 5 MHz stays within 0.016 dB of the difference equation
+(``runs/model_response.txt``). The 4096-sample spectrum of a 0.6 Vppd tone at fclk/64 reads 291.6 dB of SFDR and
+-301.7 dB of THD (``runs/model_spectrum.txt``), the rounding floor of the arithmetic, because the model is linear
+apart from slewing and any slewing settles within the phase. These figures say nothing of the transistors'
+distortion, which the sfdr bench measures.
+
+.. image:: model_response.png
+
+.. image:: model_spectrum.png
 
 Static bench transient stopped at its first time point
    The first slew bench ran a transient of the static bench that the ota and loop decks use (both integrators
