@@ -383,8 +383,8 @@ hq_otacm with the other blocks schematic, and the block figures from the same ne
      - 0.030%
 
 The model row is met at every corner, by 0.104% at worst (ss_cold) against the specification's 2%. The model
-reads the step error within 0.13% of the transistors, lower at ss_hot (0.288% against 0.415%), because it carries
-no charge injection and no gain change over the swing.
+reads the step error within 0.13% of the transistors, lower at ss_hot (0.288% against 0.415%). It carries
+no charge injection and no gain change over the swing, which is the likely reason.
 
 ``make model-response`` and ``make model-spectrum`` run the model on the tt block figures of
 ``runs/model_corners.txt``. The response from 10 kHz to 5 MHz stays within 0.016 dB of the difference equation
