@@ -83,3 +83,15 @@ ctrl-flow: venv
 ctrl-layout: ctrl-flow
 	klayout -zz -rd gds=$(CTRL_FLOW)/6_final.gds -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp \
 		-rd png=doc/hq_ctrl_layout.png -r flow/hq_ctrl/layout_png.py
+
+# Model bench at every corner, recorded in runs/model_corners.txt
+.PHONY: model-corners model-response model-spectrum
+model-corners: venv gds
+	$(PY) runs/model_corners.py
+
+# Model frequency response and 4096-sample spectrum at tt, from the block figures in runs/model_corners.txt
+model-response: venv
+	$(PY) runs/model_response.py
+
+model-spectrum: venv
+	$(PY) runs/model_spectrum.py
