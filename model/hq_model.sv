@@ -94,7 +94,8 @@ module hq_model #(
         end
     end
 
-    always @* begin
+    // always_comb, because an always @* block would leave the outputs at 0 V until held first changes
+    always_comb begin
         OUTP = VCM + 0.5 * held;
         OUTN = VCM - 0.5 * held;
     end
