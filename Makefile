@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STEP_RUN := build/signoff/hutquad.sim.step/spec
 
-.PHONY: all venv test run check clean
+.PHONY: all venv test run check clean logic
 
 all: venv
 
@@ -22,7 +22,7 @@ test: venv
 	$(PY) -m pytest -v tests
 
 # Whole filter step response at tt, its plot and the result table
-run: venv
+run: venv logic
 	signoff sim signoff/hutquad.toml step --corner tt --samples 0
 	$(PY) -m measure.plot_step $(STEP_RUN) doc/step_tt.png
 	cat $(STEP_RUN)/table.md
@@ -32,7 +32,19 @@ run: venv
 gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hq_otacm.py
 
-check: gds
+# Controller logic for the d_cosim instance in hutquad, built before the sign-off
+LOGIC := build/logic
+$(LOGIC)/hutquad_logic.vvp: cells/hutquad_logic.sv rtl/hq_ctrl.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -s hutquad_logic -o $@ $^
+
+$(LOGIC)/hutquad_logic_running.vvp: benches/hutquad_logic_running.sv rtl/hq_ctrl.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -s hutquad_logic_running -o $@ $^
+
+logic: $(LOGIC)/hutquad_logic.vvp $(LOGIC)/hutquad_logic_running.vvp
+
+check: gds logic
 
 # Build, tests, then the sign-off on every configuration
 check: venv test
@@ -49,11 +61,11 @@ montecarlo: venv
 	$(PY) -m measure.montecarlo --output runs/montecarlo.txt
 
 # Full-scale step at ss_cold and ss_hot against the 0.3 V step, recorded in runs/full_scale.txt
-full-scale: venv gds
+full-scale: venv gds logic
 	$(PY) runs/full_scale.py
 
 # Each block's shortest bench at the crossings of the ranges, tabled in doc/crossings.rst
-crossings: venv gds
+crossings: venv gds logic
 	$(PY) runs/crossings.py
 
 clean:
