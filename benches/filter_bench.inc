@@ -1,4 +1,4 @@
-* Hutquad filter bench: supplies, clock, controls, core and ADC sampler
+* Hutquad filter bench: supplies, clock, controls, top cell and ADC sampler
 
 * supply and references
 vvdd vdd 0 {vdd}
@@ -14,15 +14,17 @@ rref iref 0 10meg
 vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n {0.48*tper-0.5n} {tper})
 rclk clk_src clk 50
 
-* power-down low and reset released after the bias has settled
-* The operating point is taken in reset with the bias running. In power-down only leakage holds the OTAs' inner
-* nodes, too little at -40 C for ngspice's operating point; the startup bench releases PD from zero state.
-vpd pd_src 0 0
-rpd pd_src pd 50
-vrst rst_src 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
-rrst rst_src rst 50
+* enable and reset inputs, held high
+* The operating point is taken in reset with the bias running, the controller's state just after EN has passed its
+* synchroniser (ctrl_running = 1). In power-down only leakage holds the OTAs' inner nodes, too little at -40 C for
+* ngspice's operating point; the startup bench releases PD from zero state.
+ven en_src 0 {vdd}
+ren en_src en 50
+vrstn rstn_src 0 {vdd}
+rrstn rstn_src rstn 50
 
-xdut vdd vss inp inn outp outn vcm vcmi iref clk pd rst smp hq_core
+xdut vdd vss inp inn outp outn vcm vcmi iref clk en rstn ready smp hutquad
+cready ready 0 10f
 
 * ADC sampler, 1 pF a side
 * Its gates track the output from 2.5 ns after SMP rises and open 2.5 ns after SMP falls; from 12 ns after SMP

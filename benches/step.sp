@@ -1,11 +1,11 @@
 Hutquad step response against the difference equation
 
-.include ../cells/hq_core.spice
+.param ctrl_running=1
+.include ../cells/hutquad.spice
 
 * timing in clock cycles
 .param fclk=10e6
 .param tper={1/fclk}
-.param trst={6.24*tper}
 .param tstep={26.24*tper}
 .param tstop={67*tper}
 .param vstep=0.3
@@ -24,18 +24,22 @@ rinn inn_src inn 1k
 .meas tran power_mw param='-ivdd_avg*vdd*1e3'
 
 * OTA1 input common mode before and after the step, printed for the input common-mode row
-.meas tran vg1p_pre avg v(xdut.xint1.vgp) from={tstep-12*tper} to={tstep-2*tper}
-.meas tran vg1n_pre avg v(xdut.xint1.vgn) from={tstep-12*tper} to={tstep-2*tper}
-.meas tran vg1p_post avg v(xdut.xint1.vgp) from={tstop-12*tper} to={tstop-2*tper}
-.meas tran vg1n_post avg v(xdut.xint1.vgn) from={tstop-12*tper} to={tstop-2*tper}
+.meas tran vg1p_pre avg v(xdut.xcore.xint1.vgp) from={tstep-12*tper} to={tstep-2*tper}
+.meas tran vg1n_pre avg v(xdut.xcore.xint1.vgn) from={tstep-12*tper} to={tstep-2*tper}
+.meas tran vg1p_post avg v(xdut.xcore.xint1.vgp) from={tstop-12*tper} to={tstop-2*tper}
+.meas tran vg1n_post avg v(xdut.xcore.xint1.vgn) from={tstop-12*tper} to={tstop-2*tper}
 .meas tran ota1_icm_pre_mv param='500*(vg1p_pre+vg1n_pre)'
 .meas tran ota1_icm_post_mv param='500*(vg1p_post+vg1n_post)'
 
+* controller's reset release, in clock cycles
+.meas tran rst_fall when v(xdut.rst)={vdd/2} fall=1
+.meas tran rst_fall_cycles param='rst_fall/tper'
+
 * output extremes after the step, each side against mid-supply, for the full-scale run
-.meas tran vo1p_hi max v(xdut.vo1p) from={tstep} to={tstop}
-.meas tran vo1p_lo min v(xdut.vo1p) from={tstep} to={tstop}
-.meas tran vo1n_hi max v(xdut.vo1n) from={tstep} to={tstop}
-.meas tran vo1n_lo min v(xdut.vo1n) from={tstep} to={tstop}
+.meas tran vo1p_hi max v(xdut.xcore.vo1p) from={tstep} to={tstop}
+.meas tran vo1p_lo min v(xdut.xcore.vo1p) from={tstep} to={tstop}
+.meas tran vo1n_hi max v(xdut.xcore.vo1n) from={tstep} to={tstop}
+.meas tran vo1n_lo min v(xdut.xcore.vo1n) from={tstep} to={tstop}
 .meas tran vo2p_hi max v(outp) from={tstep} to={tstop}
 .meas tran vo2p_lo min v(outp) from={tstep} to={tstop}
 .meas tran vo2n_hi max v(outn) from={tstep} to={tstop}
@@ -43,8 +47,8 @@ rinn inn_src inn 1k
 .meas tran vo1_swing_mv param='1e3*max(max(vo1p_hi-vdd/2, vdd/2-vo1p_lo), max(vo1n_hi-vdd/2, vdd/2-vo1n_lo))'
 .meas tran vo2_swing_mv param='1e3*max(max(vo2p_hi-vdd/2, vdd/2-vo2p_lo), max(vo2n_hi-vdd/2, vdd/2-vo2n_lo))'
 
-.save v(smp) v(heldp) v(heldn) v(inp) v(inn) v(outp) v(outn) v(xdut.vo1p) v(xdut.vo1n) i(vvdd)
-+ v(xdut.xint1.vgp) v(xdut.xint1.vgn)
+.save v(smp) v(heldp) v(heldn) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.vo1p) v(xdut.xcore.vo1n) i(vvdd)
++ v(xdut.xcore.xint1.vgp) v(xdut.xcore.xint1.vgn) v(xdut.rst)
 .tran 1n {tstop} 0 5n
 
 .control
@@ -52,9 +56,12 @@ rinn inn_src inn 1k
 * reference at reltol 1e-5 (gear and trapezoidal agreeing) the step at tt moved err_pct by 0.004% and f0 by
 * 0.03 kHz, with 24,506 points instead of 68,338 at 1e-4.
 option reltol=1e-3
+* Keep ngspice's default trtol of 7. The controller's XSPICE devices would otherwise cut it to 1 for the whole
+* circuit and multiply the time points.
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(smp) v(heldp) v(heldn) v(inp) v(inn) v(outp) v(outn) v(xdut.vo1p) v(xdut.vo1n)
+wrdata step.txt v(smp) v(heldp) v(heldn) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.vo1p) v(xdut.xcore.vo1n)
 quit
 .endc
