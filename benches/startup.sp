@@ -1,13 +1,13 @@
 Hutquad start-up from zero state
 
-.include ../cells/hq_core.spice
+.param ctrl_running=0
+.include ../cells/hutquad.spice
 
 * timing in clock cycles
 .param fclk=10e6
 .param tper={1/fclk}
 .param tramp=1u
-.param tpd={12*tper}
-.param trst={20.24*tper}
+.param ten={10.24*tper}
 .param tcheck={40*tper}
 
 * supply ramp from zero
@@ -20,28 +20,42 @@ rvcmi vcmi_src vcmi 1k
 iref 0 iref {iref}
 rref iref 0 10meg
 
-* clock, controls and inputs follow the supply
+* clock, reset and inputs follow the supply
 vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n {0.48*tper-0.5n} {tper})
 rclk clk_src clk 50
-vpd pd_src 0 pwl(0 0 {tramp} {vdd} {tpd} {vdd} {tpd+1n} 0)
-rpd pd_src pd 50
-vrst rst_src 0 pwl(0 0 {tramp} {vdd} {trst} {vdd} {trst+1n} 0)
-rrst rst_src rst 50
+vrstn rstn_src 0 pwl(0 0 {tramp} {vdd})
+rrstn rstn_src rstn 50
 rinp vcm_src inp 1k
 rinn vcm_src inn 1k
 
-xdut vdd vss inp inn outp outn vcm vcmi iref clk pd rst smp hq_core
+* enable after the ramp, in phi1
+* The controller then releases PD on the second rising CLK edge (12 cycles) and RST eight edges later (20 cycles),
+* which leaves 20 cycles before the check.
+ven en_src 0 pwl(0 0 {ten} 0 {ten+0.5n} {vdd})
+ren en_src en 50
+
+xdut vdd vss inp inn outp outn vcm vcmi iref clk en rstn ready smp hutquad
 cload_p outp 0 1p
 cload_n outn 0 1p
+cready ready 0 10f
+
+* controller's releases, in clock cycles
+.meas tran pd_fall when v(xdut.pd)={vdd/2} fall=1
+.meas tran pd_fall_cycles param='pd_fall/tper'
+.meas tran rst_fall when v(xdut.rst)={vdd/2} fall=1
+.meas tran rst_fall_cycles param='rst_fall/tper'
 
 * output common mode of both integrators against mid-supply, at the end of the run (tcheck)
-.save v(xdut.vo1p) v(xdut.vo1n) v(outp) v(outn) v(vdd)
+.save v(xdut.xcore.vo1p) v(xdut.xcore.vo1n) v(outp) v(outn) v(vdd) v(xdut.pd) v(xdut.rst)
 .tran 1n {tcheck} uic
 
 .control
+* Keep ngspice's default trtol of 7. The controller's XSPICE devices would otherwise cut it to 1 for the whole
+* circuit and multiply the time points.
+set xtrtol=7
 run
 let last = length(time) - 1
-let cm1_err = 1e3*abs((v(xdut.vo1p)[last] + v(xdut.vo1n)[last])/2 - v(vdd)[last]/2)
+let cm1_err = 1e3*abs((v(xdut.xcore.vo1p)[last] + v(xdut.xcore.vo1n)[last])/2 - v(vdd)[last]/2)
 let cm2_err = 1e3*abs((v(outp)[last] + v(outn)[last])/2 - v(vdd)[last]/2)
 echo "cm_err_mv = $&cm1_err"
 echo "cm_err_mv = $&cm2_err"
