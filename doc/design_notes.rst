@@ -263,6 +263,103 @@ Start-up bench measured nothing
    ``.meas`` expressions with ``par()`` need vectors that the bench's ``.save`` list left out. Fix: the bench
    reads the output common mode at the last time point in its control block.
 
+Top cell and controller
+-----------------------
+
+The top cell hutquad joins hq_core to the controller hq_ctrl, which runs in Icarus inside ngspice through a d_cosim
+instance. ``make logic`` compiles it into build/logic/, and signoff links each ``$ROOT`` path of a d_cosim model
+into its run folder. The bridges take their delays and edges from the kit's standard-cell Liberty at the corner's
+supply and draw no current. The logic's own leakage is therefore left out of every supply figure. From the
+Liberty's cell leakage, its 11 flip-flops, about 25 gates and three output buffers draw about 8 nA at tt and
+39 nA at ss_hot, which is an estimate and was not simulated.
+
+The deck chooses the logic with ``.param ctrl_running`` before it includes hutquad.spice. A value of 0 runs
+hq_ctrl as it is, and 1 runs a testbench-only top that starts it in its running state. A deck that sets neither
+stops with an undefined parameter.
+
+d_cosim outputs are zero at the operating point
+   d_cosim holds every output at ZERO through the operating point and until its first accepted time step,
+   whatever the logic computes. With hq_ctrl's own ports the operating point would thus have RST low, which
+   leaves the common-mode feedback nodes and virtual grounds without a DC path. Fix: hutquad_logic passes RST
+   inverted (RST_N), and its bridge inverts it back, so the zeros read as PD low and RST high. Note also that
+   one ngspice process can run its VVP simulation only once, so a deck holds a single transient and no separate
+   operating point.
+
+PD raised for two cycles after an operating point with EN high
+   With EN high from time 0 the synchroniser is still clear at the first time step, so the controller would
+   raise PD until two clock edges had passed. Fix: the step and SFDR decks set ``ctrl_running = 1``, whose top
+   deposits the state right after the synchroniser (PD low, RST high, count 0) and holds it over the clock edge
+   at time 0. RST now falls at 8.01 cycles instead of 6.24, and the step stays at 26.24 cycles.
+
+A second model card is ignored
+   ngspice keeps the first of two ``.model`` cards of one name and gives no warning, so a deck can't replace the
+   logic by redefining its model. The choice is made by ``.if`` on ``ctrl_running`` in hutquad.spice instead.
+
+XSPICE devices cut trtol to 1
+   Any XSPICE device makes ngspice set trtol to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A'
+   devices" in the log). The step deck then took 58,850 time points instead of 24,321. Fix: every deck that
+   holds hutquad sets ``xtrtol=7``, the default trtol, before its run. The table compares the step at tt with the
+   drawn core's extraction, all from ``signoff sim signoff/hutquad.toml step --corner tt --samples 0``. The
+   wall times are for runs that shared eight cores with five to seven others.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run
+        - time points
+        - err_pct
+        - f0
+        - wall time
+      * - bench PD and RST sources, RST at 6.24 cycles (reference)
+        - 24,321
+        - 0.12164%
+        - 499.721 kHz
+        - 553 s
+      * - controller, xtrtol 7 (``--at vicm=0``)
+        - 24,330
+        - 0.12139%
+        - 499.719 kHz
+        - 585 s
+      * - controller, trtol 1 (the same deck run by ngspice without its xtrtol line)
+        - 58,850
+        - 0.12387%
+        - 499.75 kHz
+        - 1344 s
+
+   With the controller the step reads 0.00025% and 0.002 kHz below the reference, and power is 1.5297 mW in
+   both. The nine extra points were not traced. The RST edge, which the bridge ramps in 0.40 ns instead of the
+   bench's 1 ns, is the likely source.
+
+Start-up and power-down through the controller
+   The startup bench ramps the supply from zero in 1 us with EN low and raises EN at 10.24 cycles. The
+   controller releases PD at 12.01 cycles and RST at 20.01 cycles, and the output common mode is read at 40
+   cycles (``signoff sim signoff/hutquad.toml startup --corner tt,ss_cold --samples 0``, extracted core).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - VO1 common-mode error
+        - VO2 common-mode error
+        - time points
+        - wall time
+      * - tt
+        - 5.86 mV
+        - 5.47 mV
+        - 22,419
+        - 546 s
+      * - ss_cold
+        - 1.75 mV
+        - 1.76 mV
+        - 22,809
+        - 481 s
+
+   The idle bench holds EN low, runs CLK for 40 cycles and then stops it low, and reads the supply current over
+   the last 20 cycles of each part (``signoff sim signoff/hutquad.toml idle --corner tt,ss_hot --samples 0``,
+   extracted core). It reads 0.049 uA with CLK running and
+   0.046 uA with CLK stopped at tt, and 0.424 and 0.426 uA at ss_hot, against 1 uA. Each run took about 2,900
+   time points and 45 s. CLK stopped high was not run.
+
 Corners, crossings and mismatch
 -------------------------------
 
