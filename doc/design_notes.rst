@@ -328,7 +328,10 @@ XSPICE devices cut trtol to 1
         - 1344 s
 
    With the controller the step reads 0.00025% and 0.002 kHz below the reference, and power is 1.5297 mW in
-   both. The nine extra points were not traced. The RST edge, which the bridge ramps in 0.40 ns instead of the
+   both. The SFDR deck, with the same trtol setting, read 93.7 dB at tt with 49,184 points in 1478 s (``signoff
+   sim signoff/hutquad.toml sfdr --corner tt --samples 0``, extracted core), against 93.9 dB and 49,037 points
+   without the controller, and READY rose at 72.01 cycles. The 20 MHz step at tt read 1.42% with 23,295 points
+   in 712 s. The nine extra points of the step were not traced. The RST edge, which the bridge ramps in 0.40 ns instead of the
    bench's 1 ns, is the likely source.
 
 Start-up and power-down through the controller
