@@ -299,7 +299,8 @@ XSPICE devices cut trtol to 1
    Any XSPICE device makes ngspice set trtol to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A'
    devices" in the log). The step deck then took 58,850 time points instead of 24,321. Fix: every deck that
    holds hutquad sets ``xtrtol=7``, the default trtol, before its run. The table compares the step at tt with the
-   drawn core's extraction, all from ``signoff sim signoff/hutquad.toml step --corner tt --samples 0``. The
+   drawn core's extraction. The first two rows come from ``signoff sim signoff/hutquad.toml step --corner tt
+   --samples 0``. The
    wall times are for runs that shared eight cores with five to seven others. The controller's run was made twice,
    once with ``--at vicm=0`` and once as above, and both read the same figures.
 
@@ -331,8 +332,8 @@ XSPICE devices cut trtol to 1
    both. The SFDR deck, with the same trtol setting, read 93.7 dB at tt with 49,184 points in 1478 s (``signoff
    sim signoff/hutquad.toml sfdr --corner tt --samples 0``, extracted core), against 93.9 dB and 49,037 points
    without the controller, and READY rose at 72.01 cycles. The 20 MHz step at tt read 1.42% with 23,295 points
-   in 712 s. The nine extra points of the step were not traced. The RST edge, which the bridge ramps in 0.40 ns instead of the
-   bench's 1 ns, is the likely source.
+   in 712 s. The nine extra points of the step were not traced. The RST edge, which the bridge ramps in 0.40 ns
+   instead of the bench's 1 ns, is the likely source.
 
 Start-up and power-down through the controller
    The startup bench ramps the supply from zero in 1 us with EN low and raises EN at 10.24 cycles. The
