@@ -300,9 +300,8 @@ XSPICE devices cut trtol to 1
    devices" in the log). The step deck then took 58,850 time points instead of 24,321. Fix: every deck that
    holds hutquad sets ``xtrtol=7``, the default trtol, before its run. The table compares the step at tt with the
    drawn core's extraction. The first two rows come from ``signoff sim signoff/hutquad.toml step --corner tt
-   --samples 0``. The
-   wall times are for runs that shared eight cores with five to seven others. The controller's run was made twice,
-   once with ``--at vicm=0`` and once as above, and both read the same figures.
+   --samples 0``. The wall times are for runs that shared eight cores with five to seven others. The
+   controller's run was made twice, once with ``--at vicm=0`` and once as above, and both read the same figures.
 
    .. list-table::
       :header-rows: 1
