@@ -203,6 +203,16 @@ Curves
 Limits not met
 --------------
 
-.. unmet: begin
+Every row of the specification is met at the four corners, except those below, which are stated with their
+figures.
 
-.. unmet: end
+* The step error at a 20 MHz clock (a stretch goal of 1%) is missed at the slow corners. The whole CI's figures
+  are in the table above.
+* The clock generator's supply current with PD high reads 2.18 uA at ff, 125 C and 1.08 V and 2.61 uA at
+  1.32 V, against 1 uA, from the leakage of its phase drivers (schematic). The sign-off corners, where the whole
+  IP draws at most 0.43 uA with EN low, don't reach this crossing of the ranges.
+* The output common mode after power-up reads 36.4 mV at ss, 125 C with the passives at their bcs corner and
+  23.7 mV at ff, 125 C and 1.08 V, against 20 mV (extracted core, ``make crossings``).
+* A full-scale step of 0.7 V about VCM reads 1.15% of step error at ss_cold and 0.93% at ss_hot, over the 1%
+  that the 0.3 V step meets at every corner, because the OTA gain falls at integrator swings near 0.2 V from
+  mid-supply (extracted core, ``make full-scale``).
