@@ -70,8 +70,10 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - PD reached only the bias, and EN falling with CLK stopped never passed the synchroniser.
      - medium
      - PD also stops the clock drivers; the controller asserts PD and RST at once when EN falls
-     - controller bench cases; supply current with EN low at tt and ss_hot
-     - open: the controller is not built yet
+     - controller testbench cases (CLK stopped and then EN low, short EN pulses, EN at every phase of CLK); the
+       idle row, supply current with EN low at tt and ss_hot with the controller in the run
+     - covered: the testbench reads 0 failures; the idle row reads 0.049 uA at tt and 0.43 uA at ss_hot
+       (extracted core, CLK running and stopped)
    * - DR9
      - A 0.8 Vppd step takes VO1 beyond the +-0.2 V for which the cascodes are sized at ss, -40 C and 1.08 V.
      - medium
@@ -102,7 +104,7 @@ reading of the plan later added case SR1. Each fault below is open until the tes
        held voltage
      - clk bench (project row smp_lead, 4.88 ns at ff_cold); step and sfdr benches, which read an ideal sample of
        the output taken 2 ns after SMP falls, with the 1 pF sampler still loading it
-     - covered (schematic); the datasheet that states the 2 ns is not written yet
+     - covered (schematic); the datasheet states the 2 ns
 
 Review of the first cut
 -----------------------

@@ -79,27 +79,34 @@ in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
 | OUTP, OUTN | differential output VO2, held through phi1; common mode VCM |
 | VCM, VCMI | mid-supply reference and the OTA input common mode (0.25 V), decoupled on chip |
 | IREF | 10 uA into the IP |
-| CLK | 10 MHz (20 MHz as a stretch), 48 to 52% duty, CMOS levels, running whenever the filter is on |
-| PD | high: bias and clock drivers off, supply current below 1 uA |
-| RST | high: integrators and every switched node cleared |
+| CLK | 10 MHz (20 MHz as a stretch), 48 to 52% duty, CMOS levels, running whenever EN is high |
+| EN | low: PD and RST asserted at once (bias and clock drivers off, integrators cleared), supply current below 1 uA |
+| RSTN | low: the controller's reset, as EN low |
+| READY | high 64 cycles after the integrators leave reset, once the output has settled |
 | SMP | the ADC's sampling clock: high in phi1, falling at least 3 ns before the branch switches open |
 
 Your ADC must open its sampling switch within 2 ns after SMP falls. The benches sample the output exactly 2 ns
-after SMP falls and take every figure from that held value.
+after SMP falls and take every figure from that held value. The power-up sequence and its timing are in the
+[datasheet](doc/datasheet.rst).
 
 ## Commands
 
 ```
 make gds         # the drawn core, build/gds/hq_otacm.gds, from layout/hq_otacm.py
+make logic       # the controller compiled for ngspice's d_cosim, into build/logic/
 make run         # the whole filter's step response at tt, doc/step_tt.png and the result table
 make check       # Python environment, tests, the GDS, then signoff run on each configuration in signoff/
 make montecarlo  # capacitor mismatch of the difference equation, 10,000 draws, into runs/montecarlo.txt
 make full-scale  # the 0.7 Vppd step at ss_cold and ss_hot, into runs/full_scale.txt
 make crossings   # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
+make model-corners model-response model-spectrum  # the model bench at each corner, the model's response and spectrum
+make ctrl-tb ctrl-reset ctrl-flow ctrl-layout      # the controller's testbench, reset test, flow and picture by hand
+make datasheet-step  # the step at tt from the schematic and the extracted core, into doc/step_tt.png
 ```
 
 They set up what they need on a fresh machine (a Python venv with numpy, scipy, pytest, matplotlib and the
-klayout module). You need ngspice, KLayout, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off tool
+klayout module). You need ngspice (with its d_cosim library for Icarus), Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts in $FLOW_HOME, KLayout, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off tool
 that the project needs, installed (`signoff help`). The last three targets are longer than CI allows and are run
 by hand; their results are committed. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all
 that failed is on the pending list. `.ci/run` installs what CI uses and calls `make check`.
@@ -108,6 +115,10 @@ that failed is on the pending list. `.ci/run` installs what CI uses and calls `m
 
 - `cells/`: one block a file, hand-written SPICE. Leaf cells hq_tg, hq_nsw, hq_ota, hq_cmfb, hq_otacm (OTA with
   CMFB, the drawn core), hq_bias, hq_clkgen; the levels above, hq_int1, hq_int2 and hq_core.
+- `rtl/`: hq_ctrl.sv, the controller. cells/hutquad.spice is the top cell, which runs it through d_cosim behind
+  bridges timed from the kit's standard-cell Liberty.
+- `model/`: hq_model.sv, the real-number model of hq_core, and its stimulus testbench.
+- `flow/`: the controller's configuration and constraints for the kit's stock OpenROAD flow.
 - `layout/`: hq_otacm.py draws the core with the kit's PCells, reading every size from the schematic;
   rules.py measures LU.b and the wide-metal spacing rules on it, because the kit's LU.b check passes an N+ area
   when any part of it lies near a tie.
@@ -118,4 +129,6 @@ that failed is on the pending list. `.ci/run` installs what CI uses and calls `m
   benches, block-budget rows and planted circuit fault; hq_otacm.toml, the drawn core's own sign-off (DRC, LVS,
   extraction, its gain, the own rules and the planted layout fault); pending, the open items.
 - `runs/`: the crossings, full-scale and Monte Carlo scripts and their recorded results.
-- `tests/faults/`: the planted faults, each a patch that signoff applies to a copy.
+- `tests/faults/`: the planted faults, each a patch that signoff applies to a copy: NMOS cascodes at minimum
+  length, CR3's switches on swapped phases, the input pair on the wrong diagonal, and READY one cycle early.
+- `tests/ctrl/`: the controller's self-checking testbench around the model and its reset test.
