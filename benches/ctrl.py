@@ -62,7 +62,7 @@ def simulate(sources, top, folder, name):
         if not Path(source).is_file():
             raise BenchError(f"missing source {source}")
     image = folder / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-o", image, "-s", top, *sources], folder)
+    run(["iverilog", "-g2012", "-I", ROOT / "tests" / "ctrl", "-o", image, "-s", top, *sources], folder)
     return run(["vvp", "-n", image], folder, log=folder / f"{name}.log")
 
 

@@ -6,11 +6,12 @@ hq_otacm_brk, with each booster input gate on a net of its own and both sides of
 With the break sources at zero the copy is the same circuit as the cell.
 """
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from command import signoff_inputs
 
 HERE = Path(__file__).resolve().parent
 
@@ -155,13 +156,7 @@ def deck(header, netlist):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except (KeyError, OSError) as error:
-        print(f"loop: no signoff run folder, header or netlist ({error})", file=sys.stderr)
-        return 1
+    folder, header, netlist = signoff_inputs("loop")
     try:
         text = deck(header, netlist)
     except (BenchError, OSError) as error:

@@ -1,6 +1,5 @@
 """Model agreement bench."""
 
-import os
 import re
 import subprocess
 import sys
@@ -11,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from command import signoff_inputs  # noqa: E402
 from measure import model  # noqa: E402
 from measure.biquad import coefficients, ratios  # noqa: E402
 from measure.samples import sampled  # noqa: E402
@@ -178,13 +178,7 @@ def data_rows(log):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except (KeyError, OSError) as error:
-        print(f"model: no signoff run folder, header or netlist ({error})", file=sys.stderr)
-        return 1
+    folder, header, netlist = signoff_inputs("model")
 
     try:
         # Read the OTA gains under their integrator load

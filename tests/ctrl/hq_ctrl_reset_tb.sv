@@ -25,14 +25,7 @@ module hq_ctrl_reset_tb;
     );
 
     // Clock on a fixed grid, stopped low or high by skipping edges
-    initial begin
-        forever begin
-            #(PERIOD - HIGH);
-            if (clock_mode != STOP_LOW) clk = 1'b1;
-            #(HIGH);
-            if (clock_mode != STOP_HIGH) clk = 1'b0;
-        end
-    end
+    `include "grid_clock.svh"
 
     // Count unknown outputs
     task automatic count_unknowns(input string what);

@@ -62,17 +62,8 @@ module hq_ctrl_tb;
         end
     endtask
 
-    // Clock on a fixed grid
-    // Rising edges fall on multiples of the period, so a case can place EN at a known phase. A stopped
-    // clock skips its edges on the grid and restarts on it, so it never makes a short pulse.
-    initial begin
-        forever begin
-            #(PERIOD - HIGH);
-            if (clock_mode != STOP_LOW) clk = 1'b1;
-            #(HIGH);
-            if (clock_mode != STOP_HIGH) clk = 1'b0;
-        end
-    end
+    // Clock on a fixed grid, stopped low or high by skipping edges
+    `include "grid_clock.svh"
 
     // Reference sequence
     // The expected outputs follow from rising edges counted since EN and RSTN were last both high.
