@@ -29,8 +29,11 @@ run: venv logic
 
 # Drawn core's GDS from its klayout.db script, built before the sign-off
 .PHONY: gds
+# The kit's PCell library writes its preprocessed modules under one fixed name in the temporary folder, so two
+# builds at once (signoff builds its faults' copies in parallel) delete each other's. Each build gets its own.
 gds:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hq_otacm.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		klayout -zz -r layout/hq_otacm.py && rm -rf $$scratch
 
 # Controller logic for the d_cosim instance in hutquad, built before the sign-off
 LOGIC := build/logic
@@ -74,8 +77,8 @@ datasheet-step: venv gds
 	signoff sim runs/schematic.toml step --corner tt --samples 0 --at fclk=10e6 --at vicm=0 --out build/datasheet/schematic & \
 	signoff sim signoff/hutquad.toml step --corner tt --samples 0 --at fclk=10e6 --at vicm=0 --out build/datasheet/extracted; \
 	status=$$?; wait $$! && [ $$status -eq 0 ]
-	$(PY) -m measure.plot_step doc/step_tt.png "build/datasheet/schematic=schematic, tt" \
-		"build/datasheet/extracted=extracted core, tt"
+	$(PY) -m measure.plot_step doc/step_tt.png "build/datasheet/schematic/spec=schematic, tt" \
+		"build/datasheet/extracted/spec=extracted core, tt"
 
 clean:
 	rm -rf build $(VENV)

@@ -17,7 +17,7 @@ ROWS = [
     ("sfdr", "SFDR, 0.6 Vppd at fclk/64", "every corner", "extracted core"),
     ("sfdr_mm", "SFDR, six mismatch samples", "tt", "extracted core"),
     ("power", "supply power while filtering", "tt", "extracted core"),
-    ("idle_en_low", "supply current with EN low, CLK running and stopped", "tt, ss_hot", "extracted core"),
+    ("idle", "supply current with EN low, CLK running and stopped", "tt, ss_hot", "extracted core"),
     ("startup", "output common mode error after power-up", "every corner", "extracted core"),
     ("noise", "passband output noise, an estimate from .noise", "every corner", "extracted core"),
     ("offset", "differential output offset, sigma of six samples", "tt", "extracted core"),
