@@ -179,6 +179,168 @@ whole-filter run through ngspice's d_cosim with Icarus, which leaves the logic's
 
 .. characteristics: begin
 
+.. Typed out by measure/characteristics.py from CI's signoff run of commit eb5779d (.ci/run on a clean clone).
+
+The figures below come from CI's signoff run of commit eb5779d (.ci/run on a clean clone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - condition
+     - minimum
+     - typical (tt)
+     - maximum
+     - unit
+     - source
+   * - f0, second-order fit to the step
+     - every corner
+     - 499.37
+     - 499.72
+     - 499.99
+     - kHz
+     - extracted core
+   * - step error against the difference equation
+     - 0.3 V step, every corner
+     - 0.046718
+     - 0.12139
+     - 0.41448
+     - %
+     - extracted core
+   * - step error, six mismatch samples
+     - tt
+     - 0.074373
+     -
+     - 0.22406
+     - %
+     - extracted core
+   * - step error, input common mode VCM +- 0.1 V
+     - ss_cold
+     - 0.069165
+     -
+     - 0.12979
+     - %
+     - extracted core
+   * - SFDR, 0.6 Vppd at fclk/64
+     - every corner
+     - 77.327
+     - 93.735
+     - 93.735
+     - dB
+     - extracted core
+   * - SFDR, six mismatch samples
+     - tt
+     - 85.758
+     -
+     - 96.929
+     - dB
+     - extracted core
+   * - supply power while filtering
+     - tt
+     - 1.5297
+     - 1.5297
+     - 1.5297
+     - mW
+     - extracted core
+   * - supply current with EN low, CLK running and stopped
+     - tt, ss_hot
+     - 0.046499
+     - 0.046499 to 0.049332
+     - 0.42587
+     - uA
+     - extracted core
+   * - output common mode error after power-up
+     - every corner
+     - 1.7492
+     - 5.4689 to 5.8561
+     - 11.821
+     - mV
+     - extracted core
+   * - passband output noise, an estimate from .noise
+     - every corner
+     - 118.01
+     - 153.31
+     - 177.31
+     - uV
+     - extracted core
+   * - differential output offset, sigma of six samples
+     - tt
+     - 2.782
+     -
+     - 2.782
+     - mV
+     - extracted core
+   * - model f0 against the transistor-level f0
+     - every corner
+     - 0.024655
+     - 0.040304
+     - 0.1131
+     - %
+     - model and extracted core
+   * - OTA DC gain under its load
+     - ss_hot
+     - 60.322
+     -
+     - 60.323
+     - dB
+     - extracted core
+   * - OTA phase margin, eight loops
+     - every corner
+     - 86.77
+     - 88.792 to 97.201
+     - 106.19
+     - deg
+     - extracted core
+   * - gain-boost loop phase margin, sixteen loops
+     - every corner
+     - 65.436
+     - 67.148 to 82.877
+     - 89.624
+     - deg
+     - extracted core
+   * - transmission gate on-resistance, VCM +- 0.2 V
+     - every corner
+     - 198.85
+     - 347.64
+     - 1091.9
+     - ohm
+     - schematic
+   * - SMP falling ahead of P1E
+     - every corner
+     - 4.8816
+     - 6.815
+     - 10.558
+     - ns
+     - schematic
+   * - usable phase at 48% duty
+     - every corner
+     - 44.459
+     - 45.311
+     - 45.775
+     - ns
+     - schematic
+   * - step error at a 20 MHz clock (stretch)
+     - every corner
+     - 0.2712
+     - 1.4167
+     - 7.6867
+     - %
+     - extracted core
+   * - controller's worst setup or hold slack, 5% derate
+     - slow and fast Liberty
+     - 0.0861
+     - 0.0861
+     - 0.0861
+     - ns
+     - routed block
+   * - controller's routing and DRC violations
+     - stock OpenROAD flow
+     - 0
+     - 0
+     - 0
+     -
+     - routed block
+
 .. characteristics: end
 
 Curves
@@ -186,19 +348,28 @@ Curves
 
 .. figure:: step_tt.png
 
-   Step response at tt against the filter's difference equation, from the schematic and from the extracted core.
+   Step response at tt against the filter's difference equation, from the schematic (``signoff sim
+   runs/schematic.toml step`` at commit 2ee818e, 0.125% step error) and from the extracted core (CI's run named
+   above, 0.121%).
 
 .. figure:: model_response.png
 
-   Magnitude and phase response of the real-number model from 10 kHz to 5 MHz, with the block figures of tt.
+   Magnitude and phase response of the real-number model from 10 kHz to 5 MHz, with the block figures of the
+   model bench at tt (``make model-response``, recorded in runs/model_response.txt).
 
 .. figure:: model_spectrum.png
 
-   Spectrum of a 0.6 Vppd tone at fclk/64 over 4096 samples, from the real-number model.
+   Spectrum of a 0.6 Vppd tone at fclk/64 over 4096 samples, from the real-number model (``make
+   model-spectrum``, recorded in runs/model_spectrum.txt). The model is linear but for slewing, so its spurs sit
+   at the arithmetic's floor. The transistor-level SFDR is in the table above.
 
 .. figure:: hq_otacm_layout.png
 
-   Layout of the OTA core hq_otacm, 93 x 95 um.
+   Layout of the OTA core hq_otacm, 93 x 95 um, from layout/hq_otacm.py.
+
+.. figure:: hq_ctrl_layout.png
+
+   The controller hq_ctrl routed by the kit's stock OpenROAD flow (92 cells).
 
 Limits not met
 --------------
@@ -206,8 +377,8 @@ Limits not met
 Every row of the specification is met at the four corners, except those below, which are stated with their
 figures.
 
-* The step error at a 20 MHz clock (a stretch goal of 1%) is missed at the slow corners. The whole CI's figures
-  are in the table above.
+* The step error at a 20 MHz clock, a stretch goal of 1%, reads 7.69% at ss_cold and 1.42% at tt (extracted
+  core, the run named above). At 10 MHz, the specified clock, every corner meets 1%.
 * The clock generator's supply current with PD high reads 2.18 uA at ff, 125 C and 1.08 V and 2.61 uA at
   1.32 V, against 1 uA, from the leakage of its phase drivers (schematic). The sign-off corners, where the whole
   IP draws at most 0.43 uA with EN low, don't reach this crossing of the ranges.

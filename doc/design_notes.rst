@@ -208,6 +208,16 @@ Step run brought to 25,000 time points
    them. The longest benches were the SFDR runs, 28 to 30 minutes each with ten to eleven runs on eight cores.
    The aim of 30 minutes is not met yet, and on two cores the same work would approach the 120-minute limit.
 
+Parallel fault builds broke the drawn core's PCells
+   The first whole CI with the model, the controller and four planted faults (``.ci/run`` on a clean clone of
+   commit 7764fc0) took 69 minutes of wall time (4167 s) on eight cores and failed at its last check: the copy
+   for the CR3 fault could not build its GDS, because KLayout stopped in the kit's PCell library on a missing
+   ``/tmp/ntap1_code_pre.py``. Cause: the library writes each preprocessed PCell module under one fixed name in
+   the temporary folder and deletes it after loading, and signoff builds the faults' copies in parallel, so the
+   two ``make gds`` runs deleted each other's files. Every row of that run met its limit or stood on the pending
+   list. Fix: ``make gds`` gives KLayout a temporary folder of its own. The longest benches were again the SFDR
+   runs, 17 to 25 minutes each with ten on eight cores, and the spec check took 4093 s in all.
+
 20 MHz step error at ss, -40 C
    The 20 MHz stretch row reads 7.57% at ss_cold, 1.47% at tt, 1.10% at ss_hot and 0.21% at ff_cold (CI's run).
    Its cause has not been analysed yet. The row is a stretch row, printed by CI and gating nothing.
@@ -521,6 +531,12 @@ hq_otacm with the other blocks schematic, and the block figures from the same ne
      - 0.048%, 499.79 kHz
      - 0.083%, 499.94 kHz
      - 0.030%
+
+With the controller in the step deck, which no longer times the reset release itself, the model's step stays at
+26.24 cycles and its run is longer. CI's run of commit 7764fc0 read f0_err_pct 0.040% at tt, 0.025% at ss_hot,
+0.113% at ss_cold and 0.029% at ff_cold, with 19,521, 18,490, 19,316 and 20,216 time points in the model's
+transistor step (transistor f0 499.72, 499.99, 499.37 and 499.79 kHz; model f0 499.92, 499.86, 499.93 and
+499.94 kHz).
 
 The model row is met at every corner, by 0.104% at worst (ss_cold) against the specification's 2%. The model
 reads the step error within 0.13% of the transistors, lower at ss_hot (0.288% against 0.415%). It carries

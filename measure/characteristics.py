@@ -29,6 +29,8 @@ ROWS = [
     ("smp_lead", "SMP falling ahead of P1E", "every corner", "schematic"),
     ("clk_usable", "usable phase at 48% duty", "every corner", "schematic"),
     ("step_err_20mhz", "step error at a 20 MHz clock (stretch)", "every corner", "extracted core"),
+    ("ctrl_slack", "controller's worst setup or hold slack, 5% derate", "slow and fast Liberty", "routed block"),
+    ("ctrl_route", "controller's routing and DRC violations", "stock OpenROAD flow", "routed block"),
 ]
 
 
@@ -46,7 +48,16 @@ def read_values(path):
 
 
 def figure(value):
-    return f"{value:.4g}"
+    return f"{value:.5g}"
+
+
+def spread(numbers):
+    """One figure, a range where a bench prints several (loops, halves), or nothing."""
+    if not numbers:
+        return ""
+    if len(numbers) == 1:
+        return figure(numbers[0])
+    return f"{figure(min(numbers))} to {figure(max(numbers))}"
 
 
 def table(values):
@@ -60,12 +71,11 @@ def table(values):
             missing.append(row)
             continue
         numbers = [value for _, value, _ in found]
-        typical = [value for where, value, _ in found if where == "tt"]
+        typical = [value for where, value, _ in found if where.split()[0] == "tt" and "sample" not in where]
         unit = found[0][2]
-        cells = [parameter, condition, figure(min(numbers)),
-                 figure(typical[0]) if len(typical) == 1 else "", figure(max(numbers)), unit, source]
+        cells = [parameter, condition, figure(min(numbers)), spread(typical), figure(max(numbers)), unit, source]
         lines.append("   * - " + cells[0])
-        lines += ["     - " + cell for cell in cells[1:]]
+        lines += [("     - " + cell).rstrip() for cell in cells[1:]]
     return "\n".join(lines), missing
 
 

@@ -22,7 +22,7 @@ def test_minimum_typical_maximum(tmp_path):
     text, missing = characteristics.table(characteristics.read_values(tmp_path / "values.csv"))
     assert not missing
     block = text.split("f0, second-order fit to the step", 1)[1].split("* -", 1)[0]
-    assert [line.strip("- ").strip() for line in block.strip().splitlines()][1:5] == ["499.4", "499.7", "500", "kHz"]
+    assert [line.strip("- ").strip() for line in block.strip().splitlines()][1:5] == ["499.39", "499.7", "499.99", "kHz"]
 
 
 def test_missing_row_is_reported(tmp_path):
