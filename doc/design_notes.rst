@@ -218,6 +218,15 @@ Parallel fault builds broke the drawn core's PCells
    list. Fix: ``make gds`` gives KLayout a temporary folder of its own. The longest benches were again the SFDR
    runs, 17 to 25 minutes each with ten on eight cores, and the spec check took 4093 s in all.
 
+Whole CI with the model and the controller
+   ``.ci/run`` on a clean clone of commit eb5779d, with an empty HOME, ended SIGNOFF PASS for hq_otacm, and its
+   spec check of hutquad ended OPEN after 4788 s, with 36 of 37 rows met and clk_idle_ff_hot on the pending list.
+   Its figures equal those of the run of commit 7764fc0 above (the step plot is identical). Its faults check,
+   which reruns the model bench at every corner on the CR3 copy, was still running 88 minutes after the start,
+   so this run's verdict and whole wall time are not recorded here. The 30-minute aim is missed, and on two
+   cores the same work would take about four times as long, beyond the 120-minute limit (an estimate from the
+   core count, not run).
+
 20 MHz step error at ss, -40 C
    The 20 MHz stretch row reads 7.57% at ss_cold, 1.47% at tt, 1.10% at ss_hot and 0.21% at ff_cold (CI's run).
    Its cause has not been analysed yet. The row is a stretch row, printed by CI and gating nothing.
