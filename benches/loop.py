@@ -7,11 +7,10 @@ With the break sources at zero the copy is the same circuit as the cell.
 """
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from command import signoff_inputs
+from command import DeckError, run_deck, signoff_inputs
 
 HERE = Path(__file__).resolve().parent
 
@@ -162,13 +161,10 @@ def main():
     except (BenchError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    (folder / "loop.sp").write_text(text)
-    print(f"loop: running {folder / 'loop.sp'}", file=sys.stderr)
-    run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "loop.log").write_text(run.stdout + run.stderr)
-    print(run.stdout)
-    if run.returncode != 0 or re.search(r"(?im)^\s*error", run.stdout + run.stderr):
-        print("loop: ngspice failed, see loop.log", file=sys.stderr)
+    try:
+        run_deck(folder, "loop", text, "loop", echo=True)
+    except DeckError as error:
+        print(f"loop: {error}", file=sys.stderr)
         return 1
     return 0
 

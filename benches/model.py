@@ -1,7 +1,6 @@
 """Model agreement bench."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from command import signoff_inputs  # noqa: E402
+from command import DeckError, run_deck, signoff_inputs  # noqa: E402
 from measure import model  # noqa: E402
 from measure.biquad import coefficients, ratios  # noqa: E402
 from measure.samples import sampled  # noqa: E402
@@ -72,17 +71,10 @@ def compose(deck_path, header, netlist, edit=None):
 
 def simulate(folder, name, text):
     """Runs one deck in ngspice and returns its printed figures and its log."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    print(f"model: running {deck}", file=sys.stderr)
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"(?im)^\s*error", log):
-        raise BenchError(f"ngspice failed on {name}.sp, see {name}.log")
+    stdout, log = run_deck(folder, name, text, "model")
     if re.search(r"(?i)transient op", log):
         raise BenchError(f"{name}.sp fell back to a transient operating point, see {name}.log")
-    return {key: float(value) for key, value in FIGURE.findall(run.stdout)}, log
+    return {key: float(value) for key, value in FIGURE.findall(stdout)}, log
 
 
 def need(figures, name, deck):
@@ -214,7 +206,7 @@ def main():
 
         transistor = evaluate(x, y, period, a, b, c)
         modelled = evaluate(x, model_y, period, a, b, c)
-    except (BenchError, MeasureError, OSError) as error:
+    except (BenchError, DeckError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
