@@ -219,13 +219,17 @@ Parallel fault builds broke the drawn core's PCells
    runs, 17 to 25 minutes each with ten on eight cores, and the spec check took 4093 s in all.
 
 Whole CI with the model and the controller
-   ``.ci/run`` on a clean clone of commit eb5779d, with an empty HOME, ended SIGNOFF PASS for hq_otacm, and its
-   spec check of hutquad ended OPEN after 4788 s, with 36 of 37 rows met and clk_idle_ff_hot on the pending list.
-   Its figures equal those of the run of commit 7764fc0 above (the step plot is identical). Its faults check,
-   which reruns the model bench at every corner on the CR3 copy, was still running 88 minutes after the start,
-   so this run's verdict and whole wall time are not recorded here. The 30-minute aim is missed, and on two
-   cores the same work would take about four times as long, beyond the 120-minute limit (an estimate from the
-   core count, not run).
+   ``.ci/run`` on a clean clone of commit eb5779d, with an empty HOME, exited 0 after 116 minutes of wall time
+   (6955 s) on eight cores. For its last 20 minutes, three model bench runs of its own shared the cores with it.
+   It ended SIGNOFF PASS for hq_otacm and SIGNOFF OPEN for hutquad: 36 of 37 rows met, with clk_idle_ff_hot on
+   the pending list, and all four planted faults caught (CR3 on swapped phases read model_f0 20.0% at every
+   corner, READY early 1886 testbench failures, the minimum-length cascodes 53.8 dB at ss_hot, the wrong input
+   diagonal an LVS mismatch). Its figures equal those of the run of commit 7764fc0 above. The spec check took
+   4788 s, with the SFDR runs the longest as before, and the faults check 2112 s, most of it the model bench
+   rerun at four corners on the CR3 copy. This is within the 120-minute limit by only 4 minutes and far over the
+   30-minute aim, and on two cores the same work would take about four times as long (an estimate from the core
+   count, not run). The model bench's step still starts at 26.24 cycles, because the step deck no longer times
+   the reset release, so moving it closer to the release is one saving to take first.
 
 20 MHz step error at ss, -40 C
    The 20 MHz stretch row reads 7.57% at ss_cold, 1.47% at tt, 1.10% at ss_hot and 0.21% at ff_cold (CI's run).

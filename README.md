@@ -30,7 +30,7 @@ estimated wire loads between the blocks. The whole-filter benches run the top ce
 controller acts through ngspice's d_cosim (Icarus). signoff labels a row "met on the schematic" while any block of
 its bench is schematic, so every figure below marked "extracted core" comes from the extracted hq_otacm inside
 otherwise schematic benches. Every figure was made by CI's `signoff run` (`.ci/run` on a clean clone of commit
-eb5779d on eight cores), which ended SIGNOFF PASS for hq_otacm and SIGNOFF OPEN for hutquad, with every failed row
+eb5779d, 116 minutes on eight cores), which ended SIGNOFF PASS for hq_otacm and SIGNOFF OPEN for hutquad, with every failed row
 on the pending list. The corners are tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and
 ff_cold (1.32 V, -40 C). The [datasheet](doc/datasheet.rst) tables each figure's minimum, typical and maximum.
 
