@@ -311,8 +311,8 @@ Model output common mode at time zero
    Against the real-number model as first written, the testbench read 1 failure: the output common mode was 0 V,
    not VCM, when RST first fell. Cause: the model's output block is an ``always @*``, which runs only when one of
    its inputs changes, and neither VCM nor the held output had changed since time zero. The model must drive
-   OUTP and OUTN with ``always_comb`` or a continuous assignment. A copy of the model with ``always_comb`` read 0
-   failures. The testbench was not changed.
+   OUTP and OUTN with ``always_comb`` or a continuous assignment. Fix: model/hq_model.sv drives them from
+   ``always_comb``, and the testbench reads 0 failures. The testbench was not changed.
 
 Controller record
    ``signoff sim signoff/hutquad.toml ctrl_flow --corner tt --samples 0`` took 3 min 14 s of wall time on 2 cores,
