@@ -22,8 +22,9 @@ test: venv
 	$(PY) -m pytest -v tests
 
 # Whole filter step response at tt, its plot and the result table
-run: venv logic
-	signoff sim signoff/hutquad.toml step --corner tt --samples 0
+# The --at values bring the rows set at 20 MHz or off VCM back to 10 MHz and VCM, so the step runs only once.
+run: venv gds logic
+	signoff sim signoff/hutquad.toml step --corner tt --samples 0 --at fclk=10e6 --at vicm=0
 	$(PY) -m measure.plot_step build/step_tt.png "$(STEP_RUN)=extracted core, tt"
 	cat $(STEP_RUN)/table.md
 
@@ -85,12 +86,9 @@ clean:
 
 # Controller benches by hand, into build/ctrl/hand, and the routed block's picture
 CTRL_FLOW := build/ctrl/hand/flow/flow/results/ihp-sg13g2/hq_ctrl/base
-.PHONY: ctrl-tb ctrl-reset ctrl-flow ctrl-layout
+.PHONY: ctrl-tb ctrl-flow ctrl-layout
 ctrl-tb: venv
 	$(PY) benches/ctrl.py tb
-
-ctrl-reset: venv
-	$(PY) benches/ctrl.py reset
 
 ctrl-flow: venv
 	$(PY) benches/ctrl.py flow

@@ -1,4 +1,4 @@
-"""Controller benches: testbench, reset test and flow"""
+"""Controller benches: testbench and flow"""
 
 import argparse
 import json
@@ -87,21 +87,10 @@ def make_flow(folder, targets=()):
     return folder / "results" / PLATFORM / DESIGN / "base"
 
 
-def reset(arguments):
-    folder = work_dir("reset")
+def reset_test(sources, folder, name):
+    """Run the reset test on these sources and check that it printed its count."""
     test = ROOT / "tests" / "ctrl" / "hq_ctrl_reset_tb.sv"
-
-    # Run the reset test on the RTL
-    print("reset test on the RTL", flush=True)
-    output = simulate([ROOT / "rtl" / "hq_ctrl.sv", test], "hq_ctrl_reset_tb", folder, "reset_rtl")
-    one_figure(output, "unknowns")
-
-    # Run it again on the routed netlist with the kit's cell models
-    print("reset test on the routed netlist", flush=True)
-    results = make_flow(folder / "flow")
-    cells = Path(os.environ["PDK_ROOT"]) / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    output = simulate([cells / "sg13g2_udp.v", cells / "sg13g2_stdcell.v", results / "6_final.v", test],
-                      "hq_ctrl_reset_tb", folder, "reset_gates")
+    output = simulate([*sources, test], "hq_ctrl_reset_tb", folder, name)
     one_figure(output, "unknowns")
 
 
@@ -119,6 +108,11 @@ def metric(metrics, key, path):
 
 def flow(arguments):
     folder = work_dir("flow")
+
+    # Run the reset test on the RTL before the flow
+    print("reset test on the RTL", flush=True)
+    reset_test([ROOT / "rtl" / "hq_ctrl.sv"], folder, "reset_rtl")
+
     results = make_flow(folder / "flow")
     logs = folder / "flow" / "logs" / PLATFORM / DESIGN / "base"
     reports = folder / "flow" / "reports" / PLATFORM / DESIGN / "base"
@@ -180,14 +174,21 @@ def flow(arguments):
     print(f"violations = {route_drc + route_markers + antenna + drc}")
     print(f"slack_ns = {min(setup, hold, *corners.values()):.4f}")
 
+    # Run the reset test again on the routed netlist with the kit's cell models
+    # Icarus ignores the models' specify blocks, so the cells switch with zero delay.
+    print("reset test on the routed netlist", flush=True)
+    cell_models = Path(os.environ["PDK_ROOT"]) / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    reset_test([cell_models / "sg13g2_udp.v", cell_models / "sg13g2_stdcell.v", results / "6_final.v"], folder,
+               "reset_gates")
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["tb", "reset", "flow"])
+    parser.add_argument("mode", choices=["tb", "flow"])
     parser.add_argument("--model", help="model source in place of model/hq_model.sv")
     arguments = parser.parse_args()
     try:
-        {"tb": testbench, "reset": reset, "flow": flow}[arguments.mode](arguments)
+        {"tb": testbench, "flow": flow}[arguments.mode](arguments)
     except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

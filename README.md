@@ -102,13 +102,13 @@ after SMP falls and take every figure from that held value. The power-up sequenc
 ```
 make gds         # the drawn core, build/gds/hq_otacm.gds, from layout/hq_otacm.py
 make logic       # the controller compiled for ngspice's d_cosim, into build/logic/
-make run         # the whole filter's step response at tt, build/step_tt.png and the result table
+make run         # the GDS, the logic and the whole filter's step response at tt, build/step_tt.png and its table
 make check       # Python environment, tests, the GDS, then signoff run on each configuration in signoff/
 make montecarlo  # capacitor mismatch of the difference equation, 10,000 draws, into runs/montecarlo.txt
 make full-scale  # the 0.7 Vppd step at ss_cold and ss_hot, into runs/full_scale.txt
 make crossings   # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 make model-corners model-response model-spectrum  # the model bench at each corner, the model's response and spectrum
-make ctrl-tb ctrl-reset ctrl-flow ctrl-layout      # the controller's testbench, reset test, flow and picture by hand
+make ctrl-tb ctrl-flow ctrl-layout  # the controller's testbench, its flow with the reset test, and its picture by hand
 make datasheet-step  # the step at tt from the schematic and the extracted core, into doc/step_tt.png
 ```
 
@@ -117,7 +117,7 @@ klayout module). You need ngspice (with its d_cosim library for Icarus), Icarus 
 OpenROAD-flow-scripts in $FLOW_HOME, KLayout, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off tool
 that the project needs, installed (`signoff help`). The last three targets are longer than CI allows and are run
 by hand; their results are committed. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all
-that failed is on the pending list. `.ci/run` installs what CI uses and calls `make check`.
+that failed is on the pending list. `.ci/run` installs what CI uses and calls `make check`, then `make run`.
 
 ## Layout of the project
 
