@@ -315,15 +315,18 @@ Model output common mode at time zero
    ``always_comb``, and the testbench reads 0 failures. The testbench was not changed.
 
 Controller record
-   ``signoff sim signoff/hutquad.toml ctrl_flow --corner tt --samples 0`` took 3 min 14 s of wall time on 2 cores,
-   of which the flow's stages took 44 s and the kit's DRC 107 s. The routed block has 92 cells: 11 flip-flops, 4
-   clock-tree cells, 27 buffers from timing repair (18 of them hold delay cells) and 50 logic cells. The worst
-   slack is 0.0861 ns, hold at the fast corner (hold 0.515 ns at the slow corner, setup 78.13 ns at the slow and
-   79.11 ns at the fast corner, 5% derate), and the router, its antenna check and the kit's DRC report 0
-   violations. ``ctrl_reset`` read 0 unknowns on the RTL and on the routed netlist in 1 min 26 s. ``ctrl_tb`` takes
-   4 s and read 0 failures in 1,020,062 checks against an ideal difference equation used while the model was
-   written, and 1 against the model as first written (see above). The planted fault that raises READY one cycle
-   early read 1886 failures in a patched copy.
+   The ``ctrl_flow`` bench routes the block once and runs the reset test on the RTL before the flow and on the
+   routed netlist after it. ``signoff sim signoff/hutquad.toml ctrl_flow --corner tt --samples 0`` of commit
+   b6699d2 took 2 min 24 s of wall time on 2 cores, of which the flow's stages took 62 s and the kit's DRC 81 s.
+   Both reset tests took under a second and read 0 unknowns in 36 observed outputs. The routed block has 92
+   cells: 11 flip-flops, 3 clock-tree buffers, 27 buffers from the flow (5 at the ports, 4 from placement and 18
+   hold delay cells), 50 logic cells and a tie cell. The worst slack is 0.0861 ns, hold at the fast corner (hold
+   0.515 ns at the slow corner, setup 78.13 ns at the slow and 79.11 ns at the fast corner, 5% derate), and the
+   router, its antenna check and the kit's DRC report 0 violations. Before the reset test moved into the flow
+   bench, ``ctrl_flow`` took 3 min 14 s and a separate ``ctrl_reset`` bench, with a flow run of its own, 1 min
+   26 s. ``ctrl_tb`` takes 4 s and read 0 failures in 1,020,062 checks against an ideal difference equation used
+   while the model was written, and 1 against the model as first written (see above). The planted fault that
+   raises READY one cycle early read 1886 failures in a patched copy.
 
 Top cell and controller
 -----------------------
