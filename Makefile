@@ -23,6 +23,7 @@ test: venv
 
 # Whole filter step response at tt, its plot and the result table
 # The --at values bring the rows set at 20 MHz or off VCM back to 10 MHz and VCM, so the step runs only once.
+# Those rows then read the plain run, as the table's Where column shows.
 run: venv gds logic
 	signoff sim signoff/hutquad.toml step --corner tt --samples 0 --at fclk=10e6 --at vicm=0
 	$(PY) -m measure.plot_step build/step_tt.png "$(STEP_RUN)=extracted core, tt"
