@@ -27,26 +27,35 @@ xdut vdd vss inp inn outp outn vcm vcmi iref clk en rstn ready smp hutquad
 cready ready 0 10f
 
 * ADC sampler, 1 pF a side
-* Its gates track the output from 2.5 ns after SMP rises and open 2.5 ns after SMP falls; from 12 ns after SMP
+* Its gates track the output from 0.5 ns after SMP rises and open 2.5 ns after SMP falls; from 12 ns after SMP
 * falls until SMP rises they reset the capacitors to VCM, as a converter does, so the output sees the sampler's
-* kick and load as it will in use. The ADC's clock path is a chain of RC delays, each squared up by a smooth
-* controlled source (2 ns a stage, exact at the 20 MHz clock too). Transmission lines made
-* ngspice set breakpoints at every small wiggle of SMP and took four times as many time points; XSPICE gates would
-* cut its truncation-error tolerance (trtol) to 1.
-.subckt bench_delay in out vdd delay=2n
+* kick and load as it will in use. The ADC's clock path is made of RC delays, each squared up by a smooth
+* controlled source, and every delay is taken from SMP itself, because each squared edge costs the filter's
+* transient time points. Transmission lines made ngspice set breakpoints at every small wiggle of SMP and took
+* four times as many time points; XSPICE gates would cut its truncation-error tolerance (trtol) to 1.
+* The reset's start is delayed on the falling edge alone. The threshold sits where a 4 ns RC discharging from the
+* supply crosses after the delay, so the RC settles within every phase at 20 MHz. The rising edge follows SMP
+* within 0.2 ns, where SMP itself already ends the reset.
+.subckt bench_fall_delay in out vdd delay=12n
 rdel in rc 1e3
-cdel rc 0 {delay/(1e3*ln(2))}
-bsquare out 0 v=v(vdd)*(0.5+0.5*tanh((v(rc)-0.5*v(vdd))/0.01))
-.ends bench_delay
+cdel rc 0 4p
+bsquare out 0 v=v(vdd)*(0.5+0.5*tanh((v(rc)-{exp(-delay/4e-9)}*v(vdd))/0.01))
+.ends bench_fall_delay
+* Tracking starts on SMP's own rise, among the phase edges' time points, so the falling delay and the short rising
+* one come from a single RC whose time constant (tau) and threshold (thr, a fraction of VDD) solve
+* exp(-fall/tau) = 1 - exp(-rise/tau) = thr.
+.subckt bench_edge_delay in out vdd tau=1n thr=0.5
+rdel in rc 1e3
+cdel rc 0 {tau/1e3}
+bsquare out 0 v=v(vdd)*(0.5+0.5*tanh((v(rc)-thr*v(vdd))/0.01))
+.ends bench_edge_delay
 bd0 d0 0 v=v(vdd)*(0.5+0.5*tanh((v(smp)-0.5*v(vdd))/0.01))
-xdel_2n d0 d2 vdd bench_delay
-xdel_4n d2 d4 vdd bench_delay
-xdel_6n d4 d6 vdd bench_delay
-xdel_8n d6 d8 vdd bench_delay
-xdel_10n d8 d10 vdd bench_delay
-xdel_12n d10 d12 vdd bench_delay
-* the gates open 0.5 ns after the held output has frozen, as a bottom-plate converter's top plates do
-xdel_2n5 d2 d2n5 vdd bench_delay delay=0.5n
+* held output frozen 2 ns after SMP falls, following again 0.3 ns after it rises
+xdel_2n d0 d2 vdd bench_edge_delay tau=1.2783n thr=0.20918
+xdel_12n d0 d12 vdd bench_fall_delay
+* the gates open 0.5 ns after the held output has frozen, as a bottom-plate converter's top plates do, and
+* track again 0.5 ns after SMP rises, once the reset has ended
+xdel_2n5 d0 d2n5 vdd bench_edge_delay tau=1.7781n thr=0.24512
 etrack track 0 d2n5 0 1
 etrackb trackb 0 vdd track 1
 * never reset while the gates track, which a short SMP at 20 MHz and ss_hot would otherwise allow

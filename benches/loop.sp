@@ -26,7 +26,8 @@ iinjn2 0 drv2n dc 0 ac 0
 set num_threads=1
 * The project's options skip ngspice's first direct Newton step (noopiter), which the whole-filter and clock
 * generator operating points need at ss -40 C. This bench's phi2 operating point fails there without that step,
-* so the bench takes it again.
+* so the bench takes it again. A reset brings back the netlist's options, so every reset below is followed by
+* the option again; without it each operating point fell back to gmin stepping and took three times as long.
 option noopiter=0
 let holdlimit = 5
 let cmclimit = 200
@@ -41,6 +42,7 @@ foreach ph 1 2
 
  * Check that each servo balanced its OTA
  reset
+ option noopiter=0
  set before = $curplot
  op
  strcmp same $curplot $before
@@ -77,6 +79,7 @@ foreach ph 1 2
    end
 
    reset
+   option noopiter=0
    alter vbrkp{$ota} acmag = 0.5
    alter vbrkn{$ota} acmag = $half
    set before = $curplot
@@ -90,6 +93,7 @@ foreach ph 1 2
    let tv = -(v(drv{$ota}p) + $sg*v(drv{$ota}n))/(v(out{$ota}p) + $sg*v(out{$ota}n))
 
    reset
+   option noopiter=0
    alter iinjp{$ota} acmag = 0.5
    alter iinjn{$ota} acmag = $half
    set before = $curplot
@@ -123,6 +127,7 @@ foreach ph 1 2
  foreach ota 1 2
   foreach node foldp foldn srcp srcn
    reset
+   option noopiter=0
    alter v.xfilter.vbb{$ota}{$node} acmag = 1
    set before = $curplot
    ac dec 20 1k 10g
@@ -135,6 +140,7 @@ foreach ph 1 2
    let tv = -v(xfilter.b{$ota}{$node}_drive)/v(xfilter.b{$ota}{$node}_gate)
 
    reset
+   option noopiter=0
    alter i.xfilter.ibb{$ota}{$node} acmag = 1
    set before = $curplot
    ac dec 20 1k 10g

@@ -2,6 +2,7 @@
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,8 +20,11 @@ from measure.waveform import MeasureError, read  # noqa: E402
 BENCHES = ROOT / "benches"
 
 # Cycles of the short step: from the reset release to the step, and after the step
-SETTLE_CYCLES = 12
-STEP_CYCLES = 28
+# The model and the transistors see the same input, and no mismatch offset has to settle, so four cycles before the
+# step give the fit its settled samples. The error peaks about 11 samples after the step, and the measurement needs
+# 20 samples after it.
+SETTLE_CYCLES = 4
+STEP_CYCLES = 21
 
 # Large step for the slew rates: 1.2 V differential, the input pins driven to the rails, 3 cycles after it
 SLEW_STEP_V = 1.2
@@ -100,27 +104,25 @@ def without_boosters(text):
 
 
 def short_step(text):
-    """step.sp ending 28 cycles after its step, with the step 12 cycles after the reset release where the deck
-    times that release itself (trst)."""
-    for name in ("tstep", "tstop"):
+    """step.sp with its step 4.24 cycles after the reset release (trst), in phi1, ending 21 cycles after the
+    step."""
+    for name in ("trst", "tstep", "tstop"):
         if not re.search(rf"(?m)^\.param\s+{name}\s*=", text):
             raise BenchError(f"step.sp: no .param {name}")
-    if re.search(r"(?m)^\.param\s+trst\s*=", text):
-        text = re.sub(r"(?m)^\.param\s+tstep\s*=.*$", f".param tstep={{trst+{SETTLE_CYCLES}*tper}}", text)
+    text = re.sub(r"(?m)^\.param\s+tstep\s*=.*$", f".param tstep={{trst+{SETTLE_CYCLES + 0.24}*tper}}", text)
     return re.sub(r"(?m)^\.param\s+tstop\s*=.*$", f".param tstop={{tstep+{STEP_CYCLES - 0.24}*tper}}", text)
 
 
 def large_step(text):
-    """step.sp with a rail-to-rail input step, 2 cycles after the reset release where the deck times it (trst),
-    ending 3 cycles after the step.
+    """step.sp with a rail-to-rail input step 2 cycles after the reset release (trst), ending 3 cycles after the
+    step.
 
     The step deck's measurements are left out, because their windows reach back before the reset release."""
-    for name in ("tstep", "tstop", "vstep"):
+    for name in ("trst", "tstep", "tstop", "vstep"):
         if not re.search(rf"(?m)^\.param\s+{name}\s*=", text):
             raise BenchError(f"step.sp: no .param {name}")
     text = re.sub(r"(?m)^\.param\s+vstep\s*=.*$", f".param vstep={SLEW_STEP_V}", text)
-    if re.search(r"(?m)^\.param\s+trst\s*=", text):
-        text = re.sub(r"(?m)^\.param\s+tstep\s*=.*$", ".param tstep={trst+2*tper}", text)
+    text = re.sub(r"(?m)^\.param\s+tstep\s*=.*$", ".param tstep={trst+2*tper}", text)
     text = re.sub(r"(?m)^\.param\s+tstop\s*=.*$", f".param tstop={{tstep+{SLEW_CYCLES + 0.76}*tper}}", text)
     text = re.sub(r"(?m)^\.meas\s.*$", "", text)
     text, count = re.subn(r"(?m)^(\s*wrdata\s+)step\.txt", r"\1slew.txt", text)
@@ -172,27 +174,36 @@ def data_rows(log):
 def main():
     folder, header, netlist = signoff_inputs("model")
 
+    decks = {"model_ota": (BENCHES / "ota.sp", None),
+             "model_loop": (BENCHES / "loop.sp", without_boosters),
+             "model_slew": (BENCHES / "step.sp", large_step),
+             "model_clk": (BENCHES / "clk.sp", None),
+             "model_step": (BENCHES / "step.sp", short_step)}
     try:
+        # Run the block benches and the short transistor step at once, one ngspice each, so that a corner takes
+        # about as long as its step
+        texts = {name: compose(path, header, netlist, edit) for name, (path, edit) in decks.items()}
+        with ThreadPoolExecutor(max_workers=len(texts)) as pool:
+            runs = {name: pool.submit(simulate, folder, name, text) for name, text in texts.items()}
+            results = {name: run.result() for name, run in runs.items()}
+
         # Read the OTA gains under their integrator load
-        figures, _ = simulate(folder, "model_ota", compose(BENCHES / "ota.sp", header, netlist))
+        figures = results["model_ota"][0]
         gain_db = {ota: need(figures, f"gain_ota{ota}_db", "ota.sp") for ota in (1, 2)}
 
         # Read each differential loop's crossover in both phases
-        figures, _ = simulate(folder, "model_loop", compose(BENCHES / "loop.sp", header, netlist, without_boosters))
+        figures = results["model_loop"][0]
         fc_mhz = {(ota, phase): need(figures, f"fc_ota{ota}_phi{phase}_dm_mhz", "loop.sp")
                   for ota in (1, 2) for phase in (1, 2)}
 
         # Measure the slew rates after a large step
-        simulate(folder, "model_slew", compose(BENCHES / "step.sp", header, netlist, large_step))
         slew = slew_rates(folder)
 
         # Take the usable phase from the clock generator
-        figures, _ = simulate(folder, "model_clk", compose(BENCHES / "clk.sp", header, netlist))
-        usable_ns = need(figures, "usable_min_ns", "clk.sp")
+        usable_ns = need(results["model_clk"][0], "usable_min_ns", "clk.sp")
 
-        # Run the short transistor step
-        _, log = simulate(folder, "model_step", compose(BENCHES / "step.sp", header, netlist, short_step))
-        rows = data_rows(log)
+        # Read the short transistor step
+        rows = data_rows(results["model_step"][1])
         x, y, period = sampled(folder / "step.txt")
 
         # Run the model on the same input

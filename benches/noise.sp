@@ -33,7 +33,8 @@ vdrvn2 out2n drv2n dc 0 ac 0
 set num_threads=1
 * The project's options skip ngspice's first direct Newton step (noopiter), which the whole-filter and clock
 * generator operating points need at ss -40 C. This bench's phi2 operating point fails there without that step,
-* so the bench takes it again.
+* so the bench takes it again. A reset brings back the netlist's options, so every reset below is followed by
+* the option again; without it each operating point fell back to gmin stepping and took three times as long.
 option noopiter=0
 
 * In phi2 the figures are the noise across CI1 and CI2; in phi1 the noise of VO1, which CR2 samples.
@@ -47,6 +48,7 @@ foreach ph 1 2
   set probes = ( vo1 )
  end
  reset
+ option noopiter=0
  set before = $curplot
  op
  strcmp same $curplot $before

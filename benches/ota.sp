@@ -21,7 +21,8 @@ vdrvn2 out2n drv2n dc 0 ac 0
 set num_threads=1
 * The project's options skip ngspice's first direct Newton step (noopiter), which the whole-filter and clock
 * generator operating points need at ss -40 C. This bench's phi2 operating point fails there without that step,
-* so the bench takes it again.
+* so the bench takes it again. A reset brings back the netlist's options, so every reset below is followed by
+* the option again; without it each operating point fell back to gmin stepping and took three times as long.
 option noopiter=0
 let holdlimit = 5
 let cmclimit = 200
@@ -30,6 +31,7 @@ let cmclimit = 200
 op
 alterparam phi1=0
 reset
+option noopiter=0
 
 * Check that each servo balanced its OTA
 set before = $curplot
@@ -61,6 +63,7 @@ end
 * integrator, sampler and CMFB load.
 foreach ota 1 2
  reset
+ option noopiter=0
  alter vdrvp{$ota} acmag = 0.5
  alter vdrvn{$ota} acmag = -0.5
  set before = $curplot

@@ -112,13 +112,15 @@ ls1 vcm s1p {lservo}
 
 .control
 set num_threads=1
-* The project's options skip the first direct Newton step (noopiter), which this operating point needs
+* The project's options skip the first direct Newton step (noopiter), which this operating point needs. A reset
+* brings back the netlist's options, so the option follows it again.
 option noopiter=0
 
 * The phi1 operating point is the starting guess for phi2
 op
 alterparam phi1=0
 reset
+option noopiter=0
 
 * check that the servo balanced the OTA
 set before = $curplot

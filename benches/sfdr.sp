@@ -4,10 +4,13 @@ Hutquad SFDR for a 0.6 Vppd tone at fclk/64
 .include ../cells/hutquad.spice
 
 * timing in clock cycles
+* The controller releases RST on the second rising CLK edge (trst), and the tone starts right after it. The
+* measurement takes the last 64 samples, which begin 65 cycles after the release.
 .param fclk=10e6
 .param tper={1/fclk}
-.param ttone={6.24*tper}
-.param tstop={135*tper}
+.param trst={2*tper}
+.param ttone={trst+0.24*tper}
+.param tstop={131*tper}
 .param vtone=0.6
 
 * differential tone, 64 cycles a period
@@ -26,12 +29,13 @@ rinn inn_src inn 1k
 .tran 1n {tstop} 0 5n
 
 .control
-* Loosen the relative tolerance for this deck alone, because the time points set its run time. At tt the
-* spurs, near -94 dBc, then sit 2.3 dB higher than at reltol 1e-4, with 49,037 points instead of 136,950.
+* Loosen the relative tolerance and the truncation error tolerance (trtol) for this deck alone, because the time
+* points set its run time. The controller's XSPICE devices would otherwise cut trtol to 1 for the whole circuit.
+* At ss_hot, where the largest spur is the circuit's third harmonic, this reads 76.8 dB of SFDR with 27,030
+* points against 77.4 dB at reltol 1e-4 with a 1 ns largest step and trtol 7 (81,912 points). At tt the spurs
+* are partly numerical and read 89.8 dB.
 option reltol=1e-3
-* Keep ngspice's default trtol of 7. The controller's XSPICE devices would otherwise cut it to 1 for the whole
-* circuit and multiply the time points.
-set xtrtol=7
+set xtrtol=10
 run
 set wr_singlescale
 set wr_vecnames

@@ -53,6 +53,9 @@ cready ready 0 10f
 * Keep ngspice's default trtol of 7. The controller's XSPICE devices would otherwise cut it to 1 for the whole
 * circuit and multiply the time points.
 set xtrtol=7
+* Loosen the relative tolerance for this deck alone. At tt it moved each common-mode error by less than 0.05 mV
+* from the run at the project's 1e-4, with 10,805 time points instead of 22,419.
+option reltol=1e-3
 run
 let last = length(time) - 1
 let cm1_err = 1e3*abs((v(xdut.xcore.vo1p)[last] + v(xdut.xcore.vo1n)[last])/2 - v(vdd)[last]/2)

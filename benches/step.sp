@@ -4,10 +4,14 @@ Hutquad step response against the difference equation
 .include ../cells/hutquad.spice
 
 * timing in clock cycles
+* The controller releases RST on the second rising CLK edge (trst, printed as rst_fall_cycles). The step comes 16
+* cycles later, when an offset's own settling has fallen below 0.05% of the step, and the run ends 26 samples after
+* it, past the error's peak about 11 samples after the step and six of the response's time constants.
 .param fclk=10e6
 .param tper={1/fclk}
-.param tstep={26.24*tper}
-.param tstop={67*tper}
+.param trst={2*tper}
+.param tstep={trst+16.24*tper}
+.param tstop={tstep+26.76*tper}
 .param vstep=0.3
 .param vicm=0
 
@@ -53,11 +57,11 @@ rinn inn_src inn 1k
 
 .control
 * Loosen the relative tolerance for this deck alone, because the time points set its run time. Against a
-* reference at reltol 1e-5 (gear and trapezoidal agreeing) the step at tt moved err_pct by 0.004% and f0 by
-* 0.03 kHz, with 24,506 points instead of 68,338 at 1e-4.
+* reference at reltol 1e-5 with a 1 ns largest step the step at tt moves err_pct by 0.004% and f0 by 0.01 kHz,
+* with 11,701 points instead of 61,518.
 option reltol=1e-3
 * Keep ngspice's default trtol of 7. The controller's XSPICE devices would otherwise cut it to 1 for the whole
-* circuit and multiply the time points.
+* circuit and multiply the time points, and a trtol of 10 moves err_pct by 0.026%.
 set xtrtol=7
 run
 set wr_singlescale
