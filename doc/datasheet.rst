@@ -379,9 +379,6 @@ figures.
 
 * The step error at a 20 MHz clock, a stretch goal of 1%, reads 7.69% at ss_cold and 1.42% at tt (extracted
   core, the run named above). At 10 MHz, the specified clock, every corner meets 1%.
-* The clock generator's supply current with PD high reads 2.18 uA at ff, 125 C and 1.08 V and 2.61 uA at
-  1.32 V, against 1 uA, from the leakage of its phase drivers (schematic). The sign-off corners, where the whole
-  IP draws at most 0.43 uA with EN low, don't reach this crossing of the ranges.
 * The output common mode after power-up reads 36.4 mV at ss, 125 C with the passives at their bcs corner and
   23.7 mV at ff, 125 C and 1.08 V, against 20 mV (extracted core, ``make crossings``).
 * A full-scale step of 0.7 V about VCM reads 1.15% of step error at ss_cold and 0.93% at ss_hot, over the 1%

@@ -115,8 +115,8 @@ make datasheet-step  # the step at tt from the schematic and the extracted core,
 They set up what they need on a fresh machine (a Python venv with numpy, scipy, pytest, matplotlib and the
 klayout module). You need ngspice (with its d_cosim library for Icarus), Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts in $FLOW_HOME, KLayout, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off tool
-that the project needs, installed (`signoff help`). The last three targets are longer than CI allows and are run
-by hand; their results are committed. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all
+that the project needs, installed (`signoff help`). The targets after `make check` are longer than CI allows or
+write the documents' records and pictures; they are run by hand, and their results are committed. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all
 that failed is on the pending list. `.ci/run` installs what CI uses and calls `make check`, then `make run`.
 
 ## Layout of the project
