@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The specification's ranges also allow the crossings below, and each block's shortest bench is run once at each of them, outside CI. Every figure in this page comes from ``signoff sim`` of the configuration ``runs/crossings.toml``, which includes the sign-off configuration and adds the crossing corners. The table of netlists below says which blocks each bench simulated from their schematics, with junction areas and estimated wire loads, and the rest come from their extracted layout. The runs below were made by ``runs/crossings.py``, which ``make crossings`` calls, on commit 3a5ee11.
+The sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The specification's ranges also allow the crossings below, and each block's shortest bench is run once at each of them, outside CI. Every figure in this page comes from ``signoff sim`` of the configuration ``runs/crossings.toml``, which includes the sign-off configuration and adds the crossing corners. The table of netlists below says which blocks each bench simulated from their schematics, with junction areas and estimated wire loads, and the rest come from their extracted layout. The runs below were made by ``runs/crossings.py``, which ``make crossings`` calls, on commit 68c9319 with local changes.
 
 .. list-table::
    :header-rows: 1
@@ -78,52 +78,52 @@ Each figure is the worst of its run. A row that the configuration restricts to n
      - step_err_tt
      - specification, holds at tt only
      - at most 0.5 %
-     - 0.114486
-     - 0.38882
-     - 0.105736
-     - 0.464666
-     - 0.0711095
-     - 0.219303
+     - 0.137152
+     - 0.379298
+     - 0.106086
+     - 0.444293
+     - 0.0764076
+     - 0.208686
    * - step
      - step_err
      - specification
      - at most 1 %
-     - 0.114486
-     - 0.38882
-     - 0.105736
-     - 0.464666
-     - 0.0711095
-     - 0.219303
+     - 0.137152
+     - 0.379298
+     - 0.106086
+     - 0.444293
+     - 0.0764076
+     - 0.208686
    * - step
      - f0
      - specification
      - at least 485, at most 515 kHz
-     - 499.393
-     - 500.044
-     - 499.433
-     - 500.04
-     - 499.627
-     - 499.883
+     - 499.138
+     - 499.996
+     - 499.434
+     - 499.959
+     - 499.582
+     - 499.829
    * - step
      - power
      - specification, holds at tt only
      - at most 2.5 mW
-     - 1.28706
-     - 1.43177
-     - 1.31962
-     - 1.39604
-     - 1.71608
-     - 1.75348
+     - 1.29156
+     - 1.44007
+     - 1.32383
+     - 1.40101
+     - 1.72837
+     - 1.77273
    * - startup
      - startup
      - specification
      - at most 20 mV
-     - 1.75542
-     - 23.7077 (missed on the schematic)
-     - 5.42779
-     - 36.4143 (missed on the schematic)
-     - 1.27442
-     - 1.64086
+     - 1.84766
+     - 23.2728 (missed on the schematic)
+     - 5.29213
+     - 36.1783 (missed on the schematic)
+     - 1.80221
+     - 1.23798
    * - loop
      - ota_pm
      - specification
@@ -158,132 +158,132 @@ Each figure is the worst of its run. A row that the configuration restricts to n
      - clk_nonoverlap_min
      - project
      - at least 1 ns
-     - 2.5483
-     - 1.7275
-     - 2.3018
-     - 2.1705
-     - 1.701
-     - 1.743
+     - 2.164
+     - 1.637
+     - 2.034
+     - 2.078
+     - 1.4497
+     - 1.533
    * - clk
      - clk_nonoverlap_max
      - project
      - at most 3 ns
-     - 2.5517
-     - 1.7302
-     - 2.3052
-     - 2.1751
-     - 1.704
-     - 1.746
+     - 2.433
+     - 1.9701
+     - 2.244
+     - 2.346
+     - 1.6926
+     - 1.814
    * - clk
      - clk_early_min
      - project
      - at least 0.3 ns
-     - 0.68
-     - 0.547
-     - 0.5658
-     - 0.5487
-     - 0.609
-     - 0.613
+     - 0.594
+     - 0.568
+     - 0.511
+     - 0.563
+     - 0.6216
+     - 0.641
    * - clk
      - clk_early_max
      - project
      - at most 1 ns
-     - 0.6806
-     - 0.548
-     - 0.567
-     - 0.5493
-     - 0.61
-     - 0.614
+     - 0.615
+     - 0.571
+     - 0.526
+     - 0.571
+     - 0.6432
+     - 0.656
    * - clk
      - smp_lead
      - project
      - at least 3 ns
-     - 7.5508
-     - 8.7365
-     - 7.402
-     - 10.4226
-     - 5.024
-     - 7.346
+     - 5.193
+     - 4.588
+     - 4.608
+     - 4.6295
+     - 4.497
+     - 4.993
    * - clk
      - smp_after_p1
      - project
      - at least 0 ns
-     - 0.4756
-     - 0.2908
-     - 0.475
-     - 0.4719
-     - 0.189
-     - 0.2048
+     - 0.605
+     - 0.434
+     - 0.6054
+     - 0.631
+     - 0.2695
+     - 0.312
    * - clk
      - clk_early_rise
      - project
      - at least 0 ns
-     - 1.9263
-     - 1.2625
-     - 1.786
-     - 1.6868
-     - 1.168
-     - 1.21
+     - 1.568
+     - 1.0508
+     - 1.523
+     - 1.516
+     - 0.8105
+     - 0.865
    * - clk
      - clk_usable
      - project
      - at least 41 ns
-     - 44.4587
-     - 45.4177
-     - 44.819
-     - 44.925
-     - 45.474
-     - 45.3948
+     - 43.854
+     - 45.157
+     - 44.3344
+     - 44.314
+     - 44.855
+     - 45.0296
    * - clk
      - clk_edge
      - project
      - at most 0.6 ns
-     - 0.429272
-     - 0.340093
-     - 0.428939
-     - 0.474532
-     - 0.209361
-     - 0.262909
+     - 0.482797
+     - 0.420538
+     - 0.482527
+     - 0.546016
+     - 0.260245
+     - 0.331896
    * - clk
      - clk_skew
      - project
      - at most 0.2 ns
-     - 0.142
-     - 0.105
-     - 0.142
-     - 0.146
-     - 0.065
-     - 0.078
+     - 0.139
+     - 0.097
+     - 0.1392
+     - 0.121
+     - 0.0566
+     - 0.0794
    * - clk
      - clk_idle
      - project
      - at most 1 uA
-     - 0.00097361
-     - 2.17701 (missed on the schematic)
-     - 0.000973611
-     - 0.0816395
-     - 0.0358294
-     - 2.61235 (missed on the schematic)
+     - 0.000705588
+     - 0.728599
+     - 0.000703509
+     - 0.0727357
+     - 0.0209237
+     - 0.792281
    * - clk
      - clk_idle_ff_hot
      - project, holds at ff_cold only
      - at most 1 uA
-     - 0.101385
-     - 2.17701 (missed on the schematic)
-     - 0.101385
-     - 0.101385
-     - 2.61235 (missed on the schematic)
-     - 2.61235 (missed on the schematic)
+     - 0.0830339
+     - 0.728599
+     - 0.0830321
+     - 0.0830321
+     - 0.792281
+     - 0.792281
    * - clk
      - clk_usable_20mhz
      - project, stretch
      - at least 18 ns
-     - 20.4587
-     - 21.4177
-     - 20.8191
-     - 20.9249
-     - 21.4744
-     - 21.3947
+     - 19.8564
+     - 21.1592
+     - 20.3355
+     - 20.3153
+     - 20.8634
+     - 21.0435
    * - sw
      - sw_ron
      - project
@@ -358,13 +358,8 @@ Each figure is the worst of its run. A row that the configuration restricts to n
 Misses and failed runs
 ----------------------
 
-- fast_hot_low, row startup (startup bench): 23.7077 mV against at most 20 mV, missed on the schematic, at ff_cold temp=125.0 vdd=1.08; 2 values from 23.565 to 23.708, 2 outside.
-- ss_bcs_hot, row startup (startup bench): 36.4143 mV against at most 20 mV, missed on the schematic, at ss_bcs_hot; 2 values from 35.386 to 36.414, 2 outside.
-- fast_hot_low, row clk_idle (clk bench): 2.17701 uA against at most 1 uA, missed on the schematic, at ff_cold temp=125.0 vdd=1.08.
-- ff_wcs_hot, row clk_idle (clk bench): 2.61235 uA against at most 1 uA, missed on the schematic, at ff_wcs_hot.
-- fast_hot_low, row clk_idle_ff_hot (clk bench): 2.17701 uA against at most 1 uA, missed on the schematic, at ff_cold temp=125.0 vdd=1.08. The row holds at ff_cold only, so it does not bind here.
-- ff_wcs_cold, row clk_idle_ff_hot (clk bench): 2.61235 uA against at most 1 uA, missed on the schematic, at ff_wcs_cold temp=125 vdd=1.32; 2 values from 2.177 to 2.6124, 2 outside. The row holds at ff_cold only, so it does not bind here.
-- ff_wcs_hot, row clk_idle_ff_hot (clk bench): 2.61235 uA against at most 1 uA, missed on the schematic, at ff_wcs_hot temp=125 vdd=1.32; 2 values from 2.177 to 2.6124, 2 outside. The row holds at ff_cold only, so it does not bind here.
+- fast_hot_low, row startup (startup bench): 23.2728 mV against at most 20 mV, missed on the schematic, at ff_cold temp=125.0 vdd=1.08; 2 values from 23.234 to 23.273, 2 outside.
+- ss_bcs_hot, row startup (startup bench): 36.1783 mV against at most 20 mV, missed on the schematic, at ss_bcs_hot; 2 values from 35.231 to 36.178, 2 outside.
 
 Runs
 ----
@@ -383,112 +378,112 @@ Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/
      - step
      - ``signoff sim runs/crossings.toml step --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/step --at fclk=10e6 --at vicm=0``
      - 0
-     - 12.7
+     - 6.3
    * - fast_hot_low
      - step
      - ``signoff sim runs/crossings.toml step --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/step --at vdd=1.08 --at temp=125 --at fclk=10e6 --at vicm=0``
      - 0
-     - 12.1
+     - 6.5
    * - ss_bcs_cold
      - step
      - ``signoff sim runs/crossings.toml step --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/step --at fclk=10e6 --at vicm=0``
      - 0
-     - 12.6
+     - 6.2
    * - ss_bcs_hot
      - step
      - ``signoff sim runs/crossings.toml step --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/step --at fclk=10e6 --at vicm=0``
      - 0
-     - 9.6
+     - 6.3
    * - ff_wcs_cold
      - step
      - ``signoff sim runs/crossings.toml step --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/step --at fclk=10e6 --at vicm=0``
      - 0
-     - 13.1
+     - 5.2
    * - ff_wcs_hot
      - step
      - ``signoff sim runs/crossings.toml step --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/step --at fclk=10e6 --at vicm=0``
      - 0
-     - 12.1
+     - 4.9
    * - slow_cold
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/startup``
      - 0
-     - 13.6
+     - 2.9
    * - fast_hot_low
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/startup --at vdd=1.08 --at temp=125``
      - 1
-     - 12.8
+     - 2.8
    * - ss_bcs_cold
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/startup``
      - 0
-     - 13.8
+     - 2.7
    * - ss_bcs_hot
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/startup``
      - 1
-     - 11.1
+     - 2.5
    * - ff_wcs_cold
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/startup``
      - 0
-     - 13.9
+     - 2.9
    * - ff_wcs_hot
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/startup``
      - 0
-     - 11.6
+     - 2.7
    * - slow_cold
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/loop``
      - 0
-     - 8.6
+     - 5.1
    * - fast_hot_low
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/loop --at vdd=1.08 --at temp=125``
      - 0
-     - 19.8
+     - 2.2
    * - ss_bcs_cold
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/loop``
      - 0
-     - 7.5
+     - 5.3
    * - ss_bcs_hot
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/loop``
      - 0
-     - 9.1
+     - 5.3
    * - ff_wcs_cold
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/loop``
      - 0
-     - 8.2
+     - 4.4
    * - ff_wcs_hot
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/loop``
      - 0
-     - 7.1
+     - 2.3
    * - slow_cold
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/ota``
      - 0
-     - 0.7
+     - 0.3
    * - fast_hot_low
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/ota --at vdd=1.08 --at temp=125``
      - 0
-     - 0.9
+     - 0.2
    * - ss_bcs_cold
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/ota``
      - 0
-     - 0.4
+     - 0.2
    * - ss_bcs_hot
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/ota``
      - 0
-     - 0.5
+     - 0.2
    * - ff_wcs_cold
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/ota``
@@ -498,42 +493,42 @@ Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/ota``
      - 0
-     - 0.7
+     - 0.2
    * - slow_cold
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/clk``
      - 0
-     - 8.8
+     - 1.5
    * - fast_hot_low
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/clk --at vdd=1.08 --at temp=125``
-     - 1
-     - 4.0
+     - 0
+     - 0.7
    * - ss_bcs_cold
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/clk``
      - 0
-     - 9.6
+     - 1.5
    * - ss_bcs_hot
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/clk``
      - 0
-     - 9.7
+     - 1.4
    * - ff_wcs_cold
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/clk``
-     - 1
-     - 9.1
+     - 0
+     - 1.6
    * - ff_wcs_hot
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/clk``
-     - 1
-     - 10.1
+     - 0
+     - 1.4
    * - slow_cold
      - sw
      - ``signoff sim runs/crossings.toml sw --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/sw``
      - 0
-     - 0.1
+     - 0.0
    * - fast_hot_low
      - sw
      - ``signoff sim runs/crossings.toml sw --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/sw --at vdd=1.08 --at temp=125``
@@ -563,29 +558,29 @@ Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/bias``
      - 0
-     - 0.1
+     - 0.0
    * - fast_hot_low
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/bias --at vdd=1.08 --at temp=125``
      - 0
-     - 0.1
+     - 0.0
    * - ss_bcs_cold
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/bias``
      - 0
-     - 0.1
+     - 0.0
    * - ss_bcs_hot
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/bias``
      - 0
-     - 0.1
+     - 0.0
    * - ff_wcs_cold
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/bias``
      - 0
-     - 0.1
+     - 0.0
    * - ff_wcs_hot
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/bias``
      - 0
-     - 0.1
+     - 0.0
