@@ -29,13 +29,13 @@ rinn inn_src inn 1k
 .tran 1n {tstop} 0 5n
 
 .control
-* Loosen the relative tolerance and the truncation error tolerance (trtol) for this deck alone, because the time
-* points set its run time. The controller's XSPICE devices would otherwise cut trtol to 1 for the whole circuit.
-* At ss_hot, where the largest spur is the circuit's third harmonic, this reads 76.8 dB of SFDR with 27,030
-* points against 77.4 dB at reltol 1e-4 with a 1 ns largest step and trtol 7 (81,912 points). At tt the spurs
-* are partly numerical and read 89.8 dB.
+* Loosen the relative tolerance for this deck alone, because the time points set its run time. At ss_hot, where
+* the largest spur is the circuit's third harmonic, this reads 77.8 dB of SFDR with 32,218 points against 77.4 dB
+* at reltol 1e-4 with a 1 ns largest step (81,912 points).
 option reltol=1e-3
-set xtrtol=10
+* Keep ngspice's default trtol of 7. The controller's XSPICE devices would otherwise cut it to 1 for the whole
+* circuit, and a trtol of 10 stopped on a time step too small at ss_cold.
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
