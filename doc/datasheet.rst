@@ -179,9 +179,9 @@ whole-filter run through ngspice's d_cosim with Icarus, which leaves the logic's
 
 .. characteristics: begin
 
-.. Typed out by measure/characteristics.py from CI's signoff run of commit eb5779d (.ci/run on a clean clone).
+.. Typed out by measure/characteristics.py from CI's signoff run of commit b2598b5 (.ci/run on a clean clone).
 
-The figures below come from CI's signoff run of commit eb5779d (.ci/run on a clean clone).
+The figures below come from CI's signoff run of commit b2598b5 (.ci/run on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -195,65 +195,65 @@ The figures below come from CI's signoff run of commit eb5779d (.ci/run on a cle
      - source
    * - f0, second-order fit to the step
      - every corner
-     - 499.37
-     - 499.72
-     - 499.99
+     - 499.14
+     - 499.68
+     - 499.77
      - kHz
      - extracted core
    * - step error against the difference equation
      - 0.3 V step, every corner
-     - 0.046718
-     - 0.12139
-     - 0.41448
+     - 0.049308
+     - 0.12391
+     - 0.36305
      - %
      - extracted core
    * - step error, six mismatch samples
      - tt
-     - 0.074373
+     - 0.058109
      -
-     - 0.22406
+     - 0.14601
      - %
      - extracted core
    * - step error, input common mode VCM +- 0.1 V
      - ss_cold
-     - 0.069165
+     - 0.089309
      -
-     - 0.12979
+     - 0.13925
      - %
      - extracted core
    * - SFDR, 0.6 Vppd at fclk/64
      - every corner
-     - 77.327
-     - 93.735
-     - 93.735
+     - 71.68
+     - 90.408
+     - 90.408
      - dB
      - extracted core
    * - SFDR, six mismatch samples
      - tt
-     - 85.758
+     - 86.676
      -
-     - 96.929
+     - 96.053
      - dB
      - extracted core
    * - supply power while filtering
      - tt
-     - 1.5297
-     - 1.5297
-     - 1.5297
+     - 1.5369
+     - 1.5369
+     - 1.5369
      - mW
      - extracted core
    * - supply current with EN low, CLK running and stopped
      - tt, ss_hot
-     - 0.046499
-     - 0.046499 to 0.049332
-     - 0.42587
+     - 0.037974
+     - 0.037974 to 0.042392
+     - 0.4154
      - uA
      - extracted core
    * - output common mode error after power-up
      - every corner
-     - 1.7492
-     - 5.4689 to 5.8561
-     - 11.821
+     - 1.8289
+     - 5.134 to 5.5929
+     - 11.618
      - mV
      - extracted core
    * - passband output noise, an estimate from .noise
@@ -265,16 +265,16 @@ The figures below come from CI's signoff run of commit eb5779d (.ci/run on a cle
      - extracted core
    * - differential output offset, sigma of six samples
      - tt
-     - 2.782
+     - 3.2443
      -
-     - 2.782
+     - 3.2443
      - mV
      - extracted core
    * - model f0 against the transistor-level f0
      - every corner
-     - 0.024655
-     - 0.040304
-     - 0.1131
+     - 0.014222
+     - 0.050498
+     - 0.15135
      - %
      - model and extracted core
    * - OTA DC gain under its load
@@ -307,23 +307,23 @@ The figures below come from CI's signoff run of commit eb5779d (.ci/run on a cle
      - schematic
    * - SMP falling ahead of P1E
      - every corner
-     - 4.8816
-     - 6.815
-     - 10.558
+     - 3.85
+     - 4.333
+     - 5.2016
      - ns
      - schematic
    * - usable phase at 48% duty
      - every corner
-     - 44.459
-     - 45.311
-     - 45.775
+     - 43.835
+     - 44.65
+     - 45.257
      - ns
      - schematic
    * - step error at a 20 MHz clock (stretch)
      - every corner
-     - 0.2712
-     - 1.4167
-     - 7.6867
+     - 0.16925
+     - 0.16925
+     - 1.3933
      - %
      - extracted core
    * - controller's worst setup or hold slack, 5% derate
@@ -349,8 +349,8 @@ Curves
 .. figure:: step_tt.png
 
    Step response at tt against the filter's difference equation, from the schematic (``signoff sim
-   runs/schematic.toml step`` at commit 2ee818e, 0.125% step error) and from the extracted core (CI's run named
-   above, 0.121%).
+   runs/schematic.toml step`` at commit b2598b5, 0.125% step error) and from the extracted core (``make run`` in
+   CI's run of commit b2598b5, 0.124%).
 
 .. figure:: model_response.png
 
@@ -377,8 +377,8 @@ Limits not met
 Every row of the specification is met at the four corners, except those below, which are stated with their
 figures.
 
-* The step error at a 20 MHz clock, a stretch goal of 1%, reads 7.69% at ss_cold and 1.42% at tt (extracted
-  core, the run named above). At 10 MHz, the specified clock, every corner meets 1%.
+* The step error at a 20 MHz clock, a stretch goal of 1%, reads 1.39% at ss_hot, 0.87% at ss_cold and 0.17%
+  at tt (extracted core, the run named above). At 10 MHz, the specified clock, every corner meets 1%.
 * The output common mode after power-up reads 36.2 mV at ss, 125 C with the passives at their bcs corner and
   23.3 mV at ff, 125 C and 1.08 V, against 20 mV (extracted core, ``make crossings``).
 * A full-scale step of 0.7 V about VCM reads 1.15% of step error at ss_cold and 0.93% at ss_hot, over the 1%

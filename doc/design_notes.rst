@@ -115,13 +115,46 @@ Slow phase edges
    The first drivers gave 0.66 ns edges at tt. Fix: wider final stages, 0.475 ns at ss_hot into 1.5 pF.
 
 Idle current at ff, 125 C
-   With PD high and CLK running the clock generator draws 2.18 uA at ff, 125 C and 1.08 V (``clk`` bench,
-   ``idle_ua``, a crossing of the ranges), and 2.61 uA at 1.32 V, against 1 uA. The operating point alone gives the
-   same current, so it is the subthreshold leakage of the devices that are off in power-down, 1.50 uA of it in the
-   six phase output stages sized for 0.6 ns edges into 1.5 pF. Three attempts gated the drivers' supply rails with
-   PD: an 80 um header with a 40 um footer read 0.66 uA but 0.83 ns edges at ss_hot, a 160 um header with a 64 um
-   footer 0.89 uA and 0.62 ns, and the same with 15 pF of decoupling on each gated rail 0.84 uA and 0.68 ns.
-   None met both rows, so the cell is unchanged and the project row ``clk_idle_ff_hot`` stays open at 2.18 uA.
+   With PD high and CLK running the first clock generator drew 2.18 uA at ff, 125 C and 1.08 V (``clk`` bench,
+   ``idle_ua``, a crossing of the ranges), and 2.61 uA at 1.32 V, against 1 uA. The operating point alone gave the
+   same current, so it was the subthreshold leakage of the devices that are off in power-down, 1.50 uA of it in
+   the six phase output stages sized for 0.6 ns edges into 1.5 pF. Three attempts gated the drivers' supply rails
+   with PD: an 80 um header with a 40 um footer read 0.66 uA but 0.83 ns edges at ss_hot, a 160 um header with a
+   64 um footer 0.89 uA and 0.62 ns, and the same with 15 pF of decoupling on each gated rail 0.84 uA and 0.68 ns.
+   None met both rows. Fix, in the redesign below: power-down holds phi1, and each device that is off then is
+   sized for its leakage. An NMOS that is off in power-down sits on a footer of its own width that PD turns off,
+   because two off NMOS in series leak less than half as much for the same drive, and a PMOS that is off gets a
+   0.2 to 0.5 um channel instead, because a PMOS stack gains little. The RC nodes' NMOS gate capacitors became
+   PMOS pairs, because an NMOS gate leaks about ten times more at ff, 125 C. The cell now draws 0.729 uA at ff,
+   125 C, 1.08 V and 0.792 uA at 1.32 V.
+
+Delay line cost a fifth of the filter runs' time points
+   The twelve long-channel inverters that held SMP's lead over P1E toggled one after another for 6 ns after each
+   CLK edge, about 5 time points a nanosecond, some 60 of the 369 points of each cycle of the step run at tt.
+   Fix: the delay common to both phases is one RC stage, 92 um of rppd (about 47 kohm) into two 2 um by 2 um PMOS
+   capacitors, read by one inverter; latch 2 takes the RC node itself. The gap and the early lead of each phase
+   come from a two-node ladder of rppd and PMOS capacitance driven by the latch, the first node timing the early
+   phase and the second the phase, where the first design had two separate RC stages with two inverters between
+   them. SMP's gate takes CLK itself. The cell has 77 MOS devices and 5 resistors instead of 112 and 4.
+
+   ``signoff sim`` of the ``clk`` bench on commit 89cab93 (schematic) read, over tt, ss_hot, ss_cold and ff_cold at
+   10 and 20 MHz and at ff, 125 C at 1.08 and 1.32 V: non-overlap 1.31 to 2.54 ns, early lead 0.53 to 0.66 ns, SMP
+   lead at least 3.85 ns (ff_cold), SMP rising 0.27 to 0.63 ns after P1, usable phase at least 43.8 ns at 10 MHz
+   and 19.8 ns at 20 MHz, edges at most 0.545 ns (ss_hot), skew at most 0.139 ns (ss_cold) and idle current at
+   most 0.792 uA. The crossings ss_bcs_cold, ss_bcs_hot, ff_wcs_cold and ff_wcs_hot (``signoff sim
+   runs/crossings.toml clk``) stayed inside the same ranges: non-overlap 1.45 to 2.35 ns, early lead 0.51 to
+   0.67 ns, SMP lead at least 4.07 ns, edges at most 0.544 ns, skew at most 0.139 ns.
+
+Third harmonic at ss_cold after the redesign
+   With this clock generator the SFDR deck (reltol 1e-3, trtol 7, extracted core) reads 71.7 dB at ss_cold, its
+   third harmonic, where the same deck on the earlier clock generator read 76.8 dB. The limit is 60 dB. The early
+   lead there is 0.59 to 0.61 ns, so the early phases turn the bottom-plate switches off only a little ahead of
+   the phases. A longer lead was tried on a copy: 20 um of rppd in each ladder's second resistor instead of 14 um gave
+   0.69 to 0.84 ns of early lead, met every clk row at tt, ss_hot, ss_cold and ff_cold, at 10 and 20 MHz and at
+   ff, 125 C, and read 74.1 dB at ss_cold (33,315 points); 26 um read 1.019 ns of early lead at ss_hot, past its
+   1 ns limit. A trtol of 8 or 9 alone moves the ss_cold reading between 71.7 and 73.6 dB, so the 2.4 dB gained
+   lies within the deck's own spread there, and the cell keeps 14 um. The other 3 dB against the earlier
+   generator are not explained yet; the row keeps 11.7 dB of margin.
 
 Benches
 -------
@@ -234,6 +267,16 @@ Whole CI with the model and the controller
 20 MHz step error at ss, -40 C
    The 20 MHz stretch row reads 7.57% at ss_cold, 1.47% at tt, 1.10% at ss_hot and 0.21% at ff_cold (CI's run).
    Its cause has not been analysed yet. The row is a stretch row, printed by CI and gating nothing.
+
+   With the redesigned clock generator CI's run of commit b2598b5 reads 0.87% at ss_cold, 1.39% at ss_hot, 0.17%
+   at tt and 0.22% at ff_cold. The step bench at 20 MHz on commit f4fc565, the new clock generator before the
+   bench sampler's edges and the shorter runs (``signoff sim signoff/hutquad.toml step --corner ss_cold,ss_hot
+   --samples 0 --at fclk=20e6 --at vicm=0``), read 0.88% at ss_cold and 1.38% at ss_hot, so the clock
+   generator's redesign, not the bench's changes, moved the row. The review of the design (BD1) found that the
+   step measurement reads the input at the pin 0.74 of a period before SMP falls, which at 20 MHz lies on the
+   input branch's kick; the new generator moves the phases against that instant, which fits the change, but no
+   run has checked it. The measurement is mended with BD1, and until then the row stays missed at ss_hot, on the
+   pending list.
 
 ADC sampler's own injection read as a 3.6% gain error
    The first step run with the real OTAs read 3.71% at tt while f0 fitted 500.4 kHz. VO2 settled to -0.2999 V for
@@ -443,7 +486,8 @@ Start-up common mode at the hot crossings
    ``make crossings`` read the start-up row at 31.8 mV at ss, 125 C with bcs passives and 20.002 mV at ff, 125 C
    and 1.08 V, against 20 mV, on the first cut's schematic (``doc/crossings.rst``). Rerun on the redesigned
    boosters with the drawn core, the same cases read 36.4 mV and 23.7 mV, with the OTA's CMC 30.8 and 20.3 mV from
-   VBN. Cause: the CMC offset of the OTA, which is largest where the bias generator's resistor-set cascode voltage
+   VBN. With the redesigned clock generator and the shorter bench sampler delays (``make crossings`` on commit
+   68c9319) they read 36.2 mV and 23.3 mV. Cause: the CMC offset of the OTA, which is largest where the bias generator's resistor-set cascode voltage
    is lowest (0.173 V of drain voltage on the PMOS unit against 0.200 V at ss_cold) and the die is hot. It is not
    mended yet, because a change in hq_bias moves the balance of the 17-unit tail at every corner.
 
@@ -489,15 +533,15 @@ transistor step, so it shares no result with the other benches.
    * - a1 to a4
      - the schematic capacitor sizes, as the step measurement reads them
 
-The transistor step is the step deck, ending 28 cycles after a step placed 12 cycles after the reset release, and
-the model runs on the input samples that it recorded. Both responses are fitted by the step measurement's
-second-order fit, and the row compares the two f0. Note that the phi1 slopes include the charge sharing through the
-switches with which CR2 and the ADC's capacitors start, so they overstate the OTA's own slew rate there. No step or
+The transistor step is the step deck with its step 4.24 cycles after the reset release, ending 21 cycles after
+the step, and the model runs on the input samples that it recorded. Both responses are fitted by the step measurement's
+second-order fit, and the row compares the two f0. Note that the slopes include the charge sharing through the switches
+with which CR2 and the ADC's capacitors start, so they overstate the OTA's own slew rate, most in phi1. No step or
 tone of the specification makes the model slew, so the figures below do not depend on it.
 
 The table gives each corner's run (``signoff sim signoff/hutquad.toml model --corner CORNER --samples 0 --out
-build/model/CORNER``, recorded in ``runs/model_corners.txt``). The transistor figures come from the extracted core
-hq_otacm with the other blocks schematic, and the block figures from the same netlist.
+build/model/CORNER``, recorded in ``runs/model_corners.txt`` at commit 8f0a3c8). The transistor figures come from
+the extracted core hq_otacm with the other blocks schematic, and the block figures from the same netlist.
 
 .. list-table::
    :header-rows: 1
@@ -514,54 +558,48 @@ hq_otacm with the other blocks schematic, and the block figures from the same ne
    * - tt
      - 67.3 dB
      - 129.9, 141.7, 127.7, 83.4 MHz
-     - 651, 282, 227, 574 V/us
-     - 45.3 ns
-     - 16,700
-     - 0.122%, 499.72 kHz
+     - 761, 305, 388, 776 V/us
+     - 44.6 ns
+     - 7,033
+     - 0.130%, 499.67 kHz
      - 0.129%, 499.92 kHz
-     - 0.040%
+     - 0.050%
    * - ss_hot
      - 60.3 dB
      - 107.6, 107.2, 102.6, 65.7 MHz
-     - 435, 255, 192, 428 V/us
-     - 44.6 ns
-     - 15,795
-     - 0.415%, 499.98 kHz
-     - 0.288%, 499.86 kHz
-     - 0.024%
+     - 533, 269, 314, 537 V/us
+     - 43.8 ns
+     - 6,648
+     - 0.365%, 499.79 kHz
+     - 0.287%, 499.86 kHz
+     - 0.014%
    * - ss_cold
      - 69.9 dB
      - 204.6, 176.2, 173.0, 107.7 MHz
-     - 497, 256, 153, 404 V/us
-     - 44.5 ns
-     - 16,555
-     - 0.111%, 499.41 kHz
+     - 637, 462, 291, 539 V/us
+     - 43.9 ns
+     - 6,739
+     - 0.127%, 499.18 kHz
      - 0.096%, 499.93 kHz
-     - 0.104%
+     - 0.151%
    * - ff_cold
      - 71.1 dB
      - 157.1, 176.0, 150.9, 102.9 MHz
-     - 770, 315, 250, 677 V/us
-     - 45.8 ns
-     - 17,279
-     - 0.048%, 499.79 kHz
+     - 921, 386, 441, 908 V/us
+     - 45.3 ns
+     - 7,436
+     - 0.061%, 499.76 kHz
      - 0.083%, 499.94 kHz
-     - 0.030%
+     - 0.035%
 
-With the controller in the step deck, which no longer times the reset release itself, the model's step stays at
-26.24 cycles and its run is longer. CI's run of commit 7764fc0 read f0_err_pct 0.040% at tt, 0.025% at ss_hot,
-0.113% at ss_cold and 0.029% at ff_cold, with 19,521, 18,490, 19,316 and 20,216 time points in the model's
-transistor step (transistor f0 499.72, 499.99, 499.37 and 499.79 kHz; model f0 499.92, 499.86, 499.93 and
-499.94 kHz).
-
-The model row is met at every corner, by 0.104% at worst (ss_cold) against the specification's 2%. The model
-reads the step error within 0.13% of the transistors, lower at ss_hot (0.288% against 0.415%). It carries
+The model row is met at every corner, by 0.151% at worst (ss_cold) against the specification's 2%. The model
+reads the step error within 0.08% of the transistors, lower at ss_hot (0.287% against 0.365%). It carries
 no charge injection and no gain change over the swing, which is the likely reason.
 
 ``make model-response`` and ``make model-spectrum`` run the model on the tt block figures of
 ``runs/model_corners.txt``. The response from 10 kHz to 5 MHz stays within 0.016 dB of the difference equation
-(``runs/model_response.txt``). The 4096-sample spectrum of a 0.6 Vppd tone at fclk/64 reads 291.6 dB of SFDR and
--301.7 dB of THD (``runs/model_spectrum.txt``), the rounding floor of the arithmetic, because the model is linear
+(``runs/model_response.txt``). The 4096-sample spectrum of a 0.6 Vppd tone at fclk/64 reads 291.7 dB of SFDR and
+-301.6 dB of THD (``runs/model_spectrum.txt``), the rounding floor of the arithmetic, because the model is linear
 apart from slewing and any slewing settles within the phase. These figures say nothing of the transistors'
 distortion, which the sfdr bench measures.
 
@@ -587,3 +625,377 @@ Planted CR3 fault moves f0 up, not down
    error 39.5%, fit residual 0.0013% of the step), the model, which reads the unchanged capacitor sizes, reads
    499.92 kHz, and f0_err_pct reads 20.04% against the 2% limit. The fault is planted as
    ``tests/faults/cr3_swapped_phases.patch`` against the model row.
+
+
+Run cost
+--------
+
+CI runs every bench at every corner that its rows need, the mismatch samples, the ``at`` values and the planted
+faults' reruns, and it must finish within 30 minutes of wall time on eight cores and 200 minutes of CPU time, so
+that a machine with two cores stays inside the 120-minute limit. Nearly all of it is the whole-filter transients,
+whose cost is their number of time points times 16 to 23 ms of one core a point, more when more runs share the
+machine. ngspice's own count of a 12-cycle piece of the step deck at tt (``rusage all``) put 85% of the time in
+loading the matrix, that is the evaluation of the kit's PSP devices, 4 Newton iterations per time point, and a
+third of the time points tried rejected, so both fewer time points and fewer devices make a run cheaper.
+
+The figures in this section come from ``signoff sim signoff/hutquad.toml BENCH --corner CORNER --samples 0`` of
+commit 8f0a3c8 or of the working tree just before it (extracted core, the other blocks schematic), with one
+ngspice thread a run and three to ten runs sharing the eight cores, unless a run is named.
+
+Where the time points go
+   ``runs/time_points.py`` histograms a run's time points against the clock phase. In the step run at tt before
+   this work (24,330 points, 67 cycles) cycles 30 to 60 took 369 points each: 13 at the rising CLK edge, 5 a
+   nanosecond for the 6 ns after each CLK edge while the 12-stage delay line toggled, about 77 in the 3 ns of each
+   phase change, 14, 12 and 9 at the bench sampler's tracking, hold and reset edges, about 4 a nanosecond through
+   8 ns of settling, and under one a nanosecond in the quiet rest of each phase.
+
+   After the changes below, cycles 20 to 43 of the step run at tt take 260 points each. The phase change after
+   CLK rises takes 98 of them (5 to 13 ns) and the one after CLK falls 93 (51 to 60 ns). There every edge of
+   P2E, P2, P1E, P1 and SMP costs 10 to 20 points, whatever its speed, because the truncation error scales with
+   the edge's duration. The rising CLK edge takes 17, the falling edge with SMP and the sampler's hold 22, and
+   the quiet rest of the cycle 30.
+
+Clock generator with one delay stage
+   The clock generator's redesign (see its section) removed the delay line's twelve sequential transitions. The
+   step run at tt went from 15,331 to 12,536 points (47 cycles), 268 a cycle.
+
+Bench sampler edges taken from SMP
+   The bench's ADC clock path chained six 2 ns RC delays to time the sampler's reset 12 ns after SMP falls, and
+   every squared-up stage switched sharply at a time of its own. The hold and reset delays now both start from
+   SMP, and the reset's delay is a single 4 ns RC whose threshold sits where its discharge crosses after 12 ns,
+   so it settles within every phase at 20 MHz. The gates then still started tracking 2.5 ns after SMP rose, an
+   edge of its own that cost about 16 points a cycle. They now track 0.5 ns after SMP rises, once the reset has
+   ended, and the held output follows again 0.3 ns after it, each from one RC whose time constant and threshold
+   give the long falling delay and the short rising one. The sampling instants are unchanged: the held output
+   freezes 2 ns after SMP falls, the gates open 0.5 ns later, and the reset runs from 12 ns after SMP falls until
+   SMP rises. The step run at tt went from 12,536 to 12,221 points (47 cycles).
+
+Bias wait left out of the filter runs
+   The step and SFDR benches take their operating point with the bias running, so the eight cycles for which the
+   controller holds RST after the synchroniser only repeat a settled state. The bench-only top that starts the
+   controller in its running state now deposits the count two edges short of the wait's end, and RST falls at
+   2.01 cycles instead of 8.01. The step comes 16 cycles after the release, when an offset's own settling (a time
+   constant of 4.5 cycles) has fallen below 0.05% of the step, and the run ends 26 samples after the step, past
+   the error's peak about 11 samples after it: 45 cycles instead of 67, 11,701 points at tt. The SFDR run's tone
+   starts right after the release, and its 64 samples follow 64 settling cycles, so it ends at 131 cycles instead
+   of 135. The model bench's own step comes 4.24 cycles after the release, and its run ends 21 cycles after the
+   step, because the step measurement needs 20 samples after it (27 cycles instead of 67, 7,033 points at tt).
+   Its large step for the slew rates ends at 7.76 cycles instead of 13.76.
+
+Integration settings
+   Each setting of the step deck was judged against a reference of the same deck at reltol 1e-5 with a 1 ns
+   largest step. Only the deck's gear at reltol 1e-3 with trtol 7 stays within 0.01% of step and 0.1 kHz of the
+   reference with few time points. A larger charge tolerance (chgtol) saves time points but not CPU time, because
+   more of the points tried are rejected: at 3e-14 the run took 9,470 points and 255 s against 11,701 points and
+   257 s, sharing the machine with it. gear's maxord of 3 gave the same run as the default.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - step deck at tt
+        - time points
+        - err_pct
+        - f0
+      * - gear, reltol 1e-5, largest step 1 ns (reference)
+        - 61,518
+        - 0.11991%
+        - 499.69 kHz
+      * - gear, reltol 1e-3, trtol 7 (the deck)
+        - 11,701
+        - 0.12391%
+        - 499.68 kHz
+      * - the deck, trtol 10
+        - 9,634
+        - 0.14624%
+        - 499.68 kHz
+      * - the deck, largest step 10 ns
+        - 11,618
+        - 0.12800%
+        - 499.68 kHz
+      * - the deck, chgtol 3e-14
+        - 9,470
+        - 0.11893%
+        - 499.67 kHz
+      * - the deck, chgtol 5e-14
+        - 8,111
+        - 0.14661%
+        - 499.74 kHz
+      * - the deck, chgtol 1e-13
+        - 6,849
+        - 0.13227%
+        - 499.73 kHz
+
+   On the earlier clock generator and sampler (47 cycles), trapezoidal integration at reltol 1e-3 took 7,503
+   points but moved err_pct by 0.035% from its reference, at 3e-4 it took 17,527 points, and abstol changed
+   nothing. A clock source made smooth by a controlled source, to spare ngspice the breakpoints of the pulse
+   source, stopped at 199 ns on a time step too small, and was dropped.
+
+   The SFDR deck was judged at ss_hot, where the largest spur is the circuit's third harmonic, against a run at
+   reltol 1e-4 with a 1 ns largest step, and at tt, where the spurs are partly numerical and must stay above
+   85 dB. A trtol of 10 stayed within 1 dB of the reference with 27,030 points and read 89.8 dB at tt with
+   28,114, but in CI's run of commit a3e9627 it stopped at ss_cold on a time step too small (4.906 us, node
+   INP). Rerun at ss_cold, trtol 7, 8 and 9 each finished, with 32,683, 30,313 and 29,330 points and 71.7, 73.6
+   and 72.5 dB, and trtol 9 took 30,016 points at tt. The deck keeps trtol 7, which every corner has run, and
+   the SFDR run stays above the 30,000 points aimed at.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - SFDR deck
+        - time points
+        - SFDR
+      * - ss_hot, gear, reltol 1e-4, largest step 1 ns, trtol 7 (reference)
+        - 81,912
+        - 77.36 dB
+      * - ss_hot, reltol 1e-3, trtol 7 (the deck)
+        - 32,218
+        - 77.82 dB
+      * - ss_hot, reltol 1e-3, trtol 10
+        - 27,030
+        - 76.77 dB
+      * - ss_hot, reltol 1e-3, trtol 7, chgtol 1e-13
+        - 17,882
+        - 76.05 dB
+      * - tt, reltol 1e-3, trtol 7 (the deck)
+        - 34,096
+        - 90.41 dB
+      * - tt, reltol 1e-3, trtol 10
+        - 28,114
+        - 89.84 dB
+      * - tt, reltol 1e-3, trtol 7, chgtol 1e-13
+        - 19,969
+        - 82.83 dB
+      * - ss_cold, reltol 1e-3, trtol 7 (the deck)
+        - 32,683
+        - 71.68 dB
+      * - ss_cold, reltol 1e-3, trtol 10
+        - stopped at 4.906 us
+        - 
+
+   The startup bench ran at the project's reltol of 1e-4. At 1e-3 it read common-mode errors of 5.45 and 5.81 mV
+   at tt with 10,805 points, against 5.47 and 5.86 mV with 22,419, so it now runs at 1e-3.
+
+Clock bench's largest time step
+   The clk deck ran with a 20 ps largest step, 81,962 points at tt, though the truncation error control already
+   places the points on the edges. With 100 ps it takes 20,918 points, and every figure at tt, ss_hot and ff_cold
+   stays within 2 ps of the 20 ps run (edge_max_ns 0.5467 against 0.5449 at ss_hot, skew_max_ns 0.0822 against
+   0.0821 at tt), so the deck takes 100 ps. The model bench's own clk run shrinks with it.
+
+Model bench's decks run at once
+   The model bench ran its five decks (OTA gain, loops, slew step, clock generator and the short step) one after
+   another, 434 s at tt, and the CR3 fault reruns it at four corners. The decks are independent, so the bench now
+   starts all five at once, one ngspice each, and a corner takes about as long as its step: 159 s of wall time
+   and 289 s of CPU time at tt.
+
+Operating points after a reset fell back to gmin stepping
+   The ota, loop and noise benches take ngspice's first Newton step (``option noopiter=0``) against the project's
+   ``noopiter``, and reset the circuit before each analysis. A reset brings back the netlist's options, so every
+   operating point after the first went through gmin stepping: in the loop deck at tt the operating point after a
+   reset took 1,636 iterations and 6.6 s where the first took 519 and 1.5 s. Fix: the option follows every reset.
+   The loop bench then read the same figures at tt and ff_cold (88.79 and 86.77 deg of loop margin, 67.15 and
+   65.44 deg of booster margin). At tt it took 169 s of CPU time instead of 218 s, and at ff_cold 102 s. It still
+   runs at ss_cold (92.93 and 65.94 deg). The ota and noise benches read unchanged figures at tt and ss_cold.
+   Leaving out the resets before the loop deck's AC runs kept each earlier AC source on, so the later loop
+   readings failed, and it saved only 12 of 216 s, because the 48 AC sweeps of 141 points, not the operating
+   points, take the loop deck's time. The resets stay.
+
+Run-cost budget
+   The table gives, for each bench, the runs that CI makes of it, the time points and CPU time of one run at tt,
+   the CPU time that those runs take at tt's cost, and the share of the 200 CPU-minutes that the bench may take.
+   Add a row or a run here whenever a bench or a row is added. The slow corners take longer than tt, so the
+   estimates are low.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - runs in CI
+        - time points at tt
+        - CPU s a run at tt
+        - CPU min in CI, estimated
+        - share, CPU min
+      * - sfdr
+        - 10: four corners, six mismatch samples
+        - 34,096
+        - 739
+        - 123.2
+        - 80
+      * - step
+        - 17: four corners, six samples, four at 20 MHz, two input common modes at ss_cold, and ``make run``
+        - 11,701
+        - 257
+        - 72.8
+        - 56
+      * - model
+        - 8: four corners, and four for the CR3 fault
+        - 7,033 in its step, 20,918 in its clk run, 2,121 in its slew step
+        - 289
+        - 38.5
+        - 24
+      * - loop
+        - 4: four corners
+        - 48 AC sweeps
+        - 216
+        - 14.4
+        - 10
+      * - startup
+        - 4: four corners
+        - 9,201
+        - 157
+        - 10.5
+        - 8
+      * - ctrl_flow
+        - 1
+        - the kit's flow and two Icarus runs
+        - 271
+        - 4.5
+        - 5
+      * - clk
+        - 10: four corners, four at 20 MHz, two at ff, 125 C
+        - 20,918
+        - 23
+        - 3.8
+        - 4
+      * - idle
+        - 2: tt and ss_hot
+        - 3,033
+        - 46
+        - 1.5
+        - 2
+      * - noise, ota, bias, sw, ctrl_tb
+        - noise 4, ota 2 (with the cascode fault), bias 4, sw 4, ctrl_tb 2 (with the READY fault)
+        - 
+        - 11, 13, 2, 1 and 4
+        - 1.7
+        - 3
+      * - hq_otacm sign-off
+        - DRC, LVS, extraction, otacm at four corners, the layout fault
+        - 
+        - 44
+        - 0.7
+        - 2
+      * - builds and tests
+        - venv, GDS for the run and two fault copies, logic, pytest, signoff's own work
+        - 
+        - 
+        - 5
+        - 6
+      * - total
+        - 
+        - 
+        - 
+        - 276.6
+        - 200
+
+   By this estimate the SFDR, step and model benches take 85% of the CPU time and the SFDR alone 45%. In CI's
+   run of commit b2598b5 below, the SFDR runs took about 133 CPU-minutes (47% of 285), the step runs 75 with ``make
+   run``'s (26%), and the whole CI 8 minutes more than the estimate, the slow corners' longer runs. The budget's
+   bench rows alone come to 271.6 CPU-minutes, so the 200 are not met: the shares are what each bench must come
+   down to.
+
+Attempts
+   The aim was a step run at tt of 12,000 time points or fewer, an SFDR run of 30,000 or fewer, and a
+   whole CI within 30 minutes of wall time and 200 CPU-minutes on eight cores. Three attempts were recorded; the
+   time points are those of one run at tt with the deck's settings of the time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - what changed
+        - step at tt
+        - SFDR
+        - whole CI
+      * - before
+        - CI's rerun of commit 981de06
+        - 24,330 points, 67 cycles
+        - 49,037 points, 135 cycles, tt
+        - 87 min wall, 481 CPU-min
+      * - 1
+        - step run cut to 47 cycles, on the earlier clock generator
+        - 15,331 points
+        - 39,570 points, ss_hot
+        - not run
+      * - 2
+        - clock generator with one delay stage
+        - 12,536 points
+        - 34,935 points at tt, 33,749 at ss_hot
+        - not run
+      * - 3
+        - bench sampler edges from SMP, bias wait left out (45 cycles), model decks at once, the operating point
+          option after every reset, the clk deck's 100 ps step, trtol 7 for the SFDR
+        - 11,701 points
+        - 34,096 points at tt, 32,218 at ss_hot
+        - 45.6 min wall, 285.0 CPU-min (commit b2598b5)
+
+   The step run meets its aim, and the model bench's step, 7,033 points at tt, meets its aim of about 7,000. The
+   SFDR run stays 4,096 points above its aim: it cannot be shorter than its 131 cycles (64 samples after 64
+   settling cycles, the specification's own measurement), and at 260 points a cycle the step run's rate would
+   already give 34,000. The looser trtol of 10 met the aim at ss_hot and tt, but it stopped at ss_cold (see
+   Integration settings), and a larger charge tolerance cost 7.6 dB of the tt reading.
+
+Whole CI
+   ``/usr/bin/time -v bash .ci/run`` on a clean clone with an empty HOME, nothing else running on the eight
+   cores. The CPU time is the user and system time of ``.ci/run`` with all its children.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - commit
+        - wall time
+        - CPU time
+        - spec check
+        - faults check
+        - outcome
+      * - 981de06 (before)
+        - 87 min
+        - 481 min
+        - 3552 s
+        - 1621 s
+        - exit 0
+      * - a3e9627
+        - 41.3 min
+        - 278.5 min (16,613 s user, 100 s system)
+        - 2054 s
+        - 378 s
+        - failed: the SFDR run at ss_cold stopped on a time step too small at 4.906 us (trtol 10), so the
+          sign-off failed and ``make run`` was not reached
+      * - b2598b5
+        - 45.6 min
+        - 285.0 min (16,999 s user, 104 s system)
+        - 2064 s
+        - 373 s
+        - exit 0: SIGNOFF PASS for hq_otacm and for hutquad, all four planted faults caught, ``make run``
+          4.1 min
+
+   In the run of commit b2598b5 the Python environment, the tests and hq_otacm's sign-off took the first
+   50 s, the spec check from 0.8 to 35.2 minutes, the faults check to 41.4 minutes and ``make run`` to 45.6.
+   Three looks at the load average during the spec check read 8.2, 8.0 and 9.5. Each run's length, from its files' times in
+   build/signoff with up to eight running at once, summed to 132.8 minutes for the SFDR bench (10 runs), 71.2
+   for the step bench (16 runs), 14.2 for the model bench (4 runs, each running its five decks at once, so its
+   CPU time is nearly twice that), 13.5 for the loop bench, 13.2 for start-up, 4.1 for clk (10 runs), 3.4 for
+   the controller's flow, and under 2 for each of the rest. The faults check reran the model bench at four
+   corners on the CR3 copy in 160 to 200 s each (model_f0 19.95% to 20.05%), the cascode fault's ota row in 15 s
+   (53.8 dB at ss_hot) and the READY fault's testbench in 3 s (1886 failures); the wrong input diagonal failed
+   hq_otacm's LVS. The hutquad sign-off now ends SIGNOFF PASS, because clk_idle_ff_hot is met and the only row
+   missed, step_err_20mhz, is a stretch row.
+
+   Against the rerun of commit 981de06, the wall time fell by 48% and the CPU time by 41%, but both stay over
+   the 30 minutes and 200 CPU-minutes. A machine with two cores would take about 285 / 2 = 143 minutes of wall
+   time for the same work (an estimate from the CPU time, not run), over the 120-minute limit.
+
+Where the time still goes
+   The whole-filter transients are about 306 MOS devices (the two integrators 88 and 86, bias 41, clock generator
+   77, the drawn core 6 and the bench's gates 8), each point costs 16 to 23 ms of one core in the kit's PSP
+   model, and the phase changes take three quarters of each cycle's points, 10 to 20 for every edge of P1E, P1,
+   P2E, P2 and SMP. No smaller device count was found that keeps the circuit whole: the clock generator is a quarter
+   of it, and the integrators' OTAs are what the runs measure. The SFDR bench takes 47% of CI's
+   CPU time and the step bench 26%; the next levers are fewer SFDR corners or samples, which the
+   specification fixes, and a cheaper point, which the kit's device model sets.
+
+Run order
+   Listing the longest benches first was meant to start the long runs first. The sign-off starts its runs in the order of the
+   specification's rows, the step's rows first, whatever the order of the benches in the configuration, so the
+   listing was put back in its plain order and the comment that claimed otherwise dropped. In CI's run of commit
+   b2598b5 the tail was the step's two input common-mode runs, whose row is among the specification's last: they
+   started 29.9 minutes into the spec check and ended at 34.4, while the last SFDR runs ended at 32.7.

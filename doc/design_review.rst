@@ -146,3 +146,94 @@ the bench read 0.075%, with f0 499.8 kHz, Q 0.707 and a DC gain of -0.9996.
      - none yet
      - ``make full-scale``
      - open: the full-scale step reads 1.15% at ss_cold and 0.93% at ss_hot
+
+Review of the built design
+--------------------------
+
+The whole built design was read again (cells, layout script, extraction, benches, measurements, model, controller
+and datasheet) with short simulations. The step bench was rerun at tt and ss_cold and the model, loop, controller
+and drawn-core benches at tt, and the step waveforms were read by an independent implementation of the difference
+equation (0.125% against the bench's 0.121% at tt, f0 499.73 kHz, Q 0.706).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - BD1
+     - The step measurement reads the input at the pin 0.74 of a period before SMP falls. At 20 MHz that instant
+       lies on the input branch's kick, where the input reads 0.278 V for a 0.3 V step (ss_cold), so the 20 MHz row
+       reads 7.69% where the applied step gives 0.19%.
+     - high
+     - take the input sample from the applied signal, ahead of the source impedance, when the input branch opens
+     - a measurement test with a kick at the old read instant; the 20 MHz row at every corner
+     - open: the measurement is mended with the verification repairs that follow the run-cost work
+   * - BD2
+     - The OTA's PMOS load sources sit below saturation (VSD 0.209 V against VDSAT 0.235 V at tt, 55 mV short at
+       ss_hot), and they, not the cascodes, set the gain (67 dB at tt, 60 dB at ss_hot).
+     - high
+     - wider PMOS units (VDSAT near 0.15 V) and the cascode bias set again
+     - the ota bench's VDS - VDSAT of every signal-path device, at least 50 mV at VCM at every corner
+     - open: the OTA's headroom re-budget
+   * - BD3
+     - At 0.7 Vppd the cascodes leave saturation at ss_hot (xncp 0.106 V against 0.158 V), and the full-scale step
+       reads 1.15% at ss_cold.
+     - high
+     - headroom re-budget with BD2
+     - the 0.7 V step as a row of the step bench at ss_hot and ss_cold, at most 1%
+     - open: the OTA's headroom re-budget
+   * - BD4
+     - The boosters' gains (about 6.5 and 18) leave the OTA near 69 dB.
+     - medium
+     - longer or cascoded booster output devices, mirror poles kept high
+     - ota bench gain; boost_pm at every corner
+     - open: the OTA's headroom re-budget
+   * - BD5
+     - The drawn core's sinks and sources are translated, not mirrored, and only the input pair has dummies.
+     - medium
+     - mirrored halves, common-centroid sources, dummies at both ends of each matched array
+     - a test of the layout script's unit sequences
+     - open: the core's redraw
+   * - BD6
+     - The extraction gives FOLDP 58.6 fF against FOLDN 48.7 fF, GPP 14.4 against GPN 12.0 and SRCP 46.7 against
+       SRCN 43.9.
+     - medium
+     - P and N tracks at mirrored places with the same neighbours
+     - a bench on the extraction printing the worst P/N capacitance imbalance, at most 3%
+     - open: the core's redraw
+   * - BD7
+     - model_f0 moves by 0.011% between tt's and ss_hot's block figures, so it cannot show that the model used its
+       corner, and the model's step error differs from the transistors' (0.288% against 0.415% at ss_hot).
+     - high
+     - a row on the difference of the model's and the transistors' step error, and the model mended until it holds
+     - the new row at every corner; a test of the figures handed to the model
+     - open: the verification repairs
+   * - BD8
+     - The routed controller only meets the reset test, and ctrl_reset and ctrl_flow each run their own flow.
+     - medium
+     - one flow run whose routed netlist is timed, reset-tested and run through the self-checking testbench
+     - ctrl_flow prints the unknowns after reset on the RTL and on its own routed netlist (row ctrl_reset); a
+       gate-level failures row follows
+     - open: the flow runs once and carries the reset test, and the gate-level testbench row is still to come
+   * - BD9
+     - The testbench's clock rises at 52, 152 ns and so on, not at the multiples of the period that its EN offsets
+       and random-action guard assume.
+     - medium
+     - edges where the cases assume them
+     - cases within 0.5 ns of the rising edge
+     - open: the verification repairs
+   * - BD10
+     - CI took 116 of its 120 minutes on eight cores, and a step run took 24,330 time points, 365 a cycle.
+     - high
+     - a clock generator with fewer sequential transitions, transients no longer than their rows need, the model
+       bench's step cut to what its fit needs, the controller's flow run once
+     - the run-cost budget in the design notes, with CI's wall and CPU time and the step's time points at tt
+     - closed with best figures after three recorded attempts (design notes, Run cost): the step at tt takes
+       11,701 time points in 45 cycles, the SFDR run 34,096 at tt, and the whole CI of commit b2598b5 took 45.6
+       minutes of wall time and 285 CPU-minutes, over the 30 minutes and 200 CPU-minutes aimed at; the controller's
+       flow runs once

@@ -26,39 +26,40 @@ P2E; the two CR1 input plates are joined to each other in phi1, so the filter pa
 
 The OTA core hq_otacm is drawn, and every filter bench simulates its C-only extraction. The other blocks (switches,
 bias and clock generators, the integrators' capacitors and wiring) stay schematic, with junction areas and
-estimated wire loads between the blocks. The whole-filter benches run the top cell hutquad, in which the
-controller acts through ngspice's d_cosim (Icarus). signoff labels a row "met on the schematic" while any block of
-its bench is schematic, so every figure below marked "extracted core" comes from the extracted hq_otacm inside
-otherwise schematic benches. Every figure was made by CI's `signoff run` (`.ci/run` on a clean clone of commit
-eb5779d, 116 minutes on eight cores), which ended SIGNOFF PASS for hq_otacm and SIGNOFF OPEN for hutquad, with every failed row
-on the pending list. The corners are tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and
-ff_cold (1.32 V, -40 C). The [datasheet](doc/datasheet.rst) tables each figure's minimum, typical and maximum.
+estimated wire loads between the blocks. The whole-filter benches run the top cell hutquad, in which the controller
+acts through ngspice's d_cosim (Icarus). signoff labels a row "met on the schematic" while any block of its bench
+is schematic, so every figure below marked "extracted core" comes from the extracted hq_otacm inside otherwise
+schematic benches. Every figure was made by CI's `signoff run` (`.ci/run` on a clean clone of commit b2598b5, 46
+minutes of wall time and 285 CPU-minutes on eight cores), which ended SIGNOFF PASS for hq_otacm and for hutquad;
+the one missed row, step_err_20mhz, is a stretch row, and the open items are on the pending list. The corners are
+tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The
+[datasheet](doc/datasheet.rst) tables each figure's minimum, typical and maximum.
 
 | row | limit | value | corner | source |
 |---|---|---|---|---|
-| step_err_tt, step error against the difference equation | at most 0.5% | 0.121% | tt | extracted core |
-| step_err, step error at every corner | at most 1% | 0.414% worst (0.047% at best) | ss_hot | extracted core |
-| step_err_mm, six mismatch samples | at most 0.5% | 0.224% worst | tt | extracted core |
-| f0 from a second-order fit | 485 to 515 kHz | 499.37 to 499.99 kHz | all four | extracted core |
-| power while filtering | at most 2.5 mW | 1.53 mW | tt | extracted core |
+| step_err_tt, step error against the difference equation | at most 0.5% | 0.124% | tt | extracted core |
+| step_err, step error at every corner | at most 1% | 0.363% worst (0.049% at best) | ss_hot | extracted core |
+| step_err_mm, six mismatch samples | at most 0.5% | 0.146% worst | tt | extracted core |
+| f0 from a second-order fit | 485 to 515 kHz | 499.14 to 499.77 kHz | all four | extracted core |
+| power while filtering | at most 2.5 mW | 1.54 mW | tt | extracted core |
 | ota_gain, OTA DC gain under its load | at least 55 dB | 60.3 dB | ss_hot | extracted core |
 | ota_pm, all eight loops | at least 60 deg | 86.8 deg worst | ff_cold | extracted core |
 | boost_pm (project row), all 16 gain-boost loops | at least 60 deg | 65.4 deg worst | ff_cold | extracted core |
-| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | 77.3 dB worst (93.7 dB at tt) | ss_hot | extracted core |
-| sfdr_mm, six mismatch samples | at least 60 dB | 85.8 dB worst | tt | extracted core |
-| startup, output common mode after power-up through the controller | at most 20 mV | 11.8 mV worst | ss_hot | extracted core |
-| model_f0, model f0 against the transistors at the same corner | at most 2% | 0.113% worst | ss_cold | model and extracted core |
-| idle (project row), supply current with EN low, CLK running and stopped | at most 1 uA | 0.426 uA worst | ss_hot | extracted core |
+| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | 71.7 dB worst (90.4 dB at tt) | ss_cold | extracted core |
+| sfdr_mm, six mismatch samples | at least 60 dB | 86.7 dB worst | tt | extracted core |
+| startup, output common mode after power-up through the controller | at most 20 mV | 11.6 mV worst | ss_hot | extracted core |
+| model_f0, model f0 against the transistors at the same corner | at most 2% | 0.151% worst | ss_cold | model and extracted core |
+| idle (project row), supply current with EN low, CLK running and stopped | at most 1 uA | 0.415 uA worst | ss_hot | extracted core |
 | ctrl_bench, controller testbench around the model | 0 failures | 0 | | RTL, Icarus |
 | ctrl_reset, unknown outputs after reset | 0 | 0 | | RTL and routed netlist, Icarus |
 | ctrl_route, routing and DRC violations | 0 | 0 | | routed block |
 | ctrl_slack, worst setup or hold slack, 5% derate | at least 0 ns | 0.086 ns (hold) | fast Liberty | routed block |
 | noise (stretch), passband output noise, an estimate from .noise | at most 300 uVrms | 177 uVrms worst | ss_hot | extracted core |
-| step_err_20mhz (stretch) | at most 1% | missed: 7.69% at ss_cold, 1.42% at tt, 0.27% at best | ss_cold | extracted core |
-| offset (stretch), untrimmed | no limit | 2.78 mV sigma of six samples | tt | extracted core |
-| step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.130% | ss_cold | extracted core |
+| step_err_20mhz (stretch) | at most 1% | missed: 1.39% at ss_hot, 0.87% at ss_cold, 0.17% at best | ss_hot | extracted core |
+| offset (stretch), untrimmed | no limit | 3.24 mV sigma of six samples | tt | extracted core |
+| step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.139% | ss_cold | extracted core |
 | sw_ron (project row), transmission gate over VCM +- 0.2 V | at most 2 kohm | 1092 ohm | ss_cold | schematic |
-| clk_idle_ff_hot (project row), clock generator with PD high | at most 1 uA | missed: 2.61 uA at 1.32 V, 2.18 uA at 1.08 V | ff, 125 C | schematic |
+| clk_idle_ff_hot (project row), clock generator with PD high | at most 1 uA | 0.792 uA at 1.32 V, 0.729 uA at 1.08 V | ff, 125 C | schematic |
 | otacm_gain (hq_otacm), one OTA under its integrator load | at least 55 dB | 60.3 dB worst | ss_hot | extracted core |
 | layout_rules (hq_otacm), own LU.b and wide-metal rules | 0 violations | 0 | drawn | layout |
 
@@ -74,7 +75,7 @@ You can find the open items in [signoff/pending](signoff/pending), which `make c
 in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
 [doc/design_review.rst](doc/design_review.rst).
 
-![Step response at tt from the schematic and from the extracted core; the extracted run is CI's of commit eb5779d](doc/step_tt.png)
+![Step response at tt from the schematic and from the extracted core; the extracted run is CI's `make run` of commit b2598b5](doc/step_tt.png)
 
 ![Drawn core hq_otacm, 93 x 95 um](doc/hq_otacm_layout.png)
 
