@@ -13,6 +13,12 @@ OUT = Path("build/full_scale")
 RECORD = Path("runs/full_scale.txt")
 CORNERS = ["ss_cold", "ss_hot"]
 
+# Cycles from the reset release to the step. The outputs leave reset at VCM and must first settle at the level of
+# the -0.35 V start, which the step deck's own 16-cycle lead, sized for a small offset, does not allow: at ss_cold
+# the level before the step read 363.4, 360.6 and 349.7 mV after 16, 18 and 36 cycles, and the step error 1.94%,
+# 1.52% and 0.17%.
+LEAD_CYCLES = 36.24
+
 # name, bench, settings: the 0.7 V step about VCM, the same step from zero as the bench makes it, and the 0.3 V step
 CASES = [
     ("full_scale", "step_full", ["vstart=-0.35", "vstep=0.7"]),
@@ -27,8 +33,12 @@ SOURCE = re.compile(r"(?m)^(vin[pn] \S+ 0 pwl\(0 \{vdd/2\+vicm)\} \{tstep\} \{vd
 
 
 def write_deck():
-    """Step the input from vstart to vstart + vstep, with the includes taken from the bench's folder."""
+    """Step the input from vstart to vstart + vstep, LEAD_CYCLES after the reset release (trst), with the includes
+    taken from the bench's folder. The run still ends as long after the step as the bench's does."""
     text = BENCH.read_text()
+    text, count = re.subn(r"(?m)^\.param\s+tstep\s*=.*$", f".param tstep={{trst+{LEAD_CYCLES}*tper}}", text)
+    if count != 1 or not re.search(r"(?m)^\.param\s+trst\s*=", text):
+        raise SystemExit(f"full_scale: no single .param tstep after a .param trst in {BENCH}")
     def shifted(match):
         start = f"{{vdd/2+vicm{match[2]}vstart/2}}"
         return f"{match[1]}{match[2]}vstart/2}} {{tstep}} {start} {{tstep+1n}} {start[:-1]}{match[2]}vstep/2}})"
@@ -85,7 +95,7 @@ def main(argv):
         write_deck()
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
             list(pool.map(lambda job: run(*job), jobs))
-    lines = ["# full-scale step (0.7 V about VCM), the same step from zero, and the 0.3 V step; schematic level"]
+    lines = ["# full-scale step (0.7 V about VCM), the same step from zero, and the 0.3 V step; extracted core, the other blocks schematic"]
     failed = 0
     for case, corner in jobs:
         words, code, figures = read_log(case, corner)
