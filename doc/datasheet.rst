@@ -381,6 +381,3 @@ figures.
   at tt (extracted core, the run named above). At 10 MHz, the specified clock, every corner meets 1%.
 * The output common mode after power-up reads 36.2 mV at ss, 125 C with the passives at their bcs corner and
   23.3 mV at ff, 125 C and 1.08 V, against 20 mV (extracted core, ``make crossings``).
-* A full-scale step of 0.7 V about VCM reads 1.15% of step error at ss_cold and 0.93% at ss_hot, over the 1%
-  that the 0.3 V step meets at every corner, because the OTA gain falls at integrator swings near 0.2 V from
-  mid-supply (extracted core, ``make full-scale``).

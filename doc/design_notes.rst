@@ -500,6 +500,22 @@ Full-scale step
    1.07% behaves like about 49 dB of gain in the finite-gain recursion, where 56.2 dB predicts 0.46%. The OTA is not
    mended yet, so the case stays open.
 
+Full-scale step read its start's settling
+   Run again after the step deck's shorter lead (16 cycles from the reset release to the step), ``make full-scale``
+   read 1.94% at ss_cold and 1.66% at ss_hot. Cause: the full-scale case starts at -0.35 V, so the outputs leave
+   reset at VCM and must settle at the start's level before the step, where the step deck's lead is sized for a
+   small offset only. At ss_cold the level before the step read 363.4, 360.6 and 349.7 mV with the step 16, 18 and
+   36 cycles after the release, and the step error 1.94%, 1.52% and 0.17%. The earlier deck stepped 18.2 cycles
+   after the release, so its 1.15% and 0.93%, and the first cut's 1.20% and 1.07%, were most likely that settling
+   too (those designs were not run again), and the 49 dB read from them above does not stand. Fix:
+   ``runs/full_scale.py`` steps the full-scale case 36.24 cycles after the release. On commit 84e0218 (extracted
+   core, other blocks schematic) the full-scale step reads 0.17% at ss_cold and 0.42% at ss_hot, against 0.14% and
+   0.36% for the 0.3 V step, VO1 reaching 234 and 242 mV from mid-supply and VO2 262 and 257 mV
+   (``runs/full_scale.txt``). The cascodes' headroom at 0.7 Vppd that the review found (BD3) is not changed by
+   this; the step is not yet a row of the step bench. The same 0.7 V step from zero, which ends at twice the full
+   scale's +0.35 V, reads 2.75% at ss_cold and 7.52% at ss_hot, and ``signoff sim`` exits 1 on its missed rows, so
+   ``make full-scale`` ends with two failed runs in its record.
+
 
 Real-number model
 -----------------

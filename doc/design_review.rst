@@ -79,7 +79,9 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - medium
      - input full scale 0.7 Vppd
      - full-scale step at ss_cold and ss_hot as a make target (``make full-scale``)
-     - open: the 0.7 V step about VCM reads 1.15% at ss_cold and 0.93% at ss_hot, against 1% at the corners
+     - covered: the 0.7 V step about VCM reads 0.17% at ss_cold and 0.42% at ss_hot once its start has settled
+       (``make full-scale`` on commit 84e0218, extracted core); the 1.15% and 0.93% read before were most likely
+       the start's settling
    * - DR10
      - Holding CMC with a source in the static benches sets the output common mode only to about +-50 mV and
        shorts the loop being measured.
@@ -145,7 +147,8 @@ the bench read 0.075%, with f0 499.8 kHz, Q 0.707 and a DC gain of -0.9996.
      - medium
      - none yet
      - ``make full-scale``
-     - open: the full-scale step reads 1.15% at ss_cold and 0.93% at ss_hot
+     - open: the OTA's gain at VCM +- 0.2 V is not mended; the full-scale step reads 0.17% at ss_cold and 0.42%
+       at ss_hot once its start has settled
 
 Review of the built design
 --------------------------
@@ -186,7 +189,8 @@ equation (0.125% against the bench's 0.121% at tt, f0 499.73 kHz, Q 0.706).
      - high
      - headroom re-budget with BD2
      - the 0.7 V step as a row of the step bench at ss_hot and ss_cold, at most 1%
-     - open: the OTA's headroom re-budget
+     - open: the OTA's headroom re-budget; ``make full-scale`` with its start settled reads 0.17% at ss_cold and
+       0.42% at ss_hot (design notes, Full-scale step read its start's settling)
    * - BD4
      - The boosters' gains (about 6.5 and 18) leave the OTA near 69 dB.
      - medium

@@ -66,10 +66,11 @@ tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1
 The planted faults are caught: the minimum-length NMOS cascodes fail ota_gain (53.8 dB at ss_hot, checked by hand
 before they were planted), CR3's switches on swapped phases fail model_f0 (20.0% at tt by hand, where the
 transistors read 625 kHz and the model 500 kHz), READY one cycle early fails the controller's testbench, and the
-input pair wired to the wrong diagonal fails LVS. The capacitor Monte Carlo
-(`make montecarlo`) puts every one of 10,000 draws within 0.5%, the full-scale step (`make full-scale`) reads
-1.15% at ss_cold, and the crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst). The model's
-frequency response and long spectrum are make targets with their records in runs/.
+input pair wired to the wrong diagonal fails LVS. The capacitor Monte Carlo (`make montecarlo`) puts every one of
+10,000 draws within 0.5%, the full-scale step (`make full-scale` on commit 84e0218, its start settled, extracted
+core) reads 0.17% at ss_cold and 0.42% at ss_hot, and the crossings of the ranges are in
+[doc/crossings.rst](doc/crossings.rst). The model's frequency response and long spectrum are make targets with
+their records in runs/.
 
 You can find the open items in [signoff/pending](signoff/pending), which `make check` prints, the design record
 in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
