@@ -51,8 +51,9 @@ rinn inn_src inn 1k
 .meas tran vo1_swing_mv param='1e3*max(max(vo1p_hi-vdd/2, vdd/2-vo1p_lo), max(vo1n_hi-vdd/2, vdd/2-vo1n_lo))'
 .meas tran vo2_swing_mv param='1e3*max(max(vo2p_hi-vdd/2, vdd/2-vo2p_lo), max(vo2n_hi-vdd/2, vdd/2-vo2n_lo))'
 
+* The step measurement reads the applied input (inp_src, inn_src) when P2E falls and CR1's charge is set.
 .save v(smp) v(heldp) v(heldn) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.vo1p) v(xdut.xcore.vo1n) i(vvdd)
-+ v(xdut.xcore.xint1.vgp) v(xdut.xcore.xint1.vgn) v(xdut.rst)
++ v(xdut.xcore.xint1.vgp) v(xdut.xcore.xint1.vgn) v(xdut.rst) v(inp_src) v(inn_src) v(xdut.xcore.p2e)
 .tran 1n {tstop} 0 5n
 
 .control
@@ -66,6 +67,6 @@ set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(smp) v(heldp) v(heldn) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.vo1p) v(xdut.xcore.vo1n)
+wrdata step.txt v(smp) v(heldp) v(heldn) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.vo1p) v(xdut.xcore.vo1n) v(inp_src) v(inn_src) v(xdut.xcore.p2e)
 quit
 .endc

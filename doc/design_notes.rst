@@ -318,6 +318,46 @@ Bench sampler shorted the output at 20 MHz, ss_hot
    12 ns after SMP, began while its gates still tracked and tied VO2 to VCM through two gates (110 mV dip). Fix:
    the sampler never resets while its gates track.
 
+Step input read on the input branch's kick
+   The step measurement took each input sample at the input pins 0.74 of a period before SMP fell, meant as the
+   middle of phi2. At 20 MHz that instant lies 37.8 ns into the cycle, while P2 and P2E switch CR1 onto the pins
+   through the 1 kohm source resistors, and the pins read 0.278 V for the 0.3 V step at ss_cold. The 20 MHz row
+   then read 7.69% at ss_cold on the first clock generator and 1.39% at ss_hot on the present one (CI's run of
+   commit b2598b5), a fault of the measurement, not of the filter. Fix: the step deck writes the applied input
+   ahead of the source resistors (``inp_src``, ``inn_src``) and P2E, and the measurement reads the applied input
+   when P2E falls, where CR1's phi2 charge is set. ``test_kick_at_the_old_read_instant_changes_nothing`` gives
+   the same figures for a record with a 30 mV kick on the pins at the old instant as for one without. The SFDR
+   measurement reads only the held output. The 20 MHz step then reads, with ``signoff sim signoff/hutquad.toml
+   step --corner CORNER --samples 0 --at fclk=20e6 --at vicm=0`` (tt from the plain ``--corner tt`` run, which
+   runs the 20 MHz variant beside it), extracted core:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - err_pct
+        - f0
+        - time points
+      * - tt
+        - 0.128%
+        - 999.33 kHz
+        - 11,154
+      * - ss_hot
+        - 0.305%
+        - 998.86 kHz
+        - 10,402
+      * - ss_cold
+        - 0.159%
+        - 997.89 kHz
+        - 10,612
+      * - ff_cold
+        - 0.054%
+        - 999.50 kHz
+        - 11,851
+
+   The 20 MHz stretch row is met at every corner. At 10 MHz the old instant missed the kick by about 6 ns, and
+   the step at tt reads 0.1237% against 0.1239% before, with the same 11,701 time points.
+
 Whole-filter operating point failed at ss, -40 C
    The step and SFDR benches took their operating point with PD and RST high, and at ss_cold ngspice's gmin and
    source stepping both failed. Cause: in power-down the bias is off and only leakage holds the OTAs' inner nodes,

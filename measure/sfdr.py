@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .samples import sampled
+from .samples import held
 from .waveform import MeasureError
 
 RECORD = 64
@@ -31,7 +31,7 @@ def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         print(f"sfdr: reading {folder / 'sfdr.txt'}", file=sys.stderr)
-        _, y, _ = sampled(folder / "sfdr.txt")
+        _, _, y, _ = held(folder / "sfdr.txt")
         value, spur_bin, amplitude = sfdr_db(y)
     except MeasureError as error:
         print(f"sfdr: {error}", file=sys.stderr)

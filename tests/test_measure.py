@@ -35,12 +35,16 @@ def finite_gain_response(x, gain, a1=0.220329, a2=0.55938, a3=0.55938, a4=0.2203
     return y
 
 
-def write_waveform(path, x, y, period=PERIOD, rising=False):
-    """A wrdata file as the step bench writes it: SMP, the held output and the input pins."""
+def write_waveform(path, x, y, period=PERIOD, rising=False, kick=0.0):
+    """A wrdata file as the step bench writes it: SMP, the held output, the input pins, the applied input and P2E.
+
+    A kick pulls the pins' differential input down by that much for 4 ns at 0.74 of a period before each SMP fall,
+    in the middle of phi2, where the step measurement once read the input."""
     step_s = 0.5e-9
     time = np.arange(0, len(x) * period, step_s)
     phase = (time % period) / period
     smp = np.where((phase > 0.02) & (phase < 0.44), 1.2, 0.0)
+    p2e = np.where((phase > 0.52) & (phase < 0.97), 1.2, 0.0)
     index = np.clip(np.floor(time / period).astype(int), 0, len(x) - 1)
     since_fall = time - (index * period + 0.44 * period)
     held = (since_fall >= 2e-9) & (since_fall < 12e-9)
@@ -50,11 +54,13 @@ def write_waveform(path, x, y, period=PERIOD, rising=False):
     output = np.where(held, y[index], np.where(tracking, y[index] * (1 - np.exp(-since_rise / 3e-9)), 0.0))
     # Each input value x[n] is present in the phi2 before the n-th SMP fall, so it changes in the phi1 before that.
     later = np.clip(np.where(phase < 0.24, index, index + 1), 0, len(x) - 1)
-    differential_in = x[later]
-    columns = [time, smp, 0.6 + output / 2, 0.6 - output / 2, 0.6 + differential_in / 2, 0.6 - differential_in / 2]
+    applied = x[later]
+    pins = applied - kick * (np.abs(phase - 0.70) < 0.02)
+    columns = [time, smp, 0.6 + output / 2, 0.6 - output / 2, 0.6 + pins / 2, 0.6 - pins / 2,
+               0.6 + applied / 2, 0.6 - applied / 2, p2e]
     if rising:
         columns[1] = 1.2 - smp
-    header = "time v(smp) v(heldp) v(heldn) v(inp) v(inn)"
+    header = "time v(smp) v(heldp) v(heldn) v(inp) v(inn) v(inp_src) v(inn_src) v(xdut.xcore.p2e)"
     np.savetxt(path, np.column_stack(columns), header=header, comments="")
     return path
 
@@ -133,6 +139,52 @@ def test_swapped_sampling_edge_reads_a_large_error(tmp_path):
     path = write_waveform(tmp_path / "step.txt", x, biquad.response(x, a, b, c), rising=True)
     read_x, read_y, period = samples.sampled(path)
     assert step.evaluate(read_x, read_y, period, a, b, c)["err_pct"] > 5
+
+
+def test_kick_at_the_old_read_instant_changes_nothing(tmp_path):
+    print("synthetic bench waveform with and without a 30 mV kick on the pins in the middle of phi2")
+    a, b, c = design_coefficients()
+    x = step_input(length=70, at=20)
+    y = biquad.response(x, a, b, c)
+    quiet = step.evaluate(*samples.sampled(write_waveform(tmp_path / "quiet.txt", x, y)), a, b, c)
+    path = write_waveform(tmp_path / "kicked.txt", x, y, kick=0.03)
+    kicked = step.evaluate(*samples.sampled(path), a, b, c)
+    assert kicked == quiet
+    assert quiet["err_pct"] < 0.01
+
+    # The pins at the old read instant do carry the kick, so the case would catch a pin read.
+    wave, edges, _, period = samples.held(path, ["v(inp)", "v(inn)"])
+    pins = np.interp(edges - 0.74 * period, wave["time"], wave["v(inp)"] - wave["v(inn)"])
+    assert np.min(pins - x[:len(pins)]) == pytest.approx(-0.03, abs=1e-9)
+
+
+def test_input_is_read_when_the_branch_opens(tmp_path):
+    print("synthetic bench waveform, input read at P2E falling")
+    x = step_input(length=70, at=20)
+    path = write_waveform(tmp_path / "step.txt", x, np.zeros(70))
+    read_x, read_y, _ = samples.sampled(path)
+
+    # The first SMP fall has no phi2 before it, so the samples start at the second.
+    assert len(read_x) == len(read_y) == len(x) - 1
+    assert np.allclose(read_x, x[1:], rtol=0, atol=1e-12)
+
+
+def test_missing_branch_phase_fails(tmp_path):
+    print("waveform without P2E")
+    path = write_waveform(tmp_path / "step.txt", step_input(), np.zeros(60))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(MeasureError, match="no column"):
+        samples.sampled(path)
+
+
+def test_branch_phase_that_never_falls_fails(tmp_path):
+    print("waveform whose P2E stays high")
+    path = write_waveform(tmp_path / "step.txt", step_input(), np.zeros(60))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + [" ".join(line.split()[:-1] + ["1.2"]) for line in lines[1:]]) + "\n")
+    with pytest.raises(MeasureError, match="never falls"):
+        samples.sampled(path)
 
 
 def test_schematic_ratios_match_the_design():
