@@ -22,11 +22,11 @@ test: venv
 	$(PY) -m pytest -v tests
 
 # Whole filter step response at tt, its plot and the result table
-# The --at values bring the rows set at 20 MHz or off VCM back to 10 MHz and VCM, so the step runs only once.
-# Those rows then read the plain run, as the table's Where column shows.
+# Every row of the step bench is answered by its own run at tt: the plain step, the 20 MHz step and the two input
+# common-mode steps run side by side, and the Where column names each run.
 run: venv gds logic
-	signoff sim signoff/hutquad.toml step --corner tt --samples 0 --at fclk=10e6 --at vicm=0
-	$(PY) -m measure.plot_step build/step_tt.png "$(STEP_RUN)=extracted core, tt"
+	signoff sim signoff/hutquad.toml step --corner tt --samples 0
+	$(PY) -m measure.plot_step build/step_tt.png "$(STEP_RUN)/step/tt=extracted core, tt"
 	cat $(STEP_RUN)/table.md
 
 # Drawn core's GDS from its klayout.db script, built before the sign-off

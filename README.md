@@ -104,7 +104,7 @@ after SMP falls and take every figure from that held value. The power-up sequenc
 ```
 make gds         # the drawn core, build/gds/hq_otacm.gds, from layout/hq_otacm.py
 make logic       # the controller compiled for ngspice's d_cosim, into build/logic/
-make run         # the GDS, the logic and the whole filter's step response at tt, build/step_tt.png and its table
+make run         # the GDS, the logic and the whole filter's step runs at tt, build/step_tt.png and their table
 make check       # Python environment, tests, the GDS, then signoff run on each configuration in signoff/
 make montecarlo  # capacitor mismatch of the difference equation, 10,000 draws, into runs/montecarlo.txt
 make full-scale  # the 0.7 Vppd step at ss_cold and ss_hot, into runs/full_scale.txt
@@ -120,6 +120,11 @@ OpenROAD-flow-scripts in $FLOW_HOME, KLayout, the IHP SG13G2 kit under $PDK_ROOT
 that the project needs, installed (`signoff help`). The targets after `make check` are longer than CI allows or
 write the documents' records and pictures; they are run by hand, and their results are committed. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all
 that failed is on the pending list. `.ci/run` installs what CI uses and calls `make check`, then `make run`.
+
+`make run` runs the step bench at tt once for each of its rows: the 10 MHz step at VCM, the 20 MHz step and the
+input common mode 0.1 V either side of VCM, four runs side by side. The Where column of its table names the run
+behind each row. The input common-mode row belongs to ss_cold, where `make check` runs it, so the main job's
+reading of it at tt is not that row's sign-off.
 
 ## Layout of the project
 
