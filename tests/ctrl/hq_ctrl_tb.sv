@@ -19,6 +19,9 @@ module hq_ctrl_tb;
     localparam int RANDOM_ACTIONS = 400;
     localparam int SEED = 20261224;
 
+    // A release within this time of a rising CLK edge may legally be taken at that edge or at the next
+    localparam real RELEASE_WINDOW = 0.5;
+
     localparam real VCM = 0.6;
     localparam real VIN = 0.3;
 
@@ -42,6 +45,7 @@ module hq_ctrl_tb;
     int failures = 0;
     int checks = 0;
     int seed = SEED;
+    string figure = "failures";
 
     hq_ctrl dut (
         .CLK(clk), .RSTN(rstn), .EN(en), .PD(pd), .RST(rst), .READY(ready)
@@ -66,39 +70,72 @@ module hq_ctrl_tb;
     `include "grid_clock.svh"
 
     // Reference sequence
-    // The expected outputs follow from rising edges counted since EN and RSTN were last both high.
-    logic pd_expected = 1'b1;
-    logic rst_expected = 1'b1;
-    logic ready_expected = 1'b0;
+    // The expected outputs follow from rising edges counted since EN and RSTN were last both high. After a
+    // release near an edge the reference holds two counts, the late one in edges and the early one a
+    // single edge ahead, until the outputs first tell them apart.
     int edges = 0;
+    bit early_possible = 1'b0;
+    bit released = 1'b0;
+    realtime release_time = -1.0e9;
     int rises = 0;
-    realtime last_rise = -1.0;
+    realtime last_rise = -1.0e9;
+    int early_releases = 0;
+    int late_releases = 0;
+
+    function automatic logic [2:0] expected(input int count);
+        return {count < SYNC_STAGES, count < SYNC_STAGES + BIAS_CYCLES, count >= FULL_SEQUENCE};
+    endfunction
 
     always @(posedge clk) begin
         rises++;
         last_rise = $realtime;
         if (rstn === 1'b1 && en === 1'b1) begin
-            edges++;
-            if (edges == SYNC_STAGES) pd_expected = 1'b0;
-            if (edges == SYNC_STAGES + BIAS_CYCLES) rst_expected = 1'b0;
-            if (edges == FULL_SEQUENCE) ready_expected = 1'b1;
+            if ($realtime - release_time <= RELEASE_WINDOW + 0.0005) early_possible = 1'b1;
+            else edges++;
         end
     end
 
     always @(en or rstn) begin
-        if (!(rstn === 1'b1 && en === 1'b1)) begin
+        if (rstn === 1'b1 && en === 1'b1) begin
+            if (!released) begin
+                released = 1'b1;
+                release_time = $realtime;
+                edges = 0;
+                early_possible = $realtime - last_rise <= RELEASE_WINDOW + 0.0005;
+            end
+        end else begin
+            released = 1'b0;
             edges = 0;
-            pd_expected = 1'b1;
-            rst_expected = 1'b1;
-            ready_expected = 1'b0;
+            early_possible = 1'b0;
         end
     end
 
     task automatic compare(input string when);
-        check(pd === pd_expected, $sformatf("PD is %b, expected %b, %s", pd, pd_expected, when));
-        check(rst === rst_expected, $sformatf("RST is %b, expected %b, %s", rst, rst_expected, when));
-        check(ready === ready_expected,
-              $sformatf("READY is %b, expected %b, %s", ready, ready_expected, when));
+        logic [2:0] outputs, late, early;
+        outputs = {pd, rst, ready};
+        late = expected(edges);
+        early = expected(edges + 1);
+
+        // Settle a two-edge release once the outputs match only one count
+        if (early_possible && outputs === early && outputs !== late) begin
+            edges++;
+            early_possible = 1'b0;
+            early_releases++;
+            late = early;
+        end else if (early_possible && outputs === late && outputs !== early) begin
+            early_possible = 1'b0;
+            late_releases++;
+        end
+
+        if (early_possible) begin
+            check(outputs === late || outputs === early,
+                  $sformatf("PD RST READY are %b, expected %b or %b after a release near an edge, %s", outputs,
+                            late, early, when));
+        end else begin
+            check(pd === late[2], $sformatf("PD is %b, expected %b, %s", pd, late[2], when));
+            check(rst === late[1], $sformatf("RST is %b, expected %b, %s", rst, late[1], when));
+            check(ready === late[0], $sformatf("READY is %b, expected %b, %s", ready, late[0], when));
+        end
     endtask
 
     // Compare a nanosecond after every clock edge
@@ -137,8 +174,8 @@ module hq_ctrl_tb;
     always @(negedge pd) begin
         #0;
         check(rstn === 1'b1 && en === 1'b1, "PD fell while EN or RSTN was low");
-        check(edges == SYNC_STAGES, $sformatf("PD fell %0d edges after release, expected %0d",
-                                              edges, SYNC_STAGES));
+        check(edges == SYNC_STAGES || (early_possible && edges + 1 == SYNC_STAGES),
+              $sformatf("PD fell %0d edges after release, expected %0d", edges, SYNC_STAGES));
         check(last_rise == $realtime && clk === 1'b1, "PD fell away from a rising CLK edge");
         pd_fall_rise = rises;
     end
@@ -240,8 +277,19 @@ module hq_ctrl_tb;
         expect_outputs(1'b0, 1'b0, 1'b1, $sformatf("%s, READY after the full sequence", what));
     endtask
 
+    // Wait for the time at this offset from the next rising CLK edge, before it or after it
+    task automatic near_rise(input real offset);
+        at_phase(offset < 0.0 ? PERIOD + offset : offset);
+    endtask
+
     // Offsets across the period, both CLK levels (high from 0 to 48 ns)
     real offsets[10] = '{1.0, 12.0, 24.0, 36.0, 47.0, 49.0, 60.0, 72.0, 84.0, 99.0};
+
+    // Offsets from a rising CLK edge, and the edges after a release at which an output moves
+    // A release 0.1 ns before an edge would put the 0.1 ns check on the edge itself, so none is placed there.
+    real near_edge[6] = '{-0.5, -0.3, -0.05, 0.05, 0.3, 0.5};
+    int sequence_edges[4] = '{SYNC_STAGES, SYNC_STAGES + BIAS_CYCLES, SYNC_STAGES + BIAS_CYCLES + READY_CYCLES / 2,
+                              FULL_SEQUENCE};
 
     int pd_falls = 0;
     always @(negedge pd) pd_falls++;
@@ -251,6 +299,8 @@ module hq_ctrl_tb;
         int count_before;
         int stage;
         real high_time;
+
+        if ($value$plusargs("figure=%s", figure)) $display("figure name %s", figure);
 
         // Power on in reset
         // Drive RSTN and EN just after time zero, because an edge at time zero can be lost
@@ -465,6 +515,61 @@ module hq_ctrl_tb;
             end
         end
 
+        // Release near a rising CLK edge
+        // The sequence may start at the edge next to the release or at the one after, and at no other.
+        foreach (near_edge[i]) begin
+            $display("case: EN rises %0.2f ns from a rising CLK edge", near_edge[i]);
+            at_phase(30.0);
+            en = 1'b0;
+            wait_cycles(2);
+            near_rise(near_edge[i]);
+            en = 1'b1;
+            run_to_ready($sformatf("EN rose %0.2f ns from an edge", near_edge[i]));
+        end
+        foreach (near_edge[i]) begin
+            $display("case: RSTN rises %0.2f ns from a rising CLK edge, EN high", near_edge[i]);
+            at_phase(30.0);
+            rstn = 1'b0;
+            wait_cycles(2);
+            near_rise(near_edge[i]);
+            rstn = 1'b1;
+            run_to_ready($sformatf("RSTN rose %0.2f ns from an edge", near_edge[i]));
+        end
+
+        // EN or RSTN low near the edge at which an output moves
+        // The clear is asynchronous, so an edge before it counts and an edge after it does not.
+        foreach (sequence_edges[j]) begin
+            $display("case: EN and RSTN fall within 0.5 ns of edge %0d after the release", sequence_edges[j]);
+            foreach (near_edge[i]) begin
+                for (stage = 0; stage < 2; stage++) begin
+                    at_phase(30.0);
+                    en = 1'b0;
+                    wait_cycles(2);
+                    at_phase(30.0);
+                    en = 1'b1;
+                    wait_cycles(sequence_edges[j] - 1);
+                    near_rise(near_edge[i]);
+                    if (stage == 0) en = 1'b0;
+                    else rstn = 1'b0;
+                    #0.01;
+                    expect_outputs(1'b1, 1'b1, 1'b0, $sformatf("10 ps after %s fell %0.2f ns from edge %0d",
+                                                               stage == 0 ? "EN" : "RSTN", near_edge[i],
+                                                               sequence_edges[j]));
+                    wait_cycles(2);
+                    at_phase(30.0);
+                    rstn = 1'b1;
+                end
+            end
+        end
+        at_phase(30.0);
+        en = 1'b0;
+        wait_cycles(2);
+        at_phase(30.0);
+        en = 1'b1;
+        run_to_ready("after the near-edge cases");
+        $display("near-edge releases taken at the earlier edge %0d times, at the later edge %0d times",
+                 early_releases, late_releases);
+
         // Random EN, RSTN and CLK
         $display("case: %0d random actions, seed %0d", RANDOM_ACTIONS, SEED);
         for (int action = 0; action < RANDOM_ACTIONS; action++) begin
@@ -504,7 +609,7 @@ module hq_ctrl_tb;
         $display("READY rose %0d times, output settling checked %0d times, %0d checks", ready_rises,
                  settle_checks, checks);
         check(settle_checks > 50, "too few settling checks for the cases above");
-        $display("failures = %0d", failures);
+        $display("%s = %0d", figure, failures);
         $finish;
     end
 
