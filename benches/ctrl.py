@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -56,21 +57,25 @@ def one_figure(output, name):
     return int(found[0])
 
 
-def simulate(sources, top, folder, name):
+def simulate(sources, top, folder, name, plusargs=()):
     """Compile with Icarus and run; the output is printed as it comes."""
     for source in sources:
         if not Path(source).is_file():
             raise BenchError(f"missing source {source}")
     image = folder / f"{name}.vvp"
     run(["iverilog", "-g2012", "-I", ROOT / "tests" / "ctrl", "-o", image, "-s", top, *sources], folder)
-    return run(["vvp", "-n", image], folder, log=folder / f"{name}.log")
+    return run(["vvp", "-n", image, *plusargs], folder, log=folder / f"{name}.log")
+
+
+def testbench_sources(controller, model=ROOT / "model" / "hq_model.sv"):
+    """The controller's sources, then the model and the self-checking testbench."""
+    return [*controller, Path(model), ROOT / "tests" / "ctrl" / "hq_ctrl_tb.sv"]
 
 
 def testbench(arguments):
     folder = work_dir("tb")
-    model = Path(arguments.model) if arguments.model else ROOT / "model" / "hq_model.sv"
-    output = simulate([ROOT / "rtl" / "hq_ctrl.sv", model, ROOT / "tests" / "ctrl" / "hq_ctrl_tb.sv"],
-                      "hq_ctrl_tb", folder, "hq_ctrl_tb")
+    sources = testbench_sources([ROOT / "rtl" / "hq_ctrl.sv"], arguments.model or ROOT / "model" / "hq_model.sv")
+    output = simulate(sources, "hq_ctrl_tb", folder, "hq_ctrl_tb")
     one_figure(output, "failures")
 
 
@@ -178,8 +183,16 @@ def flow(arguments):
     # Icarus ignores the models' specify blocks, so the cells switch with zero delay.
     print("reset test on the routed netlist", flush=True)
     cell_models = Path(os.environ["PDK_ROOT"]) / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    reset_test([cell_models / "sg13g2_udp.v", cell_models / "sg13g2_stdcell.v", results / "6_final.v"], folder,
-               "reset_gates")
+    netlist = [cell_models / "sg13g2_udp.v", cell_models / "sg13g2_stdcell.v", results / "6_final.v"]
+    reset_test(netlist, folder, "reset_gates")
+
+    # Run the self-checking testbench on the same netlist and cell models
+    # Its count is printed as gate_failures, apart from the RTL bench's failures figure.
+    print("testbench on the routed netlist", flush=True)
+    start = time.monotonic()
+    output = simulate(testbench_sources(netlist), "hq_ctrl_tb", folder, "tb_gates", ["+figure=gate_failures"])
+    one_figure(output, "gate_failures")
+    print(f"testbench on the routed netlist took {time.monotonic() - start:.1f} s", flush=True)
 
 
 def main():
