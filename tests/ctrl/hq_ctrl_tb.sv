@@ -286,8 +286,9 @@ module hq_ctrl_tb;
     real offsets[10] = '{1.0, 12.0, 24.0, 36.0, 47.0, 49.0, 60.0, 72.0, 84.0, 99.0};
 
     // Offsets from a rising CLK edge, and the edges after a release at which an output moves
-    // A release 0.1 ns before an edge would put the 0.1 ns check on the edge itself, so none is placed there.
-    real near_edge[6] = '{-0.5, -0.3, -0.05, 0.05, 0.3, 0.5};
+    // None sits 0.1 ns before an edge or 0.5 ns after it, because the 0.1 ns check or READY's settling sample
+    // would then fall on the same instant as the edge or the input.
+    real near_edge[6] = '{-0.45, -0.25, -0.05, 0.05, 0.25, 0.45};
     int sequence_edges[4] = '{SYNC_STAGES, SYNC_STAGES + BIAS_CYCLES, SYNC_STAGES + BIAS_CYCLES + READY_CYCLES / 2,
                               FULL_SEQUENCE};
 
@@ -299,6 +300,7 @@ module hq_ctrl_tb;
         int count_before;
         int stage;
         real high_time;
+        string input_name;
 
         if ($value$plusargs("figure=%s", figure)) $display("figure name %s", figure);
 
@@ -549,12 +551,16 @@ module hq_ctrl_tb;
                     en = 1'b1;
                     wait_cycles(sequence_edges[j] - 1);
                     near_rise(near_edge[i]);
-                    if (stage == 0) en = 1'b0;
-                    else rstn = 1'b0;
+                    if (stage == 0) begin
+                        en = 1'b0;
+                        input_name = "EN";
+                    end else begin
+                        rstn = 1'b0;
+                        input_name = "RSTN";
+                    end
                     #0.01;
                     expect_outputs(1'b1, 1'b1, 1'b0, $sformatf("10 ps after %s fell %0.2f ns from edge %0d",
-                                                               stage == 0 ? "EN" : "RSTN", near_edge[i],
-                                                               sequence_edges[j]));
+                                                               input_name, near_edge[i], sequence_edges[j]));
                     wait_cycles(2);
                     at_phase(30.0);
                     rstn = 1'b1;
