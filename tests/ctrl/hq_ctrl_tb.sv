@@ -19,8 +19,10 @@ module hq_ctrl_tb;
     localparam int RANDOM_ACTIONS = 400;
     localparam int SEED = 20261224;
 
-    // A release within this time of a rising CLK edge may legally be taken at that edge or at the next
+    // A release within this time of a rising CLK edge may legally be taken at that edge or at the next.
+    // Times are rounded to the picosecond, so the window is compared with half a picosecond to spare.
     localparam real RELEASE_WINDOW = 0.5;
+    localparam real RELEASE_LIMIT = RELEASE_WINDOW + 0.0005;
 
     localparam real VCM = 0.6;
     localparam real VIN = 0.3;
@@ -90,7 +92,7 @@ module hq_ctrl_tb;
         rises++;
         last_rise = $realtime;
         if (rstn === 1'b1 && en === 1'b1) begin
-            if ($realtime - release_time <= RELEASE_WINDOW + 0.0005) early_possible = 1'b1;
+            if ($realtime - release_time <= RELEASE_LIMIT) early_possible = 1'b1;
             else edges++;
         end
     end
@@ -101,7 +103,7 @@ module hq_ctrl_tb;
                 released = 1'b1;
                 release_time = $realtime;
                 edges = 0;
-                early_possible = $realtime - last_rise <= RELEASE_WINDOW + 0.0005;
+                early_possible = $realtime - last_rise <= RELEASE_LIMIT;
             end
         end else begin
             released = 1'b0;
