@@ -374,7 +374,7 @@ Controller
 
 Outputs unknown until the first clock edge
    The testbench first set RSTN and EN low in their declarations, and PD, RST and READY stayed unknown until the
-   first rising CLK edge at 52 ns. Cause: a clear that is already low at time zero gives the registers'
+   first rising CLK edge (then at 52 ns). Cause: a clear that is already low at time zero gives the registers'
    ``negedge`` no event in Icarus, so the asynchronous clear waited for a clock edge. The kit's cell models are
    level-sensitive, and the reset test passes on the routed netlist. Fix: the testbench drives RSTN and EN 1 ns
    after time zero. The RTL is unchanged.
@@ -410,6 +410,28 @@ Controller record
    26 s. ``ctrl_tb`` takes 4 s and read 0 failures in 1,020,062 checks against an ideal difference equation used
    while the model was written, and 1 against the model as first written (see above). The planted fault that
    raises READY one cycle early read 1886 failures in a patched copy.
+
+Testbench clock off its grid
+   The test clock rose at 52, 152 ns and so on, while the testbench placed its EN offsets and kept its random
+   actions 1 ns clear of multiples of the period, so the real rising edge was unguarded (the closest random EN or
+   RSTN change came 2.0 ns from it by chance). Fix: ``tests/ctrl/grid_clock.svh`` rises at multiples of the
+   period from one period on and falls 48 ns later, and the closest random change now sits 1.0 ns from an edge,
+   the guard's bound. New cases release EN and RSTN at -0.45, -0.25, -0.05, +0.05, +0.25 and +0.45 ns from a
+   rising edge and drop them at the same offsets around the edges where PD falls, RST falls, the count runs and
+   READY rises. A release within 0.5 ns of an edge may be taken at that edge or the next, so the reference holds
+   both counts until the outputs first differ and keeps the one that matched. A fall is an asynchronous clear
+   with one outcome. On scratch copies of the RTL the reference reads 0 failures when the release is taken at
+   the edge just before it or misses the edge just after it, 407 when it misses two edges and 521 when it takes
+   an edge 1 ns before the release.
+
+Routed controller under the testbench
+   The ``ctrl_flow`` bench runs the self-checking testbench on its own routed netlist after the reset test, with
+   the kit's zero-delay cell models, and prints ``gate_failures`` (row ``ctrl_bench_routed``). ``signoff sim
+   signoff/hutquad.toml ctrl_flow --corner tt`` of commit 9f8659f read 0 failures in 1,129,630 checks and took
+   144.6 s of wall time, of which the testbench took 4.5 s. The gate-level run has no delays, so the timing rests
+   on the flow's static timing. ``ctrl_tb`` read 0 failures on the RTL in 5.4 s. The planted fault that raises
+   READY one cycle early read 2233 failures on the RTL and 2233 on its routed netlist, in a flow run of a patched
+   copy of commit 1134a47.
 
 Top cell and controller
 -----------------------

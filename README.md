@@ -52,6 +52,7 @@ tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1
 | idle (project row), supply current with EN low, CLK running and stopped | at most 1 uA | 0.415 uA worst | ss_hot | extracted core |
 | ctrl_bench, controller testbench around the model | 0 failures | 0 | | RTL, Icarus |
 | ctrl_reset, unknown outputs after reset | 0 | 0 | | RTL and routed netlist, Icarus |
+| ctrl_bench_routed (project row), controller testbench on the routed netlist | 0 failures | 0 | | routed netlist, Icarus (signoff sim of commit 9f8659f) |
 | ctrl_route, routing and DRC violations | 0 | 0 | | routed block |
 | ctrl_slack, worst setup or hold slack, 5% derate | at least 0 ns | 0.086 ns (hold) | fast Liberty | routed block |
 | noise (stretch), passband output noise, an estimate from .noise | at most 300 uVrms | 177 uVrms worst | ss_hot | extracted core |
