@@ -521,23 +521,19 @@ module hq_ctrl_tb;
 
         // Release near a rising CLK edge
         // The sequence may start at the edge next to the release or at the one after, and at no other.
-        foreach (near_edge[i]) begin
-            $display("case: EN rises %0.2f ns from a rising CLK edge", near_edge[i]);
-            at_phase(30.0);
-            en = 1'b0;
-            wait_cycles(2);
-            near_rise(near_edge[i]);
-            en = 1'b1;
-            run_to_ready($sformatf("EN rose %0.2f ns from an edge", near_edge[i]));
-        end
-        foreach (near_edge[i]) begin
-            $display("case: RSTN rises %0.2f ns from a rising CLK edge, EN high", near_edge[i]);
-            at_phase(30.0);
-            rstn = 1'b0;
-            wait_cycles(2);
-            near_rise(near_edge[i]);
-            rstn = 1'b1;
-            run_to_ready($sformatf("RSTN rose %0.2f ns from an edge", near_edge[i]));
+        for (stage = 0; stage < 2; stage++) begin
+            input_name = stage == 0 ? "EN" : "RSTN";
+            foreach (near_edge[i]) begin
+                $display("case: %0s rises %0.2f ns from a rising CLK edge", input_name, near_edge[i]);
+                at_phase(30.0);
+                if (stage == 0) en = 1'b0;
+                else rstn = 1'b0;
+                wait_cycles(2);
+                near_rise(near_edge[i]);
+                if (stage == 0) en = 1'b1;
+                else rstn = 1'b1;
+                run_to_ready($sformatf("%0s rose %0.2f ns from an edge", input_name, near_edge[i]));
+            end
         end
 
         // EN or RSTN low near the edge at which an output moves
