@@ -103,6 +103,68 @@ def without_boosters(text):
     return "\n".join(lines[:start] + lines[ends[-1]:])
 
 
+def step_height(path=BENCHES / "step.sp"):
+    """The step deck's input step (V, differential), which is also the output level that the step reaches."""
+    match = re.search(r"(?m)^\.param\s+vstep\s*=\s*([-+0-9.eE]+)\s*$", Path(path).read_text())
+    if not match:
+        raise BenchError(f"{path}: no .param vstep")
+    return abs(float(match.group(1)))
+
+
+def with_gain_level(level):
+    """An edit of ota.sp that takes each gain again with the outputs held at the level (V, differential)."""
+    def edit(text):
+        text, count = re.subn(r"(?m)^(vh[12])([pn])(\s+hold[12][pn]\s+vcm)\s+0\s*$",
+                              lambda match: f"{match[1]}{match[2]}{match[3]} "
+                                            f"{{{'' if match[2] == 'p' else '-'}hold_level/2}}", text)
+        if count != 4:
+            raise BenchError(f"ota.sp: found {count} of the four output hold sources")
+        close = [match.start() for match in re.finditer(r"(?im)^\.endc\s*$", text)]
+        if len(close) != 1 or "gain_ota{$ota}_db" not in text:
+            raise BenchError("ota.sp: no single .endc, or no gain loop")
+        again = f"""
+* Take each gain again with the outputs held {level} V apart
+alterparam hold_level={level}
+reset
+option noopiter=0
+set before = $curplot
+op
+strcmp same $curplot $before
+if $same = 0
+ echo "Error: no operating point at the output level"
+ quit 1
+end
+foreach ota 1 2
+ let hold = 1e6*(i(v.xfilter.vh{{$ota}}p) + i(v.xfilter.vh{{$ota}}n))
+ echo "hold_level_ua = $&hold (OTA$ota)"
+ if abs(hold) > holdlimit
+  echo "Error: OTA$ota needs $&hold uA to hold its output CM at the level"
+  quit 1
+ end
+end
+foreach ota 1 2
+ reset
+ option noopiter=0
+ alter vdrvp{{$ota}} acmag = 0.5
+ alter vdrvn{{$ota}} acmag = -0.5
+ set before = $curplot
+ ac lin 1 100 100
+ strcmp same $curplot $before
+ if $same = 0
+  echo "Error: no AC solution for OTA$ota at the output level"
+  quit 1
+ end
+ let gain = (v(drv{{$ota}}p) - v(drv{{$ota}}n))/(v(vg{{$ota}}p) - v(vg{{$ota}}n))
+ let gdb = db(gain)
+ echo "gain_level_ota{{$ota}}_db = $&gdb"
+end
+"""
+        text = text[:close[0]] + again.lstrip("\n") + text[close[0]:]
+        title, _, body = text.partition("\n")
+        return f"{title}\n.param hold_level=0\n{body}"
+    return edit
+
+
 def short_step(text):
     """step.sp with its step 4.24 cycles after the reset release (trst), in phi1, ending 21 cycles after the
     step."""
@@ -171,61 +233,93 @@ def data_rows(log):
     return int(rows[-1])
 
 
+def block_figures(results, folder, level):
+    """The block figures of this corner, by the names that the bench prints."""
+    figures = {}
+
+    # Read the OTA gains under their integrator load, at VCM and at the output level
+    ota = results["model_ota"][0]
+    for index in (1, 2):
+        figures[f"gain_ota{index}_db"] = need(ota, f"gain_ota{index}_db", "ota.sp")
+        figures[f"gain_level_ota{index}_db"] = need(ota, f"gain_level_ota{index}_db", "ota.sp")
+    figures["gain_level_v"] = level
+
+    # Read each differential loop's crossover in both phases
+    loop = results["model_loop"][0]
+    for index in (1, 2):
+        for phase in (1, 2):
+            name = f"fc_ota{index}_phi{phase}_dm_mhz"
+            figures[name] = need(loop, name, "loop.sp")
+
+    # Measure the slew rates after a large step
+    for (index, phase), rate in slew_rates(folder).items():
+        figures[f"slew_ota{index}_phi{phase}_v_per_us"] = rate
+
+    # Take the usable phase from the clock generator
+    figures["usable_phase_ns"] = need(results["model_clk"][0], "usable_min_ns", "clk.sp")
+    return figures
+
+
+def model_parameters(figures, capacitor_ratios, period):
+    """The model's parameters from the block figures, the capacitor ratios and the clock period (s)."""
+    pairs = [(index, phase) for index in (1, 2) for phase in (1, 2)]
+    parameters = model.block_parameters(
+        {index: figures[f"gain_ota{index}_db"] for index in (1, 2)},
+        {pair: figures["fc_ota%d_phi%d_dm_mhz" % pair] for pair in pairs},
+        {pair: figures["slew_ota%d_phi%d_v_per_us" % pair] for pair in pairs},
+        figures["usable_phase_ns"], capacitor_ratios,
+        {index: figures[f"gain_level_ota{index}_db"] for index in (1, 2)}, figures["gain_level_v"])
+    return parameters | {"PERIOD": 1e9 * period, "DUTY": 0.48}
+
+
+def run_model(figures, x, period, folder=None):
+    """The model's output for the input x on these block figures, and the parameters that the model recorded."""
+    parameters = model_parameters(figures, ratios(ROOT), period)
+    recorded_x, model_y, given = model.simulate(x, parameters, folder)
+    if np.max(np.abs(recorded_x - x)) > 1e-12:
+        raise BenchError("the model integrated another input than the one it was given")
+    changed = sorted(name for name, value in parameters.items() if name in given and given[name] != value)
+    if changed:
+        raise BenchError(f"the model recorded other values of {', '.join(changed)} than it was given")
+    return model_y, given
+
+
 def main():
     folder, header, netlist = signoff_inputs("model")
 
-    decks = {"model_ota": (BENCHES / "ota.sp", None),
-             "model_loop": (BENCHES / "loop.sp", without_boosters),
-             "model_slew": (BENCHES / "step.sp", large_step),
-             "model_clk": (BENCHES / "clk.sp", None),
-             "model_step": (BENCHES / "step.sp", short_step)}
     try:
+        level = step_height()
+        decks = {"model_ota": (BENCHES / "ota.sp", with_gain_level(level)),
+                 "model_loop": (BENCHES / "loop.sp", without_boosters),
+                 "model_slew": (BENCHES / "step.sp", large_step),
+                 "model_clk": (BENCHES / "clk.sp", None),
+                 "model_step": (BENCHES / "step.sp", short_step)}
+
         # Run the block benches and the short transistor step at once, one ngspice each, so that a corner takes
         # about as long as its step
         texts = {name: compose(path, header, netlist, edit) for name, (path, edit) in decks.items()}
         with ThreadPoolExecutor(max_workers=len(texts)) as pool:
             runs = {name: pool.submit(simulate, folder, name, text) for name, text in texts.items()}
             results = {name: run.result() for name, run in runs.items()}
-
-        # Read the OTA gains under their integrator load
-        figures = results["model_ota"][0]
-        gain_db = {ota: need(figures, f"gain_ota{ota}_db", "ota.sp") for ota in (1, 2)}
-
-        # Read each differential loop's crossover in both phases
-        figures = results["model_loop"][0]
-        fc_mhz = {(ota, phase): need(figures, f"fc_ota{ota}_phi{phase}_dm_mhz", "loop.sp")
-                  for ota in (1, 2) for phase in (1, 2)}
-
-        # Measure the slew rates after a large step
-        slew = slew_rates(folder)
-
-        # Take the usable phase from the clock generator
-        usable_ns = need(results["model_clk"][0], "usable_min_ns", "clk.sp")
+        figures = block_figures(results, folder, level)
 
         # Read the short transistor step
         rows = data_rows(results["model_step"][1])
         x, y, period = sampled(folder / "step.txt")
 
-        # Run the model on the same input
-        capacitor_ratios = ratios(ROOT)
-        a, b, c = coefficients(**capacitor_ratios)
-        parameters = model.block_parameters(gain_db, fc_mhz, slew, usable_ns, capacitor_ratios)
-        parameters |= {"PERIOD": 1e9 * period, "DUTY": 0.48}
-        recorded_x, model_y = model.run(x, parameters, folder)
-        if np.max(np.abs(recorded_x - x)) > 1e-12:
-            raise BenchError("the model integrated another input than the one it was given")
+        # Run the model on the same input and the block figures of this corner
+        model_y, _ = run_model(figures, x, period, folder)
 
+        a, b, c = coefficients(**ratios(ROOT))
         transistor = evaluate(x, y, period, a, b, c)
         modelled = evaluate(x, model_y, period, a, b, c)
     except (BenchError, DeckError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for ota in (1, 2):
-        print(f"gain_ota{ota}_db = {gain_db[ota]:.6g}")
-        for phase in (1, 2):
-            print(f"fc_ota{ota}_phi{phase}_dm_mhz = {fc_mhz[(ota, phase)]:.6g}")
-    print(f"usable_phase_ns = {usable_ns:.6g}")
+    for name, value in figures.items():
+        if not name.startswith("slew_"):
+            print(f"{name} = {value:.6g}")
     print(f"step_data_rows = {rows}")
     print(f"step_samples = {len(y)}")
     print(f"transistor_err_pct = {transistor['err_pct']:.6g}")
@@ -234,6 +328,7 @@ def main():
     print(f"model_step_err_pct = {modelled['err_pct']:.6g}")
     print(f"model_f0_khz = {modelled['f0_khz']:.6g}")
     print(f"f0_err_pct = {100 * abs(modelled['f0_khz'] - transistor['f0_khz']) / transistor['f0_khz']:.6g}")
+    print(f"step_err_diff_pct = {abs(modelled['err_pct'] - transistor['err_pct']):.6g}")
     return 0
 
 

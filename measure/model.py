@@ -16,22 +16,31 @@ SOURCES = [ROOT / "model" / "hq_model.sv", ROOT / "model" / "hq_model_tb.sv"]
 TOP = "hq_model_tb"
 
 # Ideal blocks: finite numbers large enough that the model's arithmetic rounds them to infinity
-IDEAL = {"GAIN_OTA1": 1e300, "GAIN_OTA2": 1e300,
+IDEAL = {"GAIN_OTA1": 1e300, "GAIN_OTA2": 1e300, "GAIN_LEVEL_OTA1": 1e300, "GAIN_LEVEL_OTA2": 1e300,
          **{f"FC_OTA{ota}_PHI{phase}": 1e300 for ota in (1, 2) for phase in (1, 2)},
          **{f"SLEW_OTA{ota}_PHI{phase}": 1e300 for ota in (1, 2) for phase in (1, 2)}}
 
-NAMES = ["A1", "A2", "A3", "A4", "GAIN_OTA1", "GAIN_OTA2",
+NAMES = ["A1", "A2", "A3", "A4", "GAIN_OTA1", "GAIN_OTA2", "GAIN_LEVEL_OTA1", "GAIN_LEVEL_OTA2", "GAIN_LEVEL",
          "FC_OTA1_PHI1", "FC_OTA1_PHI2", "FC_OTA2_PHI1", "FC_OTA2_PHI2",
          "SLEW_OTA1_PHI1", "SLEW_OTA1_PHI2", "SLEW_OTA2_PHI1", "SLEW_OTA2_PHI2",
          "USABLE_PHASE", "PERIOD", "DUTY", "VCM_LEVEL", "RESET_CYCLES"]
 
 
-def block_parameters(gain_db, fc_mhz, slew_v_per_us, usable_ns, ratios):
+def block_parameters(gain_db, fc_mhz, slew_v_per_us, usable_ns, ratios, gain_level_db=None, level_v=None):
     """Model parameters from block figures: gains in dB by OTA, crossovers in MHz and slew rates in V/us by
-    (OTA, phase), the usable phase in ns and the ratios a1 to a4."""
+    (OTA, phase), the usable phase in ns and the ratios a1 to a4.
+
+    The gains with the output held at level_v (V, differential) are optional; without them the model keeps its
+    own defaults for the gain at the level."""
     parameters = {name.upper(): value for name, value in ratios.items()}
+    if (gain_level_db is None) != (level_v is None):
+        raise MeasureError("give the gains at the output level together with that level")
+    if level_v is not None:
+        parameters["GAIN_LEVEL"] = float(level_v)
     for ota in (1, 2):
         parameters[f"GAIN_OTA{ota}"] = 10 ** (gain_db[ota] / 20)
+        if gain_level_db is not None:
+            parameters[f"GAIN_LEVEL_OTA{ota}"] = 10 ** (gain_level_db[ota] / 20)
         for phase in (1, 2):
             parameters[f"FC_OTA{ota}_PHI{phase}"] = 1e6 * fc_mhz[(ota, phase)]
             parameters[f"SLEW_OTA{ota}_PHI{phase}"] = 1e6 * slew_v_per_us[(ota, phase)]
@@ -41,6 +50,12 @@ def block_parameters(gain_db, fc_mhz, slew_v_per_us, usable_ns, ratios):
 
 def run(x, parameters, folder=None):
     """The model's differential output at each SMP fall for one differential input value per phi2."""
+    recorded_x, y, _ = simulate(x, parameters, folder)
+    return recorded_x, y
+
+
+def simulate(x, parameters, folder=None):
+    """As run, and the parameters that the model recorded it was given, by name."""
     unknown = sorted(set(parameters) - set(NAMES))
     if unknown:
         raise MeasureError(f"no model parameter {', '.join(unknown)}")
@@ -54,6 +69,7 @@ def run(x, parameters, folder=None):
         work = Path(folder) if folder else Path(scratch)
         work.mkdir(parents=True, exist_ok=True)
         stimulus, record, binary = work / "model_stimulus.txt", work / "model_record.txt", work / "hq_model.vvp"
+        reported = work / "model_parameters.txt"
         np.savetxt(stimulus, np.asarray(x, dtype=float), fmt="%.17g")
         overrides = [f"-P{TOP}.{name}={float(value):.17g}" if name != "RESET_CYCLES"
                      else f"-P{TOP}.{name}={int(value)}" for name, value in parameters.items()]
@@ -61,14 +77,30 @@ def run(x, parameters, folder=None):
                                       *map(str, SOURCES)], capture_output=True, text=True)
         if compile_run.returncode != 0:
             raise MeasureError(f"iverilog failed: {compile_run.stderr.strip()}")
-        sim = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+record={record}"],
-                             capture_output=True, text=True)
-        if sim.returncode != 0 or "Error" in sim.stdout or not record.is_file():
+        sim = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+record={record}",
+                              f"+parameters={reported}"], capture_output=True, text=True)
+        if sim.returncode != 0 or "Error" in sim.stdout or not record.is_file() or not reported.is_file():
             raise MeasureError(f"vvp failed: {(sim.stdout + sim.stderr).strip()}")
         table = np.loadtxt(record, ndmin=2)
+        given = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", reported.read_text())}
     if table.shape != (len(x), 2):
         raise MeasureError(f"the model recorded {table.shape[0]} samples for {len(x)} input values")
-    return table[:, 0], table[:, 1]
+    missing = sorted(set(NAMES[:-4]) - set(given))
+    if missing:
+        raise MeasureError(f"the model recorded no {', '.join(missing)}")
+    return table[:, 0], table[:, 1], given
+
+
+def recorded_gain_level(path, corner):
+    """(gains in dB at the output level by OTA, that level in V) that runs/model_corners.txt holds for one corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no record of the model bench")
+    found = dict(re.findall(rf"(?m)^model\.{re.escape(corner)}\.(\w+) = (\S+)$", path.read_text()))
+    try:
+        return {ota: float(found[f"gain_level_ota{ota}_db"]) for ota in (1, 2)}, float(found["gain_level_v"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: no usable figure {error} at {corner}") from None
 
 
 def recorded_parameters(path, corner):

@@ -10,9 +10,12 @@ module hq_model #(
 
     // Block figures default to the model bench at tt (extracted core)
 
-    // OTA DC gain (V/V)
+    // OTA DC gain (V/V) at VCM and with the differential output at GAIN_LEVEL (V)
     parameter real GAIN_OTA1 = 2318.5,
     parameter real GAIN_OTA2 = 2318.5,
+    parameter real GAIN_LEVEL_OTA1 = 2148.5,
+    parameter real GAIN_LEVEL_OTA2 = 2148.5,
+    parameter real GAIN_LEVEL = 0.3,
 
     // differential loop crossover of each OTA in each phase (Hz)
     parameter real FC_OTA1_PHI1 = 129.94e6,
@@ -48,7 +51,9 @@ module hq_model #(
     real cr2_sample = 0.0;
     real held = 0.0;
     real vin;
-    real slack1, slack2, target1, target2;
+    real target1, target2;
+    string record_name;
+    integer record;
 
     // Linear settling with the closed-loop time constant, slewing first while the demand exceeds the slew rate.
     function automatic real settle(input real start, input real target, input real fc, input real slew,
@@ -66,6 +71,41 @@ module hq_model #(
         return target - direction * slew * tau * $exp(-(duration - slewing) / tau);
     endfunction
 
+    // Virtual ground that holds an OTA's output at v, as a size below VCMI. The inverse gain rises with the square
+    // of the output from VCM to GAIN_LEVEL, so this is its integral over the output.
+    function automatic real drive(input real v, input real gain, input real gain_level);
+        return v / gain + (1.0 / gain_level - 1.0 / gain) * v * v * v / (3.0 * GAIN_LEVEL * GAIN_LEVEL);
+    endfunction
+
+    // Output v that meets the charge balance c0 v + c1 drive(v) = total, by Newton's method from the linear answer
+    function automatic real balance(input real c0, input real c1, input real total, input real gain,
+                                    input real gain_level);
+        real v, inverse_gain;
+        v = total / (c0 + c1 / gain);
+        repeat (6) begin
+            inverse_gain = 1.0 / gain + (1.0 / gain_level - 1.0 / gain) * v * v / (GAIN_LEVEL * GAIN_LEVEL);
+            v = v - (c0 * v + c1 * drive(v, gain, gain_level) - total) / (c0 + c1 * inverse_gain);
+        end
+        return v;
+    endfunction
+
+    // Record the parameters on request, so a bench can check what reached the model
+    initial begin
+        if ($value$plusargs("parameters=%s", record_name)) begin
+            record = $fopen(record_name, "w");
+            $fwrite(record, "A1 = %.17g\nA2 = %.17g\nA3 = %.17g\nA4 = %.17g\n", A1, A2, A3, A4);
+            $fwrite(record, "GAIN_OTA1 = %.17g\nGAIN_OTA2 = %.17g\n", GAIN_OTA1, GAIN_OTA2);
+            $fwrite(record, "GAIN_LEVEL_OTA1 = %.17g\nGAIN_LEVEL_OTA2 = %.17g\nGAIN_LEVEL = %.17g\n",
+                    GAIN_LEVEL_OTA1, GAIN_LEVEL_OTA2, GAIN_LEVEL);
+            $fwrite(record, "FC_OTA1_PHI1 = %.17g\nFC_OTA1_PHI2 = %.17g\n", FC_OTA1_PHI1, FC_OTA1_PHI2);
+            $fwrite(record, "FC_OTA2_PHI1 = %.17g\nFC_OTA2_PHI2 = %.17g\n", FC_OTA2_PHI1, FC_OTA2_PHI2);
+            $fwrite(record, "SLEW_OTA1_PHI1 = %.17g\nSLEW_OTA1_PHI2 = %.17g\n", SLEW_OTA1_PHI1, SLEW_OTA1_PHI2);
+            $fwrite(record, "SLEW_OTA2_PHI1 = %.17g\nSLEW_OTA2_PHI2 = %.17g\n", SLEW_OTA2_PHI1, SLEW_OTA2_PHI2);
+            $fwrite(record, "USABLE_PHASE = %.17g\n", USABLE_PHASE);
+            $fclose(record);
+        end
+    end
+
     assign SMP = CLK & ~PD;
 
     // End of phi2: both integrators have integrated, and phi1 holds them
@@ -78,14 +118,16 @@ module hq_model #(
         end else if (!PD) begin
             vin = INP - INN;
 
-            // INT2: CR2 dumps its phi1 sample of VO1, CR3 damps across CI2, virtual ground at -VO2/A
-            slack2 = 1.0 + 1.0 / GAIN_OTA2;
-            target2 = (slack2 * vo2 + A2 * cr2_sample) / (slack2 * (1.0 + A3) + A2 / GAIN_OTA2);
+            // INT2: CR2 dumps its phi1 sample of VO1, CR3 damps across CI2, virtual ground at -drive(VO2)
+            target2 = balance(1.0 + A3, 1.0 + A2 + A3,
+                              vo2 + drive(vo2, GAIN_OTA2, GAIN_LEVEL_OTA2) + A2 * cr2_sample,
+                              GAIN_OTA2, GAIN_LEVEL_OTA2);
             vo2 = settle(vo2, target2, FC_OTA2_PHI2, SLEW_OTA2_PHI2, USABLE_PHASE);
 
-            // INT1: input through CR1 and VO2 through CR4, both delay-free, virtual ground at -VO1/A
-            slack1 = 1.0 + 1.0 / GAIN_OTA1;
-            target1 = (slack1 * vo1 - A1 * vin - A4 * vo2) / (slack1 + (A1 + A4) / GAIN_OTA1);
+            // INT1: input through CR1 and VO2 through CR4, both delay-free, virtual ground at -drive(VO1)
+            target1 = balance(1.0, 1.0 + A1 + A4,
+                              vo1 + drive(vo1, GAIN_OTA1, GAIN_LEVEL_OTA1) - A1 * vin - A4 * vo2,
+                              GAIN_OTA1, GAIN_LEVEL_OTA1);
             vo1 = settle(vo1, target1, FC_OTA1_PHI2, SLEW_OTA1_PHI2, USABLE_PHASE);
 
             // phi1: CR2 and the ADC's capacitors start from VCM and follow the held outputs

@@ -14,6 +14,9 @@ module hq_model_tb;
     parameter real A4 = 0.220308334804291;
     parameter real GAIN_OTA1 = 2318.5;
     parameter real GAIN_OTA2 = 2318.5;
+    parameter real GAIN_LEVEL_OTA1 = 2148.5;
+    parameter real GAIN_LEVEL_OTA2 = 2148.5;
+    parameter real GAIN_LEVEL = 0.3;
     parameter real FC_OTA1_PHI1 = 129.94e6;
     parameter real FC_OTA1_PHI2 = 141.67e6;
     parameter real FC_OTA2_PHI1 = 127.66e6;
@@ -36,6 +39,7 @@ module hq_model_tb;
     hq_model #(
         .A1(A1), .A2(A2), .A3(A3), .A4(A4),
         .GAIN_OTA1(GAIN_OTA1), .GAIN_OTA2(GAIN_OTA2),
+        .GAIN_LEVEL_OTA1(GAIN_LEVEL_OTA1), .GAIN_LEVEL_OTA2(GAIN_LEVEL_OTA2), .GAIN_LEVEL(GAIN_LEVEL),
         .FC_OTA1_PHI1(FC_OTA1_PHI1), .FC_OTA1_PHI2(FC_OTA1_PHI2),
         .FC_OTA2_PHI1(FC_OTA2_PHI1), .FC_OTA2_PHI2(FC_OTA2_PHI2),
         .SLEW_OTA1_PHI1(SLEW_OTA1_PHI1), .SLEW_OTA1_PHI2(SLEW_OTA1_PHI2),

@@ -10,10 +10,11 @@ OUT = Path("build/model")
 RECORD = Path("runs/model_corners.txt")
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 FIGURE = re.compile(r"(?m)^([a-z][a-z0-9_]*) = (-?[\d.eE+-]+)$")
-WANTED = ["gain_ota1_db", "gain_ota2_db", "fc_ota1_phi1_dm_mhz", "fc_ota1_phi2_dm_mhz", "fc_ota2_phi1_dm_mhz",
+WANTED = ["gain_ota1_db", "gain_ota2_db", "gain_level_ota1_db", "gain_level_ota2_db", "gain_level_v",
+          "fc_ota1_phi1_dm_mhz", "fc_ota1_phi2_dm_mhz", "fc_ota2_phi1_dm_mhz",
           "fc_ota2_phi2_dm_mhz", "slew_ota1_phi1_v_per_us", "slew_ota1_phi2_v_per_us", "slew_ota2_phi1_v_per_us",
           "slew_ota2_phi2_v_per_us", "usable_phase_ns", "step_data_rows", "transistor_err_pct",
-          "transistor_f0_khz", "model_step_err_pct", "model_f0_khz", "f0_err_pct"]
+          "transistor_f0_khz", "model_step_err_pct", "model_f0_khz", "f0_err_pct", "step_err_diff_pct"]
 
 
 def words_of(corner):
