@@ -13,8 +13,8 @@ module hq_model #(
     // OTA DC gain (V/V) at VCM and with the differential output at GAIN_LEVEL (V)
     parameter real GAIN_OTA1 = 2318.5,
     parameter real GAIN_OTA2 = 2318.5,
-    parameter real GAIN_LEVEL_OTA1 = 2148.5,
-    parameter real GAIN_LEVEL_OTA2 = 2148.5,
+    parameter real GAIN_LEVEL_OTA1 = 2151.5,
+    parameter real GAIN_LEVEL_OTA2 = 2151.5,
     parameter real GAIN_LEVEL = 0.3,
 
     // differential loop crossover of each OTA in each phase (Hz)
@@ -71,8 +71,8 @@ module hq_model #(
         return target - direction * slew * tau * $exp(-(duration - slewing) / tau);
     endfunction
 
-    // Virtual ground that holds an OTA's output at v, as a size below VCMI. The inverse gain rises with the square
-    // of the output from VCM to GAIN_LEVEL, so this is its integral over the output.
+    // Differential input, negated, that holds an OTA's output at v. The inverse gain rises with the square of the
+    // output from VCM to GAIN_LEVEL, and this is its integral over the output.
     function automatic real drive(input real v, input real gain, input real gain_level);
         return v / gain + (1.0 / gain_level - 1.0 / gain) * v * v * v / (3.0 * GAIN_LEVEL * GAIN_LEVEL);
     endfunction

@@ -15,7 +15,8 @@ RATIOS = {name.upper(): value for name, value in biquad.ratios(ROOT).items()}
 COEFFICIENTS = biquad.coefficients(**biquad.ratios(ROOT))
 
 # typical block figures, close to the schematic's at tt
-TYPICAL = {"GAIN_OTA1": 2300.0, "GAIN_OTA2": 2300.0,
+TYPICAL = {"GAIN_OTA1": 2300.0, "GAIN_OTA2": 2300.0, "GAIN_LEVEL_OTA1": 2150.0, "GAIN_LEVEL_OTA2": 2150.0,
+           "GAIN_LEVEL": 0.3,
            **{f"FC_OTA{ota}_PHI{phase}": 100e6 for ota in (1, 2) for phase in (1, 2)},
            **{f"SLEW_OTA{ota}_PHI{phase}": 200e6 for ota in (1, 2) for phase in (1, 2)},
            "USABLE_PHASE": 44e-9}
@@ -55,9 +56,45 @@ def test_finite_gain_of_1000_reads_0p30_percent():
     print("OTA gain 1000, settling and slew ideal")
     x = step_input()
     ideal = {name: value for name, value in model.IDEAL.items() if not name.startswith("GAIN")}
-    y = run(x, GAIN_OTA1=1000.0, GAIN_OTA2=1000.0, **ideal)
+    y = run(x, GAIN_OTA1=1000.0, GAIN_OTA2=1000.0, GAIN_LEVEL_OTA1=1000.0, GAIN_LEVEL_OTA2=1000.0, **ideal)
     figures = step.evaluate(x, y, PERIOD, *COEFFICIENTS)
     assert figures["err_pct"] == pytest.approx(0.30, abs=0.005)
+
+
+def test_settled_output_meets_the_charge_balance_with_the_gain_at_the_level():
+    print("gain 1000 at VCM and 400 at 0.3 V, constant input, settling ideal")
+    ideal = {name: value for name, value in model.IDEAL.items() if not name.startswith("GAIN")}
+    gains = {"GAIN_OTA1": 1000.0, "GAIN_OTA2": 1000.0, "GAIN_LEVEL_OTA1": 400.0, "GAIN_LEVEL_OTA2": 400.0,
+             "GAIN_LEVEL": 0.3}
+    x = np.full(400, 0.3)
+    y = run(x, **gains, **ideal)
+
+    # Virtual ground that holds the output at v: the integral of the inverse gain, quadratic in the output
+    def drive(v):
+        return v / 1000.0 + (1 / 400.0 - 1 / 1000.0) * v ** 3 / (3 * 0.3 ** 2)
+
+    # Solve both integrators' charge balances at DC: INT2's gives VO1 from VO2, and INT1's is bisected for VO2
+    a1, a2, a3, a4 = (RATIOS[name] for name in ("A1", "A2", "A3", "A4"))
+
+    def int1_residual(vo2):
+        vo1 = (a3 * vo2 + (a2 + a3) * drive(vo2)) / a2
+        return (a1 + a4) * drive(vo1) + a1 * 0.3 + a4 * vo2
+
+    low, high = -1.0, 0.0
+    for _ in range(200):
+        vo2 = 0.5 * (low + high)
+        low, high = (low, vo2) if int1_residual(vo2) > 0 else (vo2, high)
+    print(f"settled {y[-1]:.9f} V, charge balance {vo2:.9f} V")
+    assert y[-1] == pytest.approx(vo2, abs=1e-9)
+
+
+def test_gain_falling_with_the_output_reads_a_larger_error():
+    print("gain 2300 at VCM, 2300 and 1000 at 0.3 V")
+    x = step_input()
+    flat = step.evaluate(x, run(x, GAIN_LEVEL_OTA1=2300.0, GAIN_LEVEL_OTA2=2300.0), PERIOD, *COEFFICIENTS)
+    falling = step.evaluate(x, run(x, GAIN_LEVEL_OTA1=1000.0, GAIN_LEVEL_OTA2=1000.0), PERIOD, *COEFFICIENTS)
+    print(f"err_pct {flat['err_pct']:.4f}% flat, {falling['err_pct']:.4f}% falling")
+    assert falling["err_pct"] > flat["err_pct"] + 0.02
 
 
 def test_typical_blocks_read_below_the_budget():
