@@ -584,7 +584,9 @@ Real-number model
 
 The model (``model/hq_model.sv``) takes one charge balance of both integrators at each rising clock edge, the
 end of phi2. INT2 receives the charge of CR2's phi1 sample of VO1 and is damped by CR3 across CI2, and INT1 then
-receives the input through CR1 and the new VO2 through CR4. Each OTA's virtual ground sits at -Vout/A. Each new
+receives the input through CR1 and the new VO2 through CR4. Each OTA's inverse gain rises with the square of
+its output, from 1/A at VCM to 1/A_L with the differential output at the level L, and its virtual ground sits at
+minus the integral of the inverse gain over the output, so each charge balance is solved by a few Newton steps. Each new
 output settles from the old one with the closed-loop time constant 1/(2 pi f_c) of that OTA's differential loop
 in that phase, after slewing at the OTA's slew rate for as long as the change asks for more than the slew rate
 times the time constant. The same settling gives CR2's phi1 sample of VO1 and the value of VO2 that the ADC takes
@@ -602,6 +604,8 @@ transistor step, so it shares no result with the other benches.
      - source
    * - OTA gain
      - the ota deck, each OTA under its integrator load
+   * - OTA gain at the output level
+     - the ota deck as the model bench runs it, with both outputs held 0.3 V apart (the step deck's step)
    * - crossover f_c of each OTA in each phase
      - the loop deck without its gain-boost breaks, differential loops
    * - slew rate of each OTA in each phase
@@ -618,72 +622,85 @@ with which CR2 and the ADC's capacitors start, so they overstate the OTA's own s
 tone of the specification makes the model slew, so the figures below do not depend on it.
 
 The table gives each corner's run (``signoff sim signoff/hutquad.toml model --corner CORNER --samples 0 --out
-build/model/CORNER``, recorded in ``runs/model_corners.txt`` at commit 8f0a3c8). The transistor figures come from
-the extracted core hq_otacm with the other blocks schematic, and the block figures from the same netlist.
+build/model/CORNER``, recorded in ``runs/model_corners.txt`` by ``make model-corners`` at commit c83b685). The
+transistor figures come from the extracted core hq_otacm with the other blocks schematic, and the block figures
+from the same netlist. The crossovers, slew rates and usable phase are those of the table's earlier run at commit
+8f0a3c8: tt 129.9, 141.7, 127.7 and 83.4 MHz (OTA1 phi1, phi2, OTA2 phi1, phi2), 761, 305, 388 and 776 V/us,
+44.6 ns; ss_hot 107.6, 107.2, 102.6 and 65.7 MHz, 533, 269, 314 and 537 V/us, 43.8 ns; ss_cold 204.6, 176.2,
+173.0 and 107.7 MHz, 637, 462, 291 and 539 V/us, 43.9 ns; ff_cold 157.1, 176.0, 150.9 and 102.9 MHz, 921, 386,
+441 and 908 V/us, 45.3 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - OTA gain
-     - f_c, OTA1 phi1, phi2, OTA2 phi1, phi2
-     - slew, same order
-     - usable phase
+     - OTA gain at VCM, at 0.3 V
      - time points
      - transistor step error, f0
      - model step error, f0
+     - step_err_diff_pct
      - f0_err_pct
    * - tt
-     - 67.3 dB
-     - 129.9, 141.7, 127.7, 83.4 MHz
-     - 761, 305, 388, 776 V/us
-     - 44.6 ns
+     - 67.30, 66.66 dB
      - 7,033
      - 0.130%, 499.67 kHz
-     - 0.129%, 499.92 kHz
-     - 0.050%
+     - 0.133%, 499.93 kHz
+     - 0.0025%
+     - 0.053%
    * - ss_hot
-     - 60.3 dB
-     - 107.6, 107.2, 102.6, 65.7 MHz
-     - 533, 269, 314, 537 V/us
-     - 43.8 ns
+     - 60.32, 57.05 dB
      - 6,648
      - 0.365%, 499.79 kHz
-     - 0.287%, 499.86 kHz
-     - 0.014%
+     - 0.337%, 500.02 kHz
+     - 0.029%
+     - 0.045%
    * - ss_cold
-     - 69.9 dB
-     - 204.6, 176.2, 173.0, 107.7 MHz
-     - 637, 462, 291, 539 V/us
-     - 43.9 ns
+     - 69.86, 68.95 dB
      - 6,739
      - 0.127%, 499.18 kHz
-     - 0.096%, 499.93 kHz
-     - 0.151%
+     - 0.100%, 499.95 kHz
+     - 0.027%
+     - 0.154%
    * - ff_cold
-     - 71.1 dB
-     - 157.1, 176.0, 150.9, 102.9 MHz
-     - 921, 386, 441, 908 V/us
-     - 45.3 ns
+     - 71.08, 70.68 dB
      - 7,436
      - 0.061%, 499.76 kHz
-     - 0.083%, 499.94 kHz
-     - 0.035%
+     - 0.085%, 499.94 kHz
+     - 0.024%
+     - 0.036%
 
-The model row is met at every corner, by 0.151% at worst (ss_cold) against the specification's 2%. The model
-reads the step error within 0.08% of the transistors, lower at ss_hot (0.287% against 0.365%). It carries
-no charge injection and no gain change over the swing, which is the likely reason.
+The model row is met at every corner, by 0.154% at worst (ss_cold) against the specification's 2%, and the
+project row model_step_err, the difference of the model's and the transistors' step error, by 0.029% of the step
+at worst (ss_hot) against 0.05%. Unlike model_f0, that row moves with the block figures: with tt's and ss_hot's block figures swapped it reads 0.21% and 0.23%.
+It does not tell ss_cold's figures from ff_cold's (0.042% for ss_cold's transistors on ff_cold's figures). The model carries no charge injection and no settling tail, and the
+capacitance at the virtual grounds (about 13 fF on each extracted input of the core, 0.05 to 0.1 of CI with the
+wire estimate, the input pair's gates and the switch junctions) moves its step error by at most 0.004%, so it is
+left out. A merge run after the step measurement began reading the applied input (``signoff sim
+signoff/hutquad.toml model --corner tt``, commit 3304fca) read the transistors at 0.1299% and the row at 0.0026%.
 
 ``make model-response`` and ``make model-spectrum`` run the model on the tt block figures of
 ``runs/model_corners.txt``. The response from 10 kHz to 5 MHz stays within 0.016 dB of the difference equation
-(``runs/model_response.txt``). The 4096-sample spectrum of a 0.6 Vppd tone at fclk/64 reads 291.7 dB of SFDR and
--301.6 dB of THD (``runs/model_spectrum.txt``), the rounding floor of the arithmetic, because the model is linear
-apart from slewing and any slewing settles within the phase. These figures say nothing of the transistors'
-distortion, which the sfdr bench measures.
+(``runs/model_response.txt``). The 4096-sample spectrum of a 0.6 Vppd tone at fclk/64 reads 99.1 dB of SFDR and
+-99.1 dB of THD (``runs/model_spectrum.txt``), the third harmonic of the gain's fall over the swing. Before the
+model carried that fall it read 291.7 dB, the rounding floor of the arithmetic. The transistors read 90.4 dB at tt
+in the sfdr bench, which also carries the switches' on-resistance and charge injection.
 
 .. image:: model_response.png
 
 .. image:: model_spectrum.png
+
+Model step error off the transistors' at ss_hot
+   The model read a step error of 0.287% at ss_hot against the transistors' 0.365%, because it took the OTA
+   gain at VCM (60.3 dB) for every output, while with the outputs held 0.3 V apart the gain is 57.0 dB. Fix: the
+   ota deck, as the model bench runs it, takes each gain again with the outputs held 0.3 V apart (the step deck's
+   step), and the model's inverse gain rises with the square of the output between the two. The model bench
+   (``make model-corners``, commit c83b685) reads a difference of 0.0025, 0.029, 0.027 and 0.024% of the step at
+   tt, ss_hot, ss_cold and ff_cold against the 0.05% of the project row model_step_err, where it read 0.0013,
+   0.078, 0.031 and 0.023% before. With the gain taken at 0 to 0.4 V (scratch decks, offline) ss_hot reads 0.037%,
+   so the quadratic helps there partly by overstating the gain's fall at 0.1 to 0.2 V (59.89 dB against 60.13 dB
+   measured at 0.1 V). The rest of the gap is a slow settling tail in phi2 at ss_cold, about 1.5e-3 of each
+   phase's change, which would need the boosters' slow settling measured before it goes into the model. The ota
+   deck then takes 14.8 s instead of 8.1 s at tt, beside the 2-minute step, so the bench's wall time is unchanged.
 
 Static bench transient stopped at its first time point
    The first slew bench ran a transient of the static bench that the ota and loop decks use (both integrators

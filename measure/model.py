@@ -91,30 +91,21 @@ def simulate(x, parameters, folder=None):
     return table[:, 0], table[:, 1], given
 
 
-def recorded_gain_level(path, corner):
-    """(gains in dB at the output level by OTA, that level in V) that runs/model_corners.txt holds for one corner."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no record of the model bench")
-    found = dict(re.findall(rf"(?m)^model\.{re.escape(corner)}\.(\w+) = (\S+)$", path.read_text()))
-    try:
-        return {ota: float(found[f"gain_level_ota{ota}_db"]) for ota in (1, 2)}, float(found["gain_level_v"])
-    except (KeyError, ValueError) as error:
-        raise MeasureError(f"{path}: no usable figure {error} at {corner}") from None
-
-
-def recorded_parameters(path, corner):
-    """Model parameters from the block figures that runs/model_corners.txt holds for one corner."""
+def recorded_parameters(path, corner, capacitor_ratios):
+    """Model parameters from the block figures that runs/model_corners.txt holds for one corner, with the ratios
+    a1 to a4."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no record of the model bench")
     found = dict(re.findall(rf"(?m)^model\.{re.escape(corner)}\.(\w+) = (\S+)$", path.read_text()))
     try:
         gain_db = {ota: float(found[f"gain_ota{ota}_db"]) for ota in (1, 2)}
+        gain_level_db = {ota: float(found[f"gain_level_ota{ota}_db"]) for ota in (1, 2)}
+        level_v = float(found["gain_level_v"])
         fc_mhz = {(ota, phase): float(found[f"fc_ota{ota}_phi{phase}_dm_mhz"]) for ota in (1, 2) for phase in (1, 2)}
         slew = {(ota, phase): float(found[f"slew_ota{ota}_phi{phase}_v_per_us"]) for ota in (1, 2)
                 for phase in (1, 2)}
         usable_ns = float(found["usable_phase_ns"])
     except (KeyError, ValueError) as error:
         raise MeasureError(f"{path}: no usable block figure {error} at {corner}") from None
-    return gain_db, fc_mhz, slew, usable_ns
+    return block_parameters(gain_db, fc_mhz, slew, usable_ns, capacitor_ratios, gain_level_db, level_v)

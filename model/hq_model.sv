@@ -24,13 +24,13 @@ module hq_model #(
     parameter real FC_OTA2_PHI2 = 83.361e6,
 
     // differential output slew rate of each OTA under its load in each phase (V/s)
-    parameter real SLEW_OTA1_PHI1 = 650.69e6,
-    parameter real SLEW_OTA1_PHI2 = 281.73e6,
-    parameter real SLEW_OTA2_PHI1 = 226.78e6,
-    parameter real SLEW_OTA2_PHI2 = 574.34e6,
+    parameter real SLEW_OTA1_PHI1 = 760.77e6,
+    parameter real SLEW_OTA1_PHI2 = 304.76e6,
+    parameter real SLEW_OTA2_PHI1 = 388.25e6,
+    parameter real SLEW_OTA2_PHI2 = 775.78e6,
 
     // settling time of a half phase, the half period less the non-overlap (s)
-    parameter real USABLE_PHASE = 45.311e-9
+    parameter real USABLE_PHASE = 44.650e-9
 ) (
     input  real  INP,
     input  real  INN,

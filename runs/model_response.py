@@ -26,13 +26,12 @@ BINS = sorted(set(np.unique(np.round(np.geomspace(4, 2000, 40)).astype(int)).tol
 
 
 def main():
+    capacitor_ratios = ratios(ROOT)
     try:
-        gain_db, fc_mhz, slew, usable_ns = model.recorded_parameters(SOURCE, CORNER)
+        parameters = model.recorded_parameters(SOURCE, CORNER, capacitor_ratios)
     except MeasureError as error:
         print(f"model_response: {error}", file=sys.stderr)
         return 1
-    capacitor_ratios = ratios(ROOT)
-    parameters = model.block_parameters(gain_db, fc_mhz, slew, usable_ns, capacitor_ratios)
     a, b, c = coefficients(**capacitor_ratios)
 
     # Build one stimulus of all tones, each with its own settling samples

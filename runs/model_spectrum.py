@@ -44,11 +44,10 @@ def figures(y):
 
 def main():
     try:
-        gain_db, fc_mhz, slew, usable_ns = model.recorded_parameters(SOURCE, CORNER)
+        parameters = model.recorded_parameters(SOURCE, CORNER, ratios(ROOT))
     except MeasureError as error:
         print(f"model_spectrum: {error}", file=sys.stderr)
         return 1
-    parameters = model.block_parameters(gain_db, fc_mhz, slew, usable_ns, ratios(ROOT))
 
     # Run the tone, 0.6 Vppd differential
     n = np.arange(SETTLE + SAMPLES)
@@ -67,9 +66,9 @@ def main():
              "# " + ", ".join(f"{name} = {value:.6g}" for name, value in parameters.items()),
              f"# {2 * AMPLITUDE:g} Vppd at fclk/64 (bin {TONE_BIN}), {SAMPLES} samples after {SETTLE} settling "
              "cycles, coherent and unwindowed, harmonics 2 to 32 in the THD",
-             "# The model is linear apart from slewing, so these figures show only what slewing costs. The "
-             "transistors' distortion (switch on-resistance, charge injection, OTA gain over the swing) is not "
-             "in them; the sfdr bench measures that.",
+             "# The model's only distortion is the OTA gain falling over the swing, with the inverse gain rising "
+             "with the square of the output, and slewing. The transistors' other distortion (switch "
+             "on-resistance, charge injection) is not in these figures; the sfdr bench measures it.",
              *(["# Both figures lie at the rounding floor of double-precision arithmetic (about -290 dBc), so the "
                 "slewing that the tone causes settles completely within each phase."] if sfdr > 250 else []),
              f"model_spectrum.{CORNER}.sfdr_db = {sfdr:.2f}",
