@@ -175,7 +175,9 @@ equation (0.125% against the bench's 0.121% at tt, f0 499.73 kHz, Q 0.706).
      - high
      - take the input sample from the applied signal, ahead of the source impedance, when the input branch opens
      - a measurement test with a kick at the old read instant; the 20 MHz row at every corner
-     - open: the measurement is mended with the verification repairs that follow the run-cost work
+     - closed: the step measurement reads the applied input ahead of the source resistors when P2E falls, and
+       ``test_kick_at_the_old_read_instant_changes_nothing`` stands; the 20 MHz row reads 0.128% at tt, 0.305% at
+       ss_hot, 0.159% at ss_cold and 0.054% at ff_cold (design notes, Step input read on the input branch's kick)
    * - BD2
      - The OTA's PMOS load sources sit below saturation (VSD 0.209 V against VDSAT 0.235 V at tt, 55 mV short at
        ss_hot), and they, not the cascodes, set the gain (67 dB at tt, 60 dB at ss_hot).
@@ -216,21 +218,26 @@ equation (0.125% against the bench's 0.121% at tt, f0 499.73 kHz, Q 0.706).
      - high
      - a row on the difference of the model's and the transistors' step error, and the model mended until it holds
      - the new row at every corner; a test of the figures handed to the model
-     - open: the verification repairs
+     - closed: the project row model_step_err holds the model's step error within 0.05% of the transistors' at
+       every corner (0.029% at worst, ss_hot) after the model took the gain at the output level, and
+       ``tests/test_model_bench.py`` checks the figures handed to the model (design notes, Model step error off
+       the transistors' at ss_hot)
    * - BD8
      - The routed controller only meets the reset test, and ctrl_reset and ctrl_flow each run their own flow.
      - medium
      - one flow run whose routed netlist is timed, reset-tested and run through the self-checking testbench
-     - ctrl_flow prints the unknowns after reset on the RTL and on its own routed netlist (row ctrl_reset); a
-       gate-level failures row follows
-     - open: the flow runs once and carries the reset test, and the gate-level testbench row is still to come
+     - ctrl_flow prints the unknowns after reset on the RTL and on its own routed netlist (row ctrl_reset) and
+       the self-checking testbench's failures on that netlist (row ctrl_bench_routed)
+     - closed: one flow run is timed, reset-tested and run through the testbench, 0 failures on the routed
+       netlist (design notes, Routed controller under the testbench)
    * - BD9
      - The testbench's clock rises at 52, 152 ns and so on, not at the multiples of the period that its EN offsets
        and random-action guard assume.
      - medium
      - edges where the cases assume them
      - cases within 0.5 ns of the rising edge
-     - open: the verification repairs
+     - closed: the test clock rises at multiples of the period, and EN and RSTN move within 0.5 ns either side
+       of a rising edge (design notes, Testbench clock off its grid)
    * - BD10
      - CI took 116 of its 120 minutes on eight cores, and a step run took 24,330 time points, 365 a cycle.
      - high
@@ -241,3 +248,148 @@ equation (0.125% against the bench's 0.121% at tt, f0 499.73 kHz, Q 0.706).
        11,701 time points in 45 cycles, the SFDR run 34,096 at tt, and the whole CI of commit b2598b5 took 45.6
        minutes of wall time and 285 CPU-minutes, over the 30 minutes and 200 CPU-minutes aimed at; the controller's
        flow runs once
+
+Review of the run-cost work
+---------------------------
+
+The run-cost work was read in full for its cells, benches and settings, and its CI was rerun on a clean clone.
+The step and SFDR waveforms of that run were read again by independent implementations of the step measurement
+and the SFDR, which agree with the benches at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - BD11
+     - The new clock generator took the SFDR deck at ss_cold from 76.8 to 71.7 dB (HD3, the least margin of any
+       corner). A trtol of 7 to 9 spreads it between 71.7 and 73.6 dB and a longer early lead gained 2.4 dB, so
+       about 3 dB had no cause, and no reference run existed at ss_cold.
+     - medium
+     - a reference run at ss_cold (reltol 1e-4, 1 ns largest step), HD3 against the early lead, the edge rate and
+       the bench sampler's kick, and the causing cell mended with every clk row held
+     - the ss_cold reference run and its cause in the design notes; the sfdr row at ss_cold
+     - BD11_STATUS
+   * - BD12
+     - ``make run`` on a fresh clone printed the 20 MHz row and the input common-mode row as met, both read from
+       its one 10 MHz run at VCM.
+     - low
+     - print only the rows that the run answers, or mark the others as not run
+     - ``make run``'s output on a clean clone
+     - closed: ``make run`` runs the step bench at tt once for each of its rows (10 MHz at VCM, 20 MHz, the input
+       common mode 0.1 V either side of VCM), and its table's Where column names each run. On a fresh clone of
+       commit e717bc1 with an empty HOME it took 4.3 minutes of wall time and 13.7 CPU-minutes
+
+Review of the changed plan
+--------------------------
+
+The plan's new budgets and its sections on the work beyond the specification were read against the specification
+by hand calculation only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - CP1
+     - The CI budget did not close: the step, SFDR and model runs at their planned time points already took 175 of
+       180 CPU-minutes before start-up, noise, loop and the flow, and an SFDR run needs 136 cycles.
+     - high
+     - a per-bench run-cost budget from measured counts that sums to the total, 200 CPU-minutes, the SFDR held
+       within 1 dB of a reference at ss_hot
+     - the budget table in the design notes; CI's wall and CPU time recorded
+     - open: the budget table and CI's times are recorded, and CI stays over 200 CPU-minutes (design notes, Run
+       cost)
+   * - CP2
+     - For a programmable f0, code 0, not code 3, is the stability case, and at code 0 the output is 0.11% off when
+       READY rises 64 cycles after the reset.
+     - high
+     - phase margin and booster rule budgeted at codes 0 and 3, READY delay scaled by 500 kHz / f0
+     - loop rows at codes 0 and 3; the controller's READY case at every code
+     - open: the programmable f0 is not built
+   * - CP3
+     - The headroom row checked VCM +- 0.19 V with no margin, while the full-scale step settles 0.2 V from VCM and
+       the NMOS and PMOS half stacks need 0.40 and 0.46 V of VDSAT at ss_hot against about 0.29 V.
+     - high
+     - rows at VCM +- 0.2 V with 20 mV of margin, both half stacks re-budgeted
+     - the ota bench's headroom rows at every corner; the full-scale step rows
+     - open: the OTA's headroom re-budget
+   * - CP4
+     - The networks' ratio row held the virtual grounds with a bench source and allowed 0.1% a ratio, while a1 and
+       a4 0.1% apart cost 0.2% of DC gain, and a C-only extraction cannot see a translated array.
+     - medium
+     - ratios measured with hq_otacm as the load against the same bench on the schematic, at most 0.05%; a unit-
+       sequence test of the arrays
+     - the networks' rows; the unit-sequence test
+     - open: hq_sc1 and hq_sc2 are not drawn
+   * - CP5
+     - Sized for code 3 the capacitors come to 17.5 pF before dummies, over the plan's 16 pF line.
+     - medium
+     - the line raised to 20 pF with the area stated
+     - the datasheet's area
+     - open: the programmable f0 is not built
+
+Review of the planned drawn core and modes
+------------------------------------------
+
+The plan's sections on the analog core drawn whole and on the programmable f0 were read against the
+specification, the built cells, the sign-off's rules for drawn blocks and the run-cost record, by reading and
+hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - DC1
+     - One switch set per unit segment and the gated drivers add about 250 MOS, which takes the whole-filter
+       transients from 250 to about 400 CPU-minutes against the ceiling of 330.
+     - high
+     - one switch set per group sized with its capacitance, gating in the pre-drivers, the codes built only after a
+       timed schematic step closes the run-cost table, the clock-tunable range first
+     - the run-cost table with the timed step before anything is drawn
+     - open: the programmable f0 is not built
+   * - DC2
+     - hq_core's LVS fails on the estimated wire loads, because the levels above the leaves hold the kit's
+       cparasitic, an ideal element for the sign-off's LVS.
+     - high
+     - the levels above the leaves hold devices only, and the loads move to one bench include read only while
+       hq_core is a schematic
+     - hq_core's lvs item; the step at tt with the include, recorded before and after the move
+     - open: hq_core is not drawn
+   * - DC3
+     - The IP's LEF cannot be checked, because the top's only schematic holds the d_cosim controller and its
+       bridges.
+     - medium
+     - a structural top schematic (hq_core and the flow's gate netlist) for the top's own configuration
+     - the top configuration's drc, lvs and lef items
+     - open: the top cell is not drawn
+   * - DC4
+     - Gated drivers for the codes push the power-down current past 1 uA at ff, 125 C.
+     - medium
+     - the gated drivers in hq_clkgen under the same footer and long-channel rules, the existing drivers shrunk
+     - clk_idle_ff_hot with the gated drivers in the cell
+     - open: the programmable f0 is not built
+   * - DC5
+     - The drawn core's one row cannot see a phase-to-virtual-ground coupling, because err_pct subtracts the
+       settled output before the step.
+     - low
+     - the same step on the extracted core judged on its output offset too (at most 1 mV at tt), couplings copied
+       as couplings
+     - hq_core's offset row
+     - open: hq_core is not drawn

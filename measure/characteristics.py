@@ -22,6 +22,8 @@ ROWS = [
     ("noise", "passband output noise, an estimate from .noise", "every corner", "extracted core"),
     ("offset", "differential output offset, sigma of six samples", "tt", "extracted core"),
     ("model_f0", "model f0 against the transistor-level f0", "every corner", "model and extracted core"),
+    ("model_step_err", "model step error against the transistor-level step error", "every corner",
+     "model and extracted core"),
     ("ota_gain", "OTA DC gain under its load", "ss_hot", "extracted core"),
     ("ota_pm", "OTA phase margin, eight loops", "every corner", "extracted core"),
     ("boost_pm", "gain-boost loop phase margin, sixteen loops", "every corner", "extracted core"),
