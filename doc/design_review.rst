@@ -274,7 +274,7 @@ and the SFDR, which agree with the benches at every corner.
      - a reference run at ss_cold (reltol 1e-4, 1 ns largest step), HD3 against the early lead, the edge rate and
        the bench sampler's kick, and the causing cell mended with every clk row held
      - the ss_cold reference run and its cause in the design notes; the sfdr row at ss_cold
-     - BD11_STATUS
+     - open
    * - BD12
      - ``make run`` on a fresh clone printed the 20 MHz row and the input common-mode row as met, both read from
        its one 10 MHz run at VCM.
