@@ -273,6 +273,15 @@ module hq_ctrl_tb;
                         pd_value, rst_value, ready_value));
     endtask
 
+    // Drop EN for two cycles at this offset into the period and raise it again at the same offset
+    task automatic restart(input real offset);
+        at_phase(offset);
+        en = 1'b0;
+        wait_cycles(2);
+        at_phase(offset);
+        en = 1'b1;
+    endtask
+
     // Run the release to READY and check that it got there
     task automatic run_to_ready(input string what);
         wait_cycles(FULL_SEQUENCE + 2);
@@ -365,11 +374,7 @@ module hq_ctrl_tb;
             $display("case: EN falls at %0.0f ns in the synchroniser, bias wait and settling count",
                      offsets[i]);
         end
-        at_phase(20.0);
-        en = 1'b0;
-        wait_cycles(2);
-        at_phase(20.0);
-        en = 1'b1;
+        restart(20.0);
         run_to_ready("after the stage cases");
 
         // Short EN pulse high
@@ -419,11 +424,7 @@ module hq_ctrl_tb;
         // CLK stops and restarts with EN high
         $display("case: CLK stops and restarts with EN high");
         for (stage = 0; stage < 4; stage++) begin
-            at_phase(70.0);
-            en = 1'b0;
-            wait_cycles(2);
-            at_phase(70.0);
-            en = 1'b1;
+            restart(70.0);
             case (stage)
                 0: wait_cycles(1);
                 1: wait_cycles(SYNC_STAGES + 3);
@@ -542,11 +543,7 @@ module hq_ctrl_tb;
             $display("case: EN and RSTN fall within 0.5 ns of edge %0d after the release", sequence_edges[j]);
             foreach (near_edge[i]) begin
                 for (stage = 0; stage < 2; stage++) begin
-                    at_phase(30.0);
-                    en = 1'b0;
-                    wait_cycles(2);
-                    at_phase(30.0);
-                    en = 1'b1;
+                    restart(30.0);
                     wait_cycles(sequence_edges[j] - 1);
                     near_rise(near_edge[i]);
                     if (stage == 0) begin
@@ -565,11 +562,7 @@ module hq_ctrl_tb;
                 end
             end
         end
-        at_phase(30.0);
-        en = 1'b0;
-        wait_cycles(2);
-        at_phase(30.0);
-        en = 1'b1;
+        restart(30.0);
         run_to_ready("after the near-edge cases");
         $display("near-edge releases taken at the earlier edge %0d times, at the later edge %0d times",
                  early_releases, late_releases);
@@ -603,11 +596,7 @@ module hq_ctrl_tb;
         end
         clock_mode = RUN;
         rstn = 1'b1;
-        at_phase(30.0);
-        en = 1'b0;
-        wait_cycles(2);
-        at_phase(30.0);
-        en = 1'b1;
+        restart(30.0);
         run_to_ready("after the random actions");
 
         $display("READY rose %0d times, output settling checked %0d times, %0d checks", ready_rises,
