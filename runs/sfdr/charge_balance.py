@@ -71,7 +71,8 @@ def main():
 
     # Read the run and find each cycle's phase changes
     phases = [node(name) for name in ("p1", "p1e", "p2", "p2e")]
-    outputs = [node("vo1p"), node("vo1n"), "v(outp)", "v(outn)"]
+    outputs = [node("vo1p"), node("vo1n"), "v(outp)", "v(outn)",
+               node("xint1.vgn"), node("xint1.vgp"), node("xint2.vgn"), node("xint2.vgp")]
     try:
         wave = read(arguments.folder / "probes.txt", ["v(smp)", *phases, *outputs])
     except MeasureError as error:
@@ -113,17 +114,29 @@ def main():
     print(f"  end of phi2               VO2  {first(end2_vo2[1:]) * 1e3:8.3f} mV, third {text(third(end2_vo2[1:], angle))}")
 
     # Charge left on each branch's floating plate in the two non-overlap gaps, as volts across the branch
+    # (read once the early phase has fallen to 10%, while the phase still holds the branch's other plate, and again
+    # in the middle of the gap, after both switches have opened; the floating plate alone is given too)
     if plates:
-        gaps = {
-            "phi1 to phi2": 0.5 * (cycle["p1 fall"] + cycle["p2e rise"]),
-            "phi2 to phi1": 0.5 * (cycle["p2 fall"] + cycle["p1e rise"]),
+        early_low = {
+            "p1e": falling_edges(time, wave[node("p1e")], 0.2 * half),
+            "p2e": falling_edges(time, wave[node("p2e")], 0.2 * half),
         }
-        for gap, moments in gaps.items():
+        gaps = {
+            "phi1 to phi2": (np.array([early_low["p1e"][early_low["p1e"] > start][0] for start in smp_falls]),
+                             0.5 * (cycle["p1 fall"] + cycle["p2e rise"])),
+            "phi2 to phi1": (np.array([early_low["p2e"][early_low["p2e"] > start + 30e-9][0] for start in smp_falls]),
+                             0.5 * (cycle["p2 fall"] + cycle["p1e rise"])),
+        }
+        print("  branch plates, top less bottom: at the early phase's 10% | in the gap | top plate alone in the gap")
+        for gap, (opened, middle) in gaps.items():
             for branch, (block, index) in PLATES.items():
-                across = (differential(wave, f"{block}.t{index}p", f"{block}.t{index}n")
-                          - differential(wave, f"{block}.s{index}p", f"{block}.s{index}n"))
-                values = at(time, across, moments)[1:]
-                print(f"  {gap} gap, {branch} plates  {first(values) * 1e3:8.3f} mV, third {text(third(values, angle))}")
+                top = differential(wave, f"{block}.t{index}p", f"{block}.t{index}n")
+                across = top - differential(wave, f"{block}.s{index}p", f"{block}.s{index}n")
+                cells = []
+                for signal, moments in ((across, opened), (across, middle), (top, middle)):
+                    values = at(time, signal, moments)[1:]
+                    cells.append(f"{first(values) * 1e3:8.3f} mV, third {text(third(values, angle))}")
+                print(f"  {gap} gap, {branch}: " + " | ".join(cells))
 
     # Errors of each integrator in each phase against the difference equation, and their share of the output
     start = at(time, 0.3 * np.sin(2 * np.pi * 1e7 / 64 * (time - 2.24e-7)), cycle["p2e fall"])
@@ -145,6 +158,24 @@ def main():
         total += share
         print(f"  {name} error third {text(third(values, angle))}, to the output x{abs(gain):4.2f}: {text(share)}")
     print(f"  sum of the shares {text(total)}")
+
+    # Read the nodes through both phase changes of the cycle nearest the tone's positive peak
+    tone_phase = np.mod((smp_falls - 2.24e-7) * 1e7 / 64, 1.0)
+    peak = int(np.argmin(np.abs(tone_phase[-RECORD:] - 0.25))) + len(smp_falls) - RECORD
+    signals = {"vo1": vo1, "vo2": vo2, "vg1": differential(wave, "xint1.vgn", "xint1.vgp"),
+               "vg2": differential(wave, "xint2.vgn", "xint2.vgp")}
+    print("  tone's peak, differential mV: before, largest excursion and its time (ns after the early phase falls), after")
+    for change, early, after in (("phi1 to phi2", cycle["p1e fall"][peak], cycle["p2e fall"][peak] - SETTLED_S[1]),
+                                 ("phi2 to phi1", cycle["p2e fall"][peak], smp_falls[peak + 1] - SETTLED_S[0])):
+        window = (time >= early - 1e-9) & (time <= early + 8e-9)
+        cells = []
+        for label, signal in signals.items():
+            before = at(time, signal, [early - 1e-9])[0]
+            swing = signal[window] - before
+            index = int(np.argmax(np.abs(swing)))
+            cells.append(f"{label} {before * 1e3:8.3f} {swing[index] * 1e3:+8.3f} at {(time[window][index] - early) * 1e9:4.2f}"
+                         f" {at(time, signal, [after])[0] * 1e3:8.3f}")
+        print(f"  {change}: " + " | ".join(cells))
     return 0
 
 
