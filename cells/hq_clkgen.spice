@@ -52,13 +52,15 @@ xladder1_cap2_high p1_rc VSS p1_rc VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0
 * for the same drive, and a PMOS gets a longer channel instead, because PMOS stacks gain little.
 
 * P1E driver, 1 pF
+* The last two stages are 1.5 times what the 0.6 ns edge needs. P1E's fall opens the branches' VCMI
+* switches at the end of phi1, and at ss, -40 C a slower fall raised the filter's third harmonic.
 xp1e_pre_n p1e_pre p1e_rc VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light RC load, off in power-down
 xp1e_pre_p p1e_pre p1e_rc VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ light RC load
-xp1e_drive_n p1e_drive p1e_pre VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ turns the output PMOS on
-xp1e_drive_p p1e_drive p1e_pre VDD VDD sg13_lv_pmos w=8u l=0.25u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ fan-out about 5, long channel, off in power-down
-xp1e_out_n P1E p1e_drive p1e_foot VSS sg13_lv_nmos w=19u l=0.13u ng=19 as=3.76p ad=3.76p ps=27.52u pd=27.52u $ 0.6 ns edge at ss, 125 C with the footer
-xp1e_out_footer p1e_foot pdb VSS VSS sg13_lv_nmos w=19u l=0.13u ng=19 as=3.76p ad=3.76p ps=27.52u pd=27.52u $ as the output NMOS
-xp1e_out_p P1E p1e_drive VDD VDD sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u $ 0.6 ns edge at ss, 125 C
+xp1e_drive_n p1e_drive p1e_pre VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=7.02u pd=7.02u $ turns the output PMOS on
+xp1e_drive_p p1e_drive p1e_pre VDD VDD sg13_lv_pmos w=12u l=0.25u ng=1 as=4.08p ad=4.08p ps=25.02u pd=25.02u $ fan-out about 5, long channel, off in power-down
+xp1e_out_n P1E p1e_drive p1e_foot VSS sg13_lv_nmos w=28.5u l=0.13u ng=19 as=5.64p ad=5.64p ps=41.28u pd=41.28u $ fast fall at ss, -40 C with the footer
+xp1e_out_footer p1e_foot pdb VSS VSS sg13_lv_nmos w=28.5u l=0.13u ng=19 as=5.64p ad=5.64p ps=41.28u pd=41.28u $ as the output NMOS
+xp1e_out_p P1E p1e_drive VDD VDD sg13_lv_pmos w=33u l=0.13u ng=4 as=8.745p ad=6.27p ps=52.68u pd=35.28u $ 0.6 ns edge at ss, 125 C
 
 * P1 and P1B drivers, 1.5 pF each
 xp1_pre_n p1_pre p1_rc VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light RC load, off in power-down
