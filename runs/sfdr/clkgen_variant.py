@@ -21,6 +21,7 @@ def scaled(line, factor):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", type=Path)
+    parser.add_argument("--source", type=Path, default=SOURCE, help="clock generator to copy")
     parser.add_argument("--lead-um", type=float, default=14.0, help="rppd length of each ladder's second resistor")
     parser.add_argument("--drive", type=float, default=1.0, help="width factor of the phase drivers' last two stages")
     parser.add_argument("--phases", nargs="+", default=list(PHASES), choices=PHASES, help="drivers to scale")
@@ -30,7 +31,7 @@ def main():
     edge_stage = re.compile(rf"^x({'|'.join(arguments.phases)})_(drive|out)_")
     lines = []
     changed = 0
-    for line in SOURCE.read_text().splitlines():
+    for line in arguments.source.read_text().splitlines():
         if re.match(r"^xladder[12]_res2 ", line):
             line = re.sub(r"l=[0-9.]+u", f"l={arguments.lead_um:g}u", line)
             changed += 1
