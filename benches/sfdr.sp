@@ -31,7 +31,8 @@ rinn inn_src inn 1k
 .control
 * Loosen the relative tolerance for this deck alone, because the time points set its run time. At ss_hot, where
 * the largest spur is the circuit's third harmonic, this reads 77.8 dB of SFDR with 32,218 points against 77.4 dB
-* at reltol 1e-4 with a 1 ns largest step (81,912 points).
+* at reltol 1e-4 with a 1 ns largest step (81,912 points). At ss_cold it reads about 8 dB low against the same
+* reference (71.7 against 80.3 dB before the P1E driver was widened), so a miss there needs the reference first.
 option reltol=1e-3
 * Keep ngspice's default trtol of 7. The controller's XSPICE devices would otherwise cut it to 1 for the whole
 * circuit, and a trtol of 10 stopped on a time step too small at ss_cold.

@@ -146,15 +146,35 @@ Delay line cost a fifth of the filter runs' time points
    0.67 ns, SMP lead at least 4.07 ns, edges at most 0.544 ns, skew at most 0.139 ns.
 
 Third harmonic at ss_cold after the redesign
-   With this clock generator the SFDR deck (reltol 1e-3, trtol 7, extracted core) reads 71.7 dB at ss_cold, its
-   third harmonic, where the same deck on the earlier clock generator read 76.8 dB. The limit is 60 dB. The early
-   lead there is 0.59 to 0.61 ns, so the early phases turn the bottom-plate switches off only a little ahead of
-   the phases. A longer lead was tried on a copy: 20 um of rppd in each ladder's second resistor instead of 14 um gave
-   0.69 to 0.84 ns of early lead, met every clk row at tt, ss_hot, ss_cold and ff_cold, at 10 and 20 MHz and at
-   ff, 125 C, and read 74.1 dB at ss_cold (33,315 points); 26 um read 1.019 ns of early lead at ss_hot, past its
-   1 ns limit. A trtol of 8 or 9 alone moves the ss_cold reading between 71.7 and 73.6 dB, so the 2.4 dB gained
-   lies within the deck's own spread there, and the cell keeps 14 um. The other 3 dB against the earlier
-   generator are not explained yet; the row keeps 11.7 dB of margin.
+   With this clock generator the SFDR deck (reltol 1e-3, trtol 7, extracted core) read 71.7 dB at ss_cold, its
+   third harmonic of 77.8 uV, where the earlier generator read 76.8 dB. A longer early lead on a copy (20 um of
+   rppd in each ladder's second resistor instead of 14 um, 0.69 to 0.84 ns of lead) met every clk row and read
+   74.1 dB, and a trtol of 8 or 9 alone moved the reading between 71.7 and 73.6 dB, so the deck alone could not
+   tell the circuit's third harmonic from its integration error. Against a reference of the same circuit (gear,
+   reltol 1e-4, 1 ns largest step, ``signoff sim runs/sfdr/sfdr.toml reference --corner ss_cold``) the circuit
+   reads 80.3 dB with 86,343 points, and trapezoidal integration 80.1 dB with 64,873, so about 8.7 dB of the
+   deck's reading at ss_cold is its own integration error. The earlier generator reads 84.7 dB in the same
+   reference, so the redesign cost the circuit 4.3 dB.
+
+   Cause: the phase edges' rate. With every phase driver's last two stages 1.5 times wider (edges at most
+   0.41 ns at ss_cold instead of 0.48 ns) the reference reads 84.7 dB. A 0.97 ns early lead reads 80.6 dB, and
+   the bench sampler without its reset 80.3 dB, so neither acts on the circuit, though the lead moves the deck by
+   3.2 dB. The integrators' charge balance, cycle by cycle against the difference equation
+   (``runs/sfdr/charge_balance.py``), puts the third harmonic in the second integrator, 16.4 uV in the step from
+   phi1 to phi2, where P1E opens CR2's VCMI switch while CR2 samples VO1 through its transmission gate, and
+   6.0 uV where P2E opens the virtual-ground switches. The virtual grounds settle to under 1 uV of third harmonic
+   in every phase, so neither the OTA's gain nor its settling sets it. At 1.08 V and -40 C both devices of each
+   transmission gate sit near threshold at mid-supply, so their resistance and charge depend steeply on the
+   signal, and the slower P1E opens its switch, the more of that reaches the sample. The location and the
+   dependence on the edge rate come from the runs; that the gate's signal-dependent resistance and charge split
+   are the mechanism is inferred and was not isolated by a run. Every run is tabled in ``runs/sfdr/record.txt``.
+
+   Fix: P1E's last two driver stages 1.5 times wider, a 0.33 ns fall instead of 0.48 ns at ss_cold, with no
+   device added. The reference at ss_cold reads 82.2 dB, and the deck 94.2, 78.0, 74.6 and 83.3 dB at tt,
+   ss_hot, ss_cold and ff_cold with 34,378 points at tt (34,096 before). Every clk row holds at every corner and
+   at 20 MHz, and the idle current at ff, 125 C is 0.754 uA at 1.08 V and 0.820 uA at 1.32 V (0.729 and 0.792
+   before). The step at tt reads 0.117% and 499.71 kHz with 11,757 points (0.124%, 499.68 kHz and 11,701 before).
+   Widening P2E alone, the next share, was not run.
 
 Benches
 -------
@@ -831,7 +851,9 @@ Integration settings
    28,114, but in CI's run of commit a3e9627 it stopped at ss_cold on a time step too small (4.906 us, node
    INP). Rerun at ss_cold, trtol 7, 8 and 9 each finished, with 32,683, 30,313 and 29,330 points and 71.7, 73.6
    and 72.5 dB, and trtol 9 took 30,016 points at tt. The deck keeps trtol 7, which every corner has run, and
-   the SFDR run stays above the 30,000 points aimed at.
+   the SFDR run stays above the 30,000 points aimed at. At ss_cold the deck reads 8.7 dB below its reference
+   (the ss_cold rows below, on the clock generator before its P1E driver was widened), so the deck's figure there
+   reads the circuit low.
 
    .. list-table::
       :header-rows: 1
@@ -866,6 +888,12 @@ Integration settings
       * - ss_cold, reltol 1e-3, trtol 10
         - stopped at 4.906 us
         - 
+      * - ss_cold, gear, reltol 1e-4, largest step 1 ns, trtol 7 (reference)
+        - 86,343
+        - 80.35 dB
+      * - ss_cold, trapezoidal, reltol 1e-4, largest step 1 ns, trtol 7 (reference)
+        - 64,873
+        - 80.14 dB
 
    The startup bench ran at the project's reltol of 1e-4. At 1e-3 it read common-mode errors of 5.45 and 5.81 mV
    at tt with 10,805 points, against 5.47 and 5.86 mV with 22,419, so it now runs at 1e-3.

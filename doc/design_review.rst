@@ -274,7 +274,10 @@ and the SFDR, which agree with the benches at every corner.
      - a reference run at ss_cold (reltol 1e-4, 1 ns largest step), HD3 against the early lead, the edge rate and
        the bench sampler's kick, and the causing cell mended with every clk row held
      - the ss_cold reference run and its cause in the design notes; the sfdr row at ss_cold
-     - open
+     - closed: the ss_cold reference reads 80.3 dB, so about 8.7 dB of the deck's 71.7 dB was its own
+       integration error; the cause of the remaining 4.3 dB against the earlier generator is the phase edges' rate,
+       P1E's fall in the second integrator above all, and P1E's driver was widened 1.5 times: the reference reads
+       82.2 dB at ss_cold with every clk row held (design notes, Third harmonic at ss_cold after the redesign)
    * - BD12
      - ``make run`` on a fresh clone printed the 20 MHz row and the input common-mode row as met, both read from
        its one 10 MHz run at VCM.
