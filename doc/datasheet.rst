@@ -179,9 +179,9 @@ whole-filter run through ngspice's d_cosim with Icarus, which leaves the logic's
 
 .. characteristics: begin
 
-.. Typed out by measure/characteristics.py from CI's signoff run of commit b2598b5 (.ci/run on a clean clone).
+.. Typed out by measure/characteristics.py from CI's run of commit 4b367fa (.ci/run on a clean clone).
 
-The figures below come from CI's signoff run of commit b2598b5 (.ci/run on a clean clone).
+The figures below come from CI's run of commit 4b367fa (.ci/run on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -195,65 +195,65 @@ The figures below come from CI's signoff run of commit b2598b5 (.ci/run on a cle
      - source
    * - f0, second-order fit to the step
      - every corner
-     - 499.14
-     - 499.68
-     - 499.77
+     - 499.35
+     - 499.71
+     - 499.81
      - kHz
      - extracted core
    * - step error against the difference equation
      - 0.3 V step, every corner
-     - 0.049308
-     - 0.12391
-     - 0.36305
+     - 0.042978
+     - 0.11727
+     - 0.35441
      - %
      - extracted core
    * - step error, six mismatch samples
      - tt
-     - 0.058109
+     - 0.056999
      -
-     - 0.14601
+     - 0.13619
      - %
      - extracted core
    * - step error, input common mode VCM +- 0.1 V
      - ss_cold
-     - 0.089309
+     - 0.071781
      -
-     - 0.13925
+     - 0.13586
      - %
      - extracted core
    * - SFDR, 0.6 Vppd at fclk/64
      - every corner
-     - 71.68
-     - 90.408
-     - 90.408
+     - 74.577
+     - 94.203
+     - 94.203
      - dB
      - extracted core
    * - SFDR, six mismatch samples
      - tt
-     - 86.676
+     - 80.785
      -
-     - 96.053
+     - 95.492
      - dB
      - extracted core
    * - supply power while filtering
      - tt
-     - 1.5369
-     - 1.5369
-     - 1.5369
+     - 1.5381
+     - 1.5381
+     - 1.5381
      - mW
      - extracted core
    * - supply current with EN low, CLK running and stopped
      - tt, ss_hot
-     - 0.037974
-     - 0.037974 to 0.042392
-     - 0.4154
+     - 0.038315
+     - 0.038315 to 0.042794
+     - 0.41709
      - uA
      - extracted core
    * - output common mode error after power-up
      - every corner
-     - 1.8289
-     - 5.134 to 5.5929
-     - 11.618
+     - 1.7704
+     - 5.3464 to 5.7869
+     - 11.746
      - mV
      - extracted core
    * - passband output noise, an estimate from .noise
@@ -265,16 +265,23 @@ The figures below come from CI's signoff run of commit b2598b5 (.ci/run on a cle
      - extracted core
    * - differential output offset, sigma of six samples
      - tt
-     - 3.2443
+     - 3.2073
      -
-     - 3.2443
+     - 3.2073
      - mV
      - extracted core
    * - model f0 against the transistor-level f0
      - every corner
-     - 0.014222
-     - 0.050498
-     - 0.15135
+     - 0.029355
+     - 0.042233
+     - 0.11712
+     - %
+     - model and extracted core
+   * - model step error against the transistor-level step error
+     - every corner
+     - 0.0059074
+     - 0.0059074
+     - 0.024547
      - %
      - model and extracted core
    * - OTA DC gain under its load
@@ -307,23 +314,23 @@ The figures below come from CI's signoff run of commit b2598b5 (.ci/run on a cle
      - schematic
    * - SMP falling ahead of P1E
      - every corner
-     - 3.85
-     - 4.333
-     - 5.2016
+     - 3.8739
+     - 4.366
+     - 5.2404
      - ns
      - schematic
    * - usable phase at 48% duty
      - every corner
-     - 43.835
-     - 44.65
-     - 45.257
+     - 43.875
+     - 44.684
+     - 45.281
      - ns
      - schematic
    * - step error at a 20 MHz clock (stretch)
      - every corner
-     - 0.16925
-     - 0.16925
-     - 1.3933
+     - 0.051779
+     - 0.12233
+     - 0.3044
      - %
      - extracted core
    * - controller's worst setup or hold slack, 5% derate
@@ -349,8 +356,9 @@ Curves
 .. figure:: step_tt.png
 
    Step response at tt against the filter's difference equation, from the schematic (``signoff sim
-   runs/schematic.toml step`` at commit b2598b5, 0.125% step error) and from the extracted core (``make run`` in
-   CI's run of commit b2598b5, 0.124%).
+   runs/schematic.toml step`` at commit 4b367fa, 0.118% step error) and from the extracted core (``signoff sim
+   signoff/hutquad.toml step`` at the same commit, 0.117%, as CI's run of it read), both by ``make
+   datasheet-step``.
 
 .. figure:: model_response.png
 

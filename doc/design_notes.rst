@@ -944,10 +944,11 @@ Run-cost budget
         - 123.2
         - 80
       * - step
-        - 17: four corners, six samples, four at 20 MHz, two input common modes at ss_cold, and ``make run``
-        - 11,701
+        - 20: four corners, six samples, four at 20 MHz, two input common modes at ss_cold, and ``make run``'s
+          four at tt
+        - 11,757
         - 257
-        - 72.8
+        - 85.7
         - 56
       * - model
         - 8: four corners, and four for the CR3 fault
@@ -969,9 +970,9 @@ Run-cost budget
         - 8
       * - ctrl_flow
         - 1
-        - the kit's flow and two Icarus runs
-        - 271
-        - 4.5
+        - the kit's flow, two reset tests and the testbench on the routed netlist
+        - 276
+        - 4.6
         - 5
       * - clk
         - 10: four corners, four at 20 MHz, two at ff, 125 C
@@ -1007,7 +1008,7 @@ Run-cost budget
         - 
         - 
         - 
-        - 276.6
+        - 289.6
         - 200
 
    By this estimate the SFDR, step and model benches take 85% of the CPU time and the SFDR alone 45%. In CI's
@@ -1090,6 +1091,13 @@ Whole CI
         - 373 s
         - exit 0: SIGNOFF PASS for hq_otacm and for hutquad, all four planted faults caught, ``make run``
           4.1 min
+      * - 4b367fa
+        - 36.5 min
+        - 235.6 min (14,056 s user, 80 s system)
+        - 1629 s
+        - 306 s
+        - exit 0: SIGNOFF PASS for hq_otacm and for hutquad with every row met, all four planted faults caught,
+          ``make run`` (four step runs) 3.6 min
 
    In the run of commit b2598b5 the Python environment, the tests and hq_otacm's sign-off took the first
    50 s, the spec check from 0.8 to 35.2 minutes, the faults check to 41.4 minutes and ``make run`` to 45.6.
@@ -1106,6 +1114,20 @@ Whole CI
    Against the rerun of commit 981de06, the wall time fell by 48% and the CPU time by 41%, but both stay over
    the 30 minutes and 200 CPU-minutes. A machine with two cores would take about 285 / 2 = 143 minutes of wall
    time for the same work (an estimate from the CPU time, not run), over the 120-minute limit.
+
+Verification repairs
+   The step measurement's applied input adds three saved vectors and no time points (11,701 at tt before and
+   after). ``make run`` now runs the step bench's four variants at tt instead of one, 13.7 CPU-minutes against
+   4.3 on a fresh clone (``/usr/bin/time -v make run`` on a clone of commit e717bc1), and no cut was found that
+   pays for it without dropping a row or a gate: every other whole-filter run answers a row of the
+   specification. The testbench on the routed controller adds 4.5 s to ``ctrl_flow``, and the model bench's ota
+   deck takes 6.7 s more, beside its two-minute step. The wider P1E driver adds 0.8% of time points to the SFDR
+   run at tt (34,378) and 0.5% to the step (11,757). The whole CI of commit 4b367fa (table above, run with an
+   environment of PATH, PDK_ROOT, FLOW_HOME and PYTHON_EXE alone and nothing else on the machine) took 36.5
+   minutes and 235.6 CPU-minutes, under the estimate, because no other run shared the cores. Its sign-off of
+   hq_otacm ended 35 s in, hutquad's at 32.8 minutes and ``make run`` at 36.5. It stays over the 30 minutes and
+   200 CPU-minutes aimed at, and on two cores it would take about 236 / 2 = 118 minutes (an estimate from the CPU
+   time, not run), at the edge of the 120-minute limit.
 
 Where the time still goes
    The whole-filter transients are about 306 MOS devices (the two integrators 88 and 86, bias 41, clock generator

@@ -29,45 +29,46 @@ bias and clock generators, the integrators' capacitors and wiring) stay schemati
 estimated wire loads between the blocks. The whole-filter benches run the top cell hutquad, in which the controller
 acts through ngspice's d_cosim (Icarus). signoff labels a row "met on the schematic" while any block of its bench
 is schematic, so every figure below marked "extracted core" comes from the extracted hq_otacm inside otherwise
-schematic benches. Every figure was made by CI's `signoff run` (`.ci/run` on a clean clone of commit b2598b5, 46
-minutes of wall time and 285 CPU-minutes on eight cores), which ended SIGNOFF PASS for hq_otacm and for hutquad;
-the one missed row, step_err_20mhz, is a stretch row, and the open items are on the pending list. The corners are
+schematic benches. Every figure was made by CI's `signoff run` (`.ci/run` on a clean clone of commit 4b367fa, 37
+minutes of wall time and 236 CPU-minutes on eight cores), which ended SIGNOFF PASS for hq_otacm and for hutquad
+with every row met, stretch rows too; the open items are on the pending list. The corners are
 tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The
 [datasheet](doc/datasheet.rst) tables each figure's minimum, typical and maximum.
 
 | row | limit | value | corner | source |
 |---|---|---|---|---|
-| step_err_tt, step error against the difference equation | at most 0.5% | 0.124% | tt | extracted core |
-| step_err, step error at every corner | at most 1% | 0.363% worst (0.049% at best) | ss_hot | extracted core |
-| step_err_mm, six mismatch samples | at most 0.5% | 0.146% worst | tt | extracted core |
-| f0 from a second-order fit | 485 to 515 kHz | 499.14 to 499.77 kHz | all four | extracted core |
+| step_err_tt, step error against the difference equation | at most 0.5% | 0.117% | tt | extracted core |
+| step_err, step error at every corner | at most 1% | 0.354% worst (0.043% at best) | ss_hot | extracted core |
+| step_err_mm, six mismatch samples | at most 0.5% | 0.136% worst | tt | extracted core |
+| f0 from a second-order fit | 485 to 515 kHz | 499.35 to 499.81 kHz | all four | extracted core |
 | power while filtering | at most 2.5 mW | 1.54 mW | tt | extracted core |
 | ota_gain, OTA DC gain under its load | at least 55 dB | 60.3 dB | ss_hot | extracted core |
 | ota_pm, all eight loops | at least 60 deg | 86.8 deg worst | ff_cold | extracted core |
 | boost_pm (project row), all 16 gain-boost loops | at least 60 deg | 65.4 deg worst | ff_cold | extracted core |
-| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | 71.7 dB worst (90.4 dB at tt) | ss_cold | extracted core |
-| sfdr_mm, six mismatch samples | at least 60 dB | 86.7 dB worst | tt | extracted core |
-| startup, output common mode after power-up through the controller | at most 20 mV | 11.6 mV worst | ss_hot | extracted core |
-| model_f0, model f0 against the transistors at the same corner | at most 2% | 0.151% worst | ss_cold | model and extracted core |
-| idle (project row), supply current with EN low, CLK running and stopped | at most 1 uA | 0.415 uA worst | ss_hot | extracted core |
+| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | 74.6 dB worst (94.2 dB at tt) | ss_cold | extracted core |
+| sfdr_mm, six mismatch samples | at least 60 dB | 80.8 dB worst | tt | extracted core |
+| startup, output common mode after power-up through the controller | at most 20 mV | 11.7 mV worst | ss_hot | extracted core |
+| model_f0, model f0 against the transistors at the same corner | at most 2% | 0.117% worst | ss_cold | model and extracted core |
+| model_step_err (project row), model step error against the transistors' | at most 0.05% of step | 0.025% worst | ss_cold | model and extracted core |
+| idle (project row), supply current with EN low, CLK running and stopped | at most 1 uA | 0.417 uA worst | ss_hot | extracted core |
 | ctrl_bench, controller testbench around the model | 0 failures | 0 | | RTL, Icarus |
 | ctrl_reset, unknown outputs after reset | 0 | 0 | | RTL and routed netlist, Icarus |
-| ctrl_bench_routed (project row), controller testbench on the routed netlist | 0 failures | 0 | | routed netlist, Icarus (signoff sim of commit 9f8659f) |
+| ctrl_bench_routed (project row), controller testbench on the routed netlist | 0 failures | 0 | | routed netlist, Icarus |
 | ctrl_route, routing and DRC violations | 0 | 0 | | routed block |
 | ctrl_slack, worst setup or hold slack, 5% derate | at least 0 ns | 0.086 ns (hold) | fast Liberty | routed block |
 | noise (stretch), passband output noise, an estimate from .noise | at most 300 uVrms | 177 uVrms worst | ss_hot | extracted core |
-| step_err_20mhz (stretch) | at most 1% | missed: 1.39% at ss_hot, 0.87% at ss_cold, 0.17% at best | ss_hot | extracted core |
-| offset (stretch), untrimmed | no limit | 3.24 mV sigma of six samples | tt | extracted core |
-| step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.139% | ss_cold | extracted core |
+| step_err_20mhz (stretch) | at most 1% | 0.304% worst (0.052% at best) | ss_hot | extracted core |
+| offset (stretch), untrimmed | no limit | 3.21 mV sigma of six samples | tt | extracted core |
+| step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.136% | ss_cold | extracted core |
 | sw_ron (project row), transmission gate over VCM +- 0.2 V | at most 2 kohm | 1092 ohm | ss_cold | schematic |
-| clk_idle_ff_hot (project row), clock generator with PD high | at most 1 uA | 0.792 uA at 1.32 V, 0.729 uA at 1.08 V | ff, 125 C | schematic |
+| clk_idle_ff_hot (project row), clock generator with PD high | at most 1 uA | 0.820 uA at 1.32 V, 0.754 uA at 1.08 V | ff, 125 C | schematic |
 | otacm_gain (hq_otacm), one OTA under its integrator load | at least 55 dB | 60.3 dB worst | ss_hot | extracted core |
 | layout_rules (hq_otacm), own LU.b and wide-metal rules | 0 violations | 0 | drawn | layout |
 
 The planted faults are caught: the minimum-length NMOS cascodes fail ota_gain (53.8 dB at ss_hot, checked by hand
-before they were planted), CR3's switches on swapped phases fail model_f0 (20.0% at tt by hand, where the
-transistors read 625 kHz and the model 500 kHz), READY one cycle early fails the controller's testbench, and the
-input pair wired to the wrong diagonal fails LVS. The capacitor Monte Carlo (`make montecarlo`) puts every one of
+before they were planted), CR3's switches on swapped phases fail model_f0 (20.0% at every corner, where the
+transistors read 625 kHz and the model 500 kHz), READY one cycle early fails the controller's testbench (2233
+failures), and the input pair wired to the wrong diagonal fails LVS. The capacitor Monte Carlo (`make montecarlo`) puts every one of
 10,000 draws within 0.5%, the full-scale step (`make full-scale` on commit 84e0218, its start settled, extracted
 core) reads 0.17% at ss_cold and 0.42% at ss_hot, and the crossings of the ranges are in
 [doc/crossings.rst](doc/crossings.rst). The model's frequency response and long spectrum are make targets with
@@ -77,7 +78,7 @@ You can find the open items in [signoff/pending](signoff/pending), which `make c
 in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
 [doc/design_review.rst](doc/design_review.rst).
 
-![Step response at tt from the schematic and from the extracted core; the extracted run is CI's `make run` of commit b2598b5](doc/step_tt.png)
+![Step response at tt from the schematic and from the extracted core, `make datasheet-step` at commit 4b367fa](doc/step_tt.png)
 
 ![Drawn core hq_otacm, 93 x 95 um](doc/hq_otacm_layout.png)
 
