@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.samples import sampled  # noqa: E402
+from measure.samples import held  # noqa: E402
 from measure.sfdr import RECORD, sfdr_db  # noqa: E402
 from measure.waveform import MeasureError, read  # noqa: E402
 
@@ -17,7 +17,7 @@ from measure.waveform import MeasureError, read  # noqa: E402
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        _, y, _ = sampled(folder / "sfdr.txt")
+        _, _, y, _ = held(folder / "sfdr.txt")
         value, spur_bin, amplitude = sfdr_db(y)
         points = len(read(folder / "sfdr.txt", [])["time"])
     except MeasureError as error:
