@@ -158,7 +158,7 @@ Third harmonic at ss_cold after the redesign
 
    Cause: the phase edges' rate. With every phase driver's last two stages 1.5 times wider (edges at most
    0.41 ns at ss_cold instead of 0.48 ns) the reference reads 84.7 dB. A 0.97 ns early lead reads 80.6 dB, and
-   the bench sampler without its reset 80.3 dB, so neither acts on the circuit, though the lead moves the deck by
+   the bench sampler without its reset 80.3 dB, so neither acts on the circuit, though a longer lead moves the deck by
    3.2 dB. The integrators' charge balance, cycle by cycle against the difference equation
    (``runs/sfdr/charge_balance.py``), puts the third harmonic in the second integrator, 16.4 uV in the step from
    phi1 to phi2, where P1E opens CR2's VCMI switch while CR2 samples VO1 through its transmission gate, and
