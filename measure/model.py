@@ -26,21 +26,15 @@ NAMES = ["A1", "A2", "A3", "A4", "GAIN_OTA1", "GAIN_OTA2", "GAIN_LEVEL_OTA1", "G
          "USABLE_PHASE", "PERIOD", "DUTY", "VCM_LEVEL", "RESET_CYCLES"]
 
 
-def block_parameters(gain_db, fc_mhz, slew_v_per_us, usable_ns, ratios, gain_level_db=None, level_v=None):
+def block_parameters(gain_db, fc_mhz, slew_v_per_us, usable_ns, ratios, gain_level_db, level_v):
     """Model parameters from block figures: gains in dB by OTA, crossovers in MHz and slew rates in V/us by
-    (OTA, phase), the usable phase in ns and the ratios a1 to a4.
-
-    The gains with the output held at level_v (V, differential) are optional; without them the model keeps its
-    own defaults for the gain at the level."""
+    (OTA, phase), the usable phase in ns, the ratios a1 to a4, and the gains in dB by OTA with the output held at
+    level_v (V, differential)."""
     parameters = {name.upper(): value for name, value in ratios.items()}
-    if (gain_level_db is None) != (level_v is None):
-        raise MeasureError("give the gains at the output level together with that level")
-    if level_v is not None:
-        parameters["GAIN_LEVEL"] = float(level_v)
+    parameters["GAIN_LEVEL"] = float(level_v)
     for ota in (1, 2):
         parameters[f"GAIN_OTA{ota}"] = 10 ** (gain_db[ota] / 20)
-        if gain_level_db is not None:
-            parameters[f"GAIN_LEVEL_OTA{ota}"] = 10 ** (gain_level_db[ota] / 20)
+        parameters[f"GAIN_LEVEL_OTA{ota}"] = 10 ** (gain_level_db[ota] / 20)
         for phase in (1, 2):
             parameters[f"FC_OTA{ota}_PHI{phase}"] = 1e6 * fc_mhz[(ota, phase)]
             parameters[f"SLEW_OTA{ota}_PHI{phase}"] = 1e6 * slew_v_per_us[(ota, phase)]
