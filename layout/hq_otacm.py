@@ -1,114 +1,72 @@
 # hq_otacm layout
 
+import math
 import os
-import re
+import sys
 
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+
+from arrays import ArrangementError, array_sequence, find_twins, read_devices, unit_choices  # noqa: E402
+
 OUTPUT = os.path.join(ROOT, "build", "gds", "hq_otacm.gds")
 CELLS = os.path.join(ROOT, "cells")
 
 # Device sizes come from the schematic files, read at every run, so a changed size is drawn as it
-# stands there. The table below only sets how each device is cut into units and where the units go.
+# stands there. The tables below only set how each device is cut into units and where the units go.
 
-# units: instance -> fingers per unit (default: the whole device as one unit)
-UNIT_FINGERS = {
-    "xinp": 4, "xinn": 4,
-    "xsinkp": 3, "xsinkn": 3, "xcmp": 3, "xcmn": 3,
-    "xsrcp": 1, "xsrcn": 1,
+# matched arrays: P/N pairs with their preferred fingers per unit, and the shared devices on the axis
+ARRAYS = {
+    "INPUT_PAIR": {"pairs": [("xinp", "xinn", 4)], "centre": []},
+    "SINKS": {"pairs": [("xsinkp", "xsinkn", 2), ("xcmp", "xcmn", 2)], "centre": ["xnrefc", "xnrefs"]},
+    "SOURCES": {"pairs": [("xsrcp", "xsrcn", 1)], "centre": ["xprefs", "xprefc"]},
 }
 
-
-# the two halves of the differential nets
-# In each channel the first half's tracks go below the shared nets and the second half's above them,
-# so that no track of one half runs beside its twin.
-HALVES = [
-    ("INP", "INN"), ("OUTP", "OUTN"), ("SENP", "SENN"), ("FOLDP", "FOLDN"), ("SRCP", "SRCN"),
-    ("GNP", "GNN"), ("GPP", "GPN"), ("BNPT", "BNNT"), ("BNPM", "BNNM"), ("BPPT", "BPNT"), ("BPPM", "BPNM"),
-    ("TOPP", "TOPN"), ("BOTP", "BOTN"),
-]
-
-
-def common_centroid(a, b):
-    """A B B A B A A B over eight units, one dummy finger at each end."""
-    return ["dummy"] + [a, b, b, a, b, a, a, b] + ["dummy"]
-
-
-# rows from bottom to top: name, side of the source and drain pins, groups
-# A group is one well (PMOS, with its net) or one substrate area (NMOS), tapped at its ends. A group
-# marked "flip" turns its pins the other way, so that a booster's output shares the channel of the
-# cascode gate it drives, and its input the channel of the folding node it senses, with no trunk.
+# Rows from bottom to top: name, side of the source and drain pins, the P half's groups from the outside in,
+# and the shared groups on the axis. The N half is drawn as the mirror of the P half. A group is one well
+# (PMOS, with its net) or one substrate area (NMOS), tapped at its ends. A group marked "flip" turns its pins
+# the other way, so that a booster's output shares the channel of the cascode gate it drives, and its input
+# the channel of the folding node it senses, with no trunk.
 ROWS = [
-    ("tail", "up", [("pmos", "VDD", ["xtail"])]),
-    ("input", "up", [("pmos", "TAIL", "INPUT_PAIR")]),
-    ("sink", "down", [("nmos", "VSS", "SINKS")]),
+    ("tail", "up", [], [("pmos", "VDD", ["xtail"])]),
+    ("input", "up", [], [("pmos", "TAIL", "INPUT_PAIR")]),
+    ("sink", "down", [], [("nmos", "VSS", "SINKS")]),
     ("ncasc", "up", [
         ("pmos", "VDD", ["xbnpt"]),
         ("pmos", "VDD", ["xbnpl"], "flip"),
         ("nmos", "VSS", ["xbnpd", "xbnpm"], "flip"),
         ("pmos", "BNPT", ["xbnpr", "xbnpf"], "flip"),
         ("nmos", "VSS", ["xncp"]),
-        ("pmos", "VDD", ["xnrefd"]),
-        ("nmos", "VSS", ["~xncn"]),
-        ("pmos", "BNNT", ["~xbnnf", "~xbnnr"], "flip"),
-        ("nmos", "VSS", ["~xbnnm", "~xbnnd"], "flip"),
-        ("pmos", "VDD", ["~xbnnl"], "flip"),
-        ("pmos", "VDD", ["~xbnnt"]),
-    ]),
+    ], [("pmos", "VDD", ["xnrefd"])]),
     ("pcasc", "down", [
         ("nmos", "VSS", ["xbppt", "xbppr", "xbppf"]),
         ("nmos", "VSS", ["xbppl"], "flip"),
         ("pmos", "VDD", ["xbppd", "xbppm"], "flip"),
         ("pmos", "VDD", ["xpcp"]),
-        ("nmos", "VSS", ["xprefd"]),
-        ("pmos", "VDD", ["~xpcn"]),
-        ("pmos", "VDD", ["~xbpnm", "~xbpnd"], "flip"),
-        ("nmos", "VSS", ["~xbpnl"], "flip"),
-        ("nmos", "VSS", ["~xbpnf", "~xbpnr", "~xbpnt"]),
-    ]),
-    ("source", "up", [("pmos", "VDD", "SOURCES")]),
-    ("caps", "up", [("cmim", None, ["xcsp", "xccp", "~xccn", "~xcsn"])]),
+    ], [("nmos", "VSS", ["xprefd"])]),
+    ("source", "up", [], [("pmos", "VDD", "SOURCES")]),
+    ("caps", "up", [("cmim", None, ["xcsp", "xccp"])], []),
     ("switch", "down", [
         ("nmos", "VSS", ["xrtpn", "xrbpn", "xttpn", "xtbpn"]),
-        ("pmos", "VDD", ["xrtpp", "xttpp", "~xttnp", "~xrtnp"]),
-        ("nmos", "VSS", ["~xtbnn", "~xttnn", "~xrbnn", "~xrtnn"]),
-    ]),
+        ("pmos", "VDD", ["xrtpp", "xttpp"]),
+    ], []),
 ]
-
-
-def arrays(units):
-    """Unit sequences of the matched arrays, from the unit counts of the schematic's sizes."""
-    pair = common_centroid("xinp", "xinn")
-    if units["xinp"] != 4 or units["xinn"] != 4:
-        pair = ["dummy"] + ["xinp", "xinn"] * units["xinp"] + ["dummy"]
-    left = []
-    for index in range(max(units["xsinkp"], units["xcmp"] * 2)):
-        if index < units["xsinkp"] // 2:
-            left += ["xsinkp", "xsinkn"]
-        if index < units["xcmp"] // 2:
-            left += ["xcmp", "xcmn"]
-    left_n = [{"xsinkp": "xsinkn", "xsinkn": "xsinkp", "xcmp": "xcmn", "xcmn": "xcmp"}[t] for t in left]
-    sinks = left + ["xnrefc", "xnrefs"] + list(reversed(left_n))
-    if units["xsinkp"] % 2 or units["xcmp"] % 2:
-        sinks = ["xsinkp", "xsinkn"] * units["xsinkp"] + ["xcmp", "xcmn"] * units["xcmp"] + ["xnrefc", "xnrefs"]
-    count = units["xsrcp"]
-    left = [("xsrcp" if index % 2 == 0 else "xsrcn") for index in range(count)]
-    right = [("xsrcn" if index % 2 == 0 else "xsrcp") for index in range(count)]
-    sources = left + ["xprefs", "xprefc"] + list(reversed(right))
-    return {"INPUT_PAIR": pair, "SINKS": sinks, "SOURCES": sources}
-
 
 # drawing rules, nm
 GRID = 5
 LINE = 300          # Metal2 to Metal4 routing width
 PITCH = 600         # routing pitch
 CUT = 190           # Via1 to Via4
+SPACE = 300         # least space kept between wires of Metal2 to Metal4
 UNIT_GAP = 700      # between units of one group, pSD.b between PMOS units
 TAP_GAP = 800       # between a tap and a device
 GROUP_GAP = 2600    # between groups: separate wells and the nBuLay of the taps
 WELL_MARGIN = 400   # NWell around the PMOS active areas
 TAP_EVERY = 24000   # longest run of devices between taps
+REACH = 18000       # longest run of array units from the axis to its nearest tap
+TWIST = 600         # half length of the crossover of a twisted pair
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -116,79 +74,6 @@ LAYERS = {
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
     "Metal3.pin": (30, 2),
 }
-
-
-# read the schematic
-def read_subckt(path):
-    text = open(path).read()
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    subckts = {}
-    name = None
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            name = words[1]
-            subckts[name] = {"ports": words[2:], "instances": []}
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name:
-            subckts[name]["instances"].append(words)
-    return subckts
-
-
-def parse_value(text):
-    scale = {"u": 1e3, "n": 1, "p": 1e-3}
-    match = re.fullmatch(r"([0-9.eE+-]+)([unp]?)", text)
-    return float(match.group(1)) * scale.get(match.group(2), 1e9)
-
-
-def read_devices():
-    subckts = {}
-    for name in ("hq_otacm", "hq_ota", "hq_cmfb"):
-        subckts.update(read_subckt(os.path.join(CELLS, name + ".spice")))
-    top = subckts["hq_otacm"]
-    devices = {}
-    for words in top["instances"]:
-        child = subckts[words[-1]]
-        mapping = dict(zip(child["ports"], words[1:-1]))
-        for inst in child["instances"]:
-            params = dict(w.split("=", 1) for w in inst if "=" in w)
-            nodes = [w for w in inst[1:] if "=" not in w]
-            model = nodes.pop()
-            nets = [mapping.get(n, n) for n in nodes]
-            if inst[0] in devices:
-                fail("duplicate instance name %s" % inst[0])
-            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                devices[inst[0]] = {
-                    "kind": model[-4:], "d": nets[0], "g": nets[1], "s": nets[2], "b": nets[3],
-                    "w": round(parse_value(params["w"])), "l": round(parse_value(params["l"])),
-                    "ng": int(params.get("ng", "1")),
-                }
-            elif model == "cap_cmim":
-                devices[inst[0]] = {
-                    "kind": "cmim", "top": nets[0], "bottom": nets[1],
-                    "w": round(parse_value(params["w"])), "l": round(parse_value(params["l"])),
-                }
-            else:
-                fail("no layout for model %s of %s" % (model, inst[0]))
-    return top["ports"], devices
-
-
-def half(net):
-    for first, second in HALVES:
-        if net == first:
-            return 0
-        if net == second:
-            return 2
-    return 1
 
 
 def fail(message):
@@ -247,6 +132,8 @@ class Unit:
         self.pins = pins          # (net, x, "sd" or "gate")
         self.draw = draw          # draw(x, y_active_bottom, sd_up)
         self.x = 0
+        self.name = None
+        self.fingers = 0
 
 
 def mos_unit(drawing, kind, finger_w, length, fingers, nets, reverse):
@@ -287,7 +174,10 @@ def mos_unit(drawing, kind, finger_w, length, fingers, nets, reverse):
             cx = (gl + gr) // 2
             drawing.box("Cont", x + cx - 80, middle - 80, x + cx + 80, middle + 80)
 
-    return Unit(kind, active.width(), height, pins, draw)
+    unit = Unit(kind, active.width(), height, pins, draw)
+    unit.name = nets.get("name", "dummy")
+    unit.fingers = fingers
+    return unit
 
 
 def tap_unit(drawing, kind, net, height):
@@ -333,78 +223,166 @@ def cap_unit(drawing, device):
     return unit
 
 
-def build_units(drawing, devices):
-    unit_counts = {}
-    for name, device in devices.items():
-        if device["kind"] == "cmim":
-            continue
-        per_unit = UNIT_FINGERS.get(name, device["ng"])
-        if device["ng"] % per_unit:
-            per_unit = device["ng"]
-        unit_counts[name] = device["ng"] // per_unit
-    sequences = arrays(unit_counts)
+def mirror_group(group, twins, net_twins):
+    kind, well, tokens, *flip = group
+    mirrored = []
+    for token in reversed(tokens):
+        name = token.lstrip("~")
+        if name not in twins:
+            fail("%s stands in a half of row but has no twin" % name)
+        mirrored.append(("" if token.startswith("~") else "~") + twins[name])
+    return (kind, net_twins.get(well, well), mirrored, *flip)
 
+
+def add_new_devices(devices, twins, halves, rows):
+    """Devices new to the schematic go to the row that holds most of their neighbours: a twin pair as the
+    outermost group of the halves, so that a booster's added device sits beside its booster, and a shared
+    device on the axis."""
+    first = dict(halves)
+    quiet = {"VDD", "VSS", "VBP", "VBN"}
     placed = {}
-    rows = []
-    for row_name, side, groups in ROWS:
+    for index, (_, _, left, centre) in enumerate(rows):
+        for group in left + centre:
+            tokens = group[2]
+            if isinstance(tokens, str):
+                spec = ARRAYS[tokens]
+                names = [n for p, q, _ in spec["pairs"] for n in (p, q)] + spec["centre"]
+            else:
+                names = [t.lstrip("~") for t in tokens]
+            for name in names:
+                placed[name] = index
+                if name in twins:
+                    placed[twins[name]] = index
+
+    def nets(name):
+        device = devices[name]
+        return {device[k] for k in ("d", "g", "s", "top", "bottom") if k in device} - quiet
+
+    for name in sorted(devices):
+        if name in placed:
+            continue
+        device = devices[name]
+        votes = {}
+        for other, index in placed.items():
+            if other in devices and nets(name) & nets(other):
+                votes[index] = votes.get(index, 0) + 1
+        if not votes:
+            fail("%s shares no net with a drawn device" % name)
+        index = max(sorted(votes), key=lambda r: votes[r])
+        row_name, side, left, centre = rows[index]
+        if name in twins:
+            twin = twins[name]
+            p_name = name if any(device[t] in first for t in ("d", "g", "s", "top", "bottom") if t in device) \
+                else twin
+            kind = devices[p_name]["kind"]
+            well = None if kind == "cmim" else devices[p_name]["b"]
+            left.insert(0, (kind, well, [p_name]))
+            placed[twin] = index
+            print("note: %s and %s are not in the arrangement table, so they are drawn as a mirrored pair at "
+                  "the ends of row %s" % (p_name, twin, row_name))
+        else:
+            kind = device["kind"]
+            centre.append((kind, None if kind == "cmim" else device["b"], [name]))
+            print("note: %s is not in the arrangement table, so it is drawn on the axis of row %s"
+                  % (name, row_name))
+        placed[name] = index
+
+
+def array_units(drawing, devices, spec, kind, well):
+    """The slots of one matched array, with the fingers per unit that let every pair balance."""
+    choices = [unit_choices(devices[p]["ng"], preferred) for p, _, preferred in spec["pairs"]]
+    for p, q, _ in spec["pairs"]:
+        if devices[p]["ng"] != devices[q]["ng"]:
+            fail("%s and %s differ in size, so they can't share a common-centroid array" % (p, q))
+    depth = max(len(c) for c in choices)
+    for level in range(depth):
+        fingers = [c[min(level, len(c) - 1)] for c in choices]
+
+        # one unit of each device, for its width
+        def unit(name, per_unit, reverse, nets=None):
+            device = devices[name]
+            if device["kind"] != kind or device["b"] != well:
+                fail("%s is a %s on %s, not a %s on %s" % (name, device["kind"], device["b"], kind, well))
+            return mos_unit(drawing, kind, device["w"] // device["ng"], device["l"], per_unit,
+                            nets or device, reverse)
+
+        widths = [unit(p, f, False).width for (p, _, _), f in zip(spec["pairs"], fingers)]
+        pitch = max(widths) + UNIT_GAP
+        shared = [unit(name, devices[name]["ng"], False) for name in spec["centre"]]
+        centre_width = sum(u.width for u in shared) + UNIT_GAP * max(len(shared) - 1, 0)
+        centre_slots = math.ceil((centre_width + UNIT_GAP) / pitch) if shared else 0
+        tap_slots = max(1, math.ceil((2 * TAP_GAP + 1000 + max(widths) - pitch) / pitch))
+        pairs = [(p, q, devices[p]["ng"] // f) for (p, q, _), f in zip(spec["pairs"], fingers)]
+        try:
+            tokens = array_sequence(pairs, centre_slots, TAP_EVERY // pitch, tap_slots, REACH // pitch)
+        except ArrangementError as error:
+            print("note: %s, trying smaller units" % error)
+            continue
+        per_unit = {name: f for (p, q, _), f in zip(spec["pairs"], fingers) for name in (p, q)}
+        middle = (len(tokens) - 1) / 2
+        slots = []
+        for position, token in enumerate(tokens):
+            if token == "dummy":
+                first = spec["pairs"][0][0]
+                nets = {"d": well, "g": well, "s": well}
+                slots.append(("unit", unit(first, fingers[0], False, nets)))
+            elif token == "tap":
+                slots.append(("tap", tap_slots))
+            elif token == "centre":
+                if not slots or slots[-1][0] != "centre":
+                    slots.append(("centre", tokens.count("centre"), shared))
+            else:
+                mirrored = position > middle
+                slots.append(("unit", unit(token, per_unit[token], mirrored)))
+        print("array %s: %s" % (", ".join("%s/%s x%d" % pair for pair in pairs), " ".join(tokens)))
+        return {"pitch": pitch, "slots": slots}
+    fail("no fingers per unit balance the array of %s" % ", ".join(p for p, _, _ in spec["pairs"]))
+
+
+def build_units(drawing, devices, twins, halves):
+    net_twin = {}
+    for first, second in halves:
+        net_twin[first] = second
+        net_twin[second] = first
+    rows = [(name, side, list(left), list(centre)) for name, side, left, centre in ROWS]
+    add_new_devices(devices, twins, halves, rows)
+
+    built = []
+    for row_name, side, left, centre in rows:
+        groups = left + centre + [mirror_group(g, twins, net_twin) for g in reversed(left)]
         row = []
         for kind, well, tokens, *flip in groups:
-            array = isinstance(tokens, str)
-            if array:
-                tokens = sequences[tokens]
+            if isinstance(tokens, str):
+                row.append(("array", kind, well, array_units(drawing, devices, ARRAYS[tokens], kind, well), False))
+                continue
             units = []
             for token in tokens:
                 reverse = token.startswith("~")
                 name = token.lstrip("~")
-                if name == "dummy":
-                    ref = devices["xinp"]
-                    nets = {"d": well, "g": well, "s": well}
-                    units.append(mos_unit(drawing, kind, ref["w"] // ref["ng"], ref["l"], 1, nets, False))
-                    continue
                 device = devices[name]
-                placed[name] = (len(rows), None if array else reverse)
                 if kind == "cmim":
                     units.append(cap_unit(drawing, device))
                     continue
                 if device["kind"] != kind or device["b"] != well:
                     fail("%s is a %s on %s, not a %s on %s" % (name, device["kind"], device["b"], kind, well))
-                per_unit = device["ng"] // unit_counts[name]
-                mirrored = reverse or (array and len(units) >= len(tokens) // 2)
-                units.append(mos_unit(drawing, kind, device["w"] // device["ng"], device["l"], per_unit,
-                                      device, mirrored))
-            row.append((kind, well, units, bool(flip)))
-        rows.append((row_name, side, row))
+                units.append(mos_unit(drawing, kind, device["w"] // device["ng"], device["l"], device["ng"],
+                                      device, reverse))
+            row.append(("group", kind, well, units, bool(flip)))
+        built.append((row_name, side, row))
 
-    # Devices new to the schematic go to the end of the row that holds most of their neighbours,
-    # on their neighbours' side, so that a booster's added capacitor sits beside its booster.
-    quiet = {"VDD", "VSS", "VBP", "VBN"}
+    # every device drawn exactly once
+    drawn = {}
+    for _, _, row in built:
+        for entry in row:
+            units = entry[3]["slots"] if entry[0] == "array" else [("unit", u) for u in entry[3]]
+            for slot in units:
+                for unit in ([slot[1]] if slot[0] == "unit" else slot[2] if slot[0] == "centre" else []):
+                    drawn.setdefault(unit.name, 0)
+                    drawn[unit.name] += unit.fingers
     for name, device in devices.items():
-        if name in placed:
-            continue
-        nets = {device[k] for k in ("d", "g", "s", "top", "bottom") if k in device} - quiet
-        votes = {}
-        for other, (row_index, right) in placed.items():
-            mine = {devices[other][k] for k in ("d", "g", "s", "top", "bottom") if k in devices[other]}
-            if nets & mine:
-                votes.setdefault(row_index, []).append(right)
-        if not votes:
-            fail("%s shares no net with a drawn device" % name)
-        row_index = max(votes, key=lambda r: len(votes[r]))
-        right = votes[row_index].count(True) > votes[row_index].count(False)
-        if device["kind"] == "cmim":
-            group = ("cmim", None, [cap_unit(drawing, device)], False)
-        else:
-            group = (device["kind"], device["b"], [mos_unit(drawing, device["kind"], device["w"] // device["ng"],
-                                                            device["l"], device["ng"], device, right)], False)
-        row_name, side, row = rows[row_index]
-        if right:
-            row.append(group)
-        else:
-            row.insert(0, group)
-        placed[name] = (row_index, right)
-        print("note: %s is not in the arrangement table, so it is drawn at the %s end of row %s"
-              % (name, "right" if right else "left", row_name))
-    return rows
+        if device["kind"] != "cmim" and drawn.get(name, 0) != device["ng"]:
+            fail("%s has %d fingers drawn, not %d" % (name, drawn.get(name, 0), device["ng"]))
+    return built
 
 
 # place units in rows, centred on the axis of symmetry
@@ -412,17 +390,20 @@ def lay_out_row(drawing, groups):
     items = []
     spans = []
     x = 0
-    # neighbouring groups on one well or substrate share it, and keep their own pin sides
+    # neighbouring groups on one well or substrate share it
     merged = []
-    for kind, well, units, flip in groups:
-        for unit in units:
-            unit.flip = flip
-        if merged and kind != "cmim" and merged[-1][:2] == (kind, well):
-            merged[-1][2].extend(units)
+    for entry in groups:
+        what, kind, well, units, flip = entry
+        if what == "group":
+            for unit in units:
+                unit.flip = flip
+        if what == "group" and kind != "cmim" and merged and merged[-1][0] == "group" \
+                and merged[-1][1:3] == (kind, well):
+            merged[-1][3].extend(units)
         else:
-            merged.append((kind, well, list(units), flip))
+            merged.append((what, kind, well, list(units) if what == "group" else units, flip))
 
-    for kind, well, units, flip in merged:
+    for what, kind, well, units, flip in merged:
         if kind == "cmim":
             for unit in units:
                 unit.x = x
@@ -430,31 +411,63 @@ def lay_out_row(drawing, groups):
                 x += unit.width + 4000
             x += GROUP_GAP - 4000
             continue
-        height = max(u.height for u in units)
+        if what == "array":
+            height = max(s[1].height for s in units["slots"] if s[0] == "unit")
+        else:
+            height = max(u.height for u in units)
         tap_net = "VSS" if kind == "nmos" else well
-        group = [tap_unit(drawing, kind, tap_net, height)]
-        group[0].x = x
+
+        def tap(at, flip):
+            made = tap_unit(drawing, kind, tap_net, height)
+            made.x = at
+            made.flip = flip
+            return made
+
+        first_flip = False if what == "array" else units[0].flip
+        last_flip = False if what == "array" else units[-1].flip
+        group = [tap(x, first_flip)]
         x += group[0].width + TAP_GAP
-        run_start = group[0].x
-        for unit in units:
-            if x + unit.width - run_start > TAP_EVERY and group[-1].kind != "tap":
-                tap = tap_unit(drawing, kind, tap_net, height)
-                x += TAP_GAP - UNIT_GAP
-                tap.x = x
-                group.append(tap)
-                x += tap.width + TAP_GAP
-                run_start = tap.x
-            unit.x = x
-            group.append(unit)
-            x += unit.width + UNIT_GAP
-        x += TAP_GAP - UNIT_GAP
-        tap = tap_unit(drawing, kind, tap_net, height)
-        tap.x = x
-        group.append(tap)
-        x += tap.width
-        for unit in group:
-            if unit.kind == "tap":
-                unit.flip = flip
+        if what == "array":
+            pitch = units["pitch"]
+            dummy = units["slots"][0][1]
+            origin = x + dummy.width / 2 - pitch / 2
+            slot = 0
+            for entry in units["slots"]:
+                if entry[0] == "unit":
+                    entry[1].x = snap(origin + (slot + 0.5) * pitch - entry[1].width / 2)
+                    entry[1].flip = False
+                    group.append(entry[1])
+                    slot += 1
+                elif entry[0] == "tap":
+                    middle = origin + (slot + entry[1] / 2) * pitch
+                    group.append(tap(snap(middle - 500), False))
+                    slot += entry[1]
+                else:
+                    middle = origin + (slot + entry[1] / 2) * pitch
+                    shared = entry[2]
+                    width = sum(u.width for u in shared) + UNIT_GAP * (len(shared) - 1)
+                    at = middle - width / 2
+                    for unit in shared:
+                        unit.x = snap(at)
+                        unit.flip = False
+                        group.append(unit)
+                        at += unit.width + UNIT_GAP
+                    slot += entry[1]
+            x = snap(origin + slot * pitch - pitch / 2 + dummy.width / 2) + TAP_GAP
+        else:
+            run_start = group[0].x
+            for unit in units:
+                if x + unit.width - run_start > TAP_EVERY and group[-1].kind != "tap":
+                    x += TAP_GAP - UNIT_GAP
+                    group.append(tap(x, group[-1].flip))
+                    x += 1000 + TAP_GAP
+                    run_start = group[-1].x
+                unit.x = x
+                group.append(unit)
+                x += unit.width + UNIT_GAP
+            x += TAP_GAP - UNIT_GAP
+        group.append(tap(x, last_flip))
+        x += 1000
         items.extend(group)
         spans.append((kind, group))
         x += GROUP_GAP
@@ -466,11 +479,23 @@ def lay_out_row(drawing, groups):
 
 
 def main():
-    ports, devices = read_devices()
-    drawing = Drawing()
-    rows = build_units(drawing, devices)
+    try:
+        ports, devices = read_devices(CELLS)
+        twins, halves = find_twins(devices)
+    except ArrangementError as error:
+        fail(str(error))
+    for name, device in devices.items():
+        device["name"] = name
+    side_of = {}
+    net_twin = {}
+    for first, second in halves:
+        side_of[first], side_of[second] = 0, 2
+        net_twin[first], net_twin[second] = second, first
 
-    # pins of each row, and each row's extent about its gate edge
+    drawing = Drawing()
+    rows = build_units(drawing, devices, twins, halves)
+
+    # pins of each row
     placed_rows = []
     for row_name, side, groups in rows:
         items, spans, width = lay_out_row(drawing, groups)
@@ -483,10 +508,7 @@ def main():
         for unit in row["items"]:
             unit.sd_up = (row["side"] == "up") != unit.flip
             for net, px, role in unit.pins:
-                if role == "gate":
-                    up = not unit.sd_up
-                else:
-                    up = unit.sd_up
+                up = not unit.sd_up if role == "gate" else unit.sd_up
                 channel = index + 1 if up else index
                 channels[channel].append({"net": net, "x": unit.x + px, "from": "below" if up else "above",
                                           "unit": unit, "role": role, "row": index, "px": px})
@@ -498,10 +520,20 @@ def main():
             if pin["from"] == "above" or pin["role"] == "cap":
                 metal4.append((pin["x"], index, index))
 
-    def free(x, first, last):
-        return all(abs(ox - x) >= LINE + 300 or last < o1 or first > o2 for ox, o1, o2 in metal4)
+    # keep trunks off the axis where a pair's halves overlap, for its crossover
+    for index, pins in enumerate(channels):
+        for first, second in halves:
+            left = [pin["x"] for pin in pins if pin["net"] == first]
+            right = [pin["x"] for pin in pins if pin["net"] == second]
+            if left and right and min(left) < max(right) and min(right) < max(left):
+                metal4.extend((x, index, index) for x in range(-1500, 1501, 600))
+                break
 
-    # trunks: for each net, one Metal4 line between each pair of neighbouring channels it reaches
+    def free(x, first, last):
+        return all(abs(ox - x) >= LINE + SPACE or last < o1 or first > o2 for ox, o1, o2 in metal4)
+
+    # Trunks: for each net, one Metal4 line between each pair of neighbouring channels it reaches. The
+    # two halves of a net take mirrored places.
     xs = {}
     for index, pins in enumerate(channels):
         for pin in pins:
@@ -510,8 +542,13 @@ def main():
     for index, net in xs:
         by_net.setdefault(net, []).append(index)
     trunks = []
-    for net in sorted(by_net, key=lambda n: (-len(by_net[n]), n)):
+    for net in sorted(by_net, key=lambda n: (side_of.get(n, 1) == 2, -len(by_net[n]), n)):
+        if side_of.get(net) == 2:
+            continue
+        twin = net_twin.get(net)
         indices = sorted(by_net[net])
+        if twin is not None and sorted(by_net.get(twin, [])) != indices:
+            fail("%s and %s reach different channels" % (net, twin))
         for a, b in zip(indices, indices[1:]):
             span_a = (min(xs[(a, net)]), max(xs[(a, net)]))
             span_b = (min(xs[(b, net)]), max(xs[(b, net)]))
@@ -521,19 +558,26 @@ def main():
 
             centre = (max(span_a[0], span_b[0]) + min(span_a[1], span_b[1])) / 2
             candidates = sorted(range(snap(centre) - 80000, snap(centre) + 80000, 100),
-                                key=lambda x: (cost(x), abs(x - centre)))
+                                key=lambda x: (cost(x), abs(x - centre), x))
             for x in candidates:
-                if free(x, a, b):
-                    break
+                if not free(x, a, b):
+                    continue
+                if twin is not None and (abs(x) < (LINE + SPACE) / 2 or not free(-x, a, b)):
+                    continue
+                break
             else:
                 fail("no trunk for %s between channels %d and %d" % (net, a, b))
-            metal4.append((x, a, b))
-            trunks.append((net, x, a, b))
-            xs[(a, net)].append(x)
-            xs[(b, net)].append(x)
+            placed = [(net, x)] + ([(twin, -x)] if twin is not None else [])
+            for name, at in placed:
+                metal4.append((at, a, b))
+                trunks.append((name, at, a, b))
+                xs[(a, name)].append(at)
+                xs[(b, name)].append(at)
     print("%d trunks on Metal4" % len(trunks))
 
-    # track levels in each channel, packed by span
+    # Track levels in each channel. Spans are made symmetric about the axis, a pair whose halves overlap is
+    # twisted over two levels, and the levels are filled from the nets fed from below to those fed from
+    # above, so that no other net's pin crosses a twisted pair near the axis.
     levels = []
     for index, pins in enumerate(channels):
         nets = sorted({pin["net"] for pin in pins})
@@ -542,20 +586,69 @@ def main():
             lo, hi = min(xs[(index, net)]), max(xs[(index, net)])
             if hi - lo < 700:
                 lo, hi = (lo + hi) / 2 - 350, (lo + hi) / 2 + 350
-            spans[net] = (lo - 150, hi + 150)
-        level_of = {}
+            spans[net] = (snap(lo - 150), snap(hi + 150))
+        above = {}
+        for pin in pins:
+            above.setdefault(pin["net"], []).append(pin["from"] == "above")
+        items = []
+        for net in nets:
+            lo, hi = spans[net]
+            kind = side_of.get(net, 1)
+            if kind == 2:
+                if net_twin[net] not in spans:
+                    fail("%s has pins in channel %d and %s has none" % (net, index, net_twin[net]))
+                continue
+            if kind == 1:
+                reach = max(-lo, hi)
+                spans[net] = (-reach, reach)
+                items.append({"nets": [net], "twisted": False, "spans": [spans[net]], "from": above[net]})
+                continue
+            twin = net_twin[net]
+            if twin not in spans:
+                fail("%s has pins in channel %d and %s has none" % (net, index, twin))
+            tlo, thi = spans[twin]
+            lo, hi = min(lo, -thi), max(hi, -tlo)
+            spans[net], spans[twin] = (lo, hi), (-hi, -lo)
+            twisted = not (hi + PITCH <= -hi or -lo + PITCH <= lo)
+            item = {"nets": [net, twin], "twisted": twisted, "from": above[net] + above[twin]}
+            if twisted:
+                reach = max(-lo, hi)
+                item["spans"] = [(-reach, reach)]
+            else:
+                item["spans"] = [(lo, hi), (-hi, -lo)]
+            items.append(item)
+        for item in items:
+            share = sum(item["from"]) / len(item["from"])
+            item["key"] = (share, (1 if share <= 0.5 else -1) if item["twisted"] else 0, item["nets"][0])
         occupied = []
-        for net in sorted(nets, key=lambda n: (half(n), spans[n][0])):
-            level = 0
-            while True:
-                if level >= len(occupied):
-                    occupied.append([])
-                if all(spans[net][1] + PITCH <= s[0] or s[1] + PITCH <= spans[net][0] for s in occupied[level]):
-                    break
+        floor = 0
+        level_of = {}
+        twists = []
+
+        def fits(level, ranges):
+            if level >= len(occupied):
+                return True
+            return all(r[1] + PITCH <= s[0] or s[1] + PITCH <= r[0] for r in ranges for s in occupied[level])
+
+        for item in sorted(items, key=lambda i: i["key"]):
+            need = 2 if item["twisted"] else 1
+            level = floor
+            if item["twisted"]:
+                level = max(floor, len(occupied))
+            while not all(fits(level + k, item["spans"]) for k in range(need)):
                 level += 1
-            occupied[level].append(spans[net])
-            level_of[net] = level
-        levels.append({"level": level_of, "count": len(occupied), "spans": spans})
+            while len(occupied) < level + need:
+                occupied.append([])
+            for k in range(need):
+                occupied[level + k].extend(item["spans"])
+            if item["twisted"]:
+                p_net, n_net = item["nets"]
+                twists.append({"p": p_net, "n": n_net, "low": level, "high": level + 1,
+                               "span": item["spans"][0], "x": 0})
+                floor = level + 2
+            for net in item["nets"]:
+                level_of[net] = level
+        levels.append({"level": level_of, "count": len(occupied), "spans": spans, "twists": twists})
 
     # y coordinates: row extents about the gate edge
     def active_bottom(row, unit):
@@ -590,8 +683,72 @@ def main():
             placed_rows[index]["edge"] = y - low
             y = y - low + high
 
-    def level_y(index, net):
-        return track_y[index][levels[index]["level"][net]]
+    def twist_of(index, net):
+        for twist in levels[index]["twists"]:
+            if net in (twist["p"], twist["n"]):
+                return twist
+        return None
+
+    def level_y(index, net, x):
+        twist = twist_of(index, net)
+        if twist is None:
+            return track_y[index][levels[index]["level"][net]]
+        left = x < twist["x"]
+        low = left == (net == twist["p"])
+        return track_y[index][twist["low"] if low else twist["high"]]
+
+    def pin_y(pin):
+        row = placed_rows[pin["row"]]
+        unit = pin["unit"]
+        if pin["role"] == "cap":
+            return row["edge"] + unit.pin_y(pin["px"], unit.sd_up)
+        bottom = active_bottom(row, unit)
+        if pin["role"] == "gate":
+            return bottom - 360 if unit.sd_up else bottom + unit.height + 360
+        if pin["role"] == "tap":
+            return bottom + unit.height - 300 if unit.sd_up else bottom + 300
+        return bottom + unit.height + 200 if unit.sd_up else bottom - 200
+
+    # Crossovers: the P half rises on Metal2 at the twist, the N half crosses over it on Metal4. The twist
+    # goes as near the axis as the other wires allow.
+    for index, pins in enumerate(channels):
+        for twist in levels[index]["twists"]:
+            y_low, y_high = track_y[index][twist["low"]], track_y[index][twist["high"]]
+            wires = []
+            for pin in pins:
+                layer = "Metal4" if pin["from"] == "above" else "Metal2"
+                py = pin_y(pin)
+                ty = level_y(index, pin["net"], pin["x"])
+                if pin["net"] in (twist["p"], twist["n"]):
+                    ty = y_low if py < y_low else y_high
+                wires.append((layer, pin["net"], pin["x"], min(py, ty) - LINE / 2, max(py, ty) + LINE / 2))
+            for net, at, a, b in trunks:
+                if a <= index <= b:
+                    wires.append(("Metal4", net, at, track_y[index][0] - PITCH, track_y[index][-1] + PITCH))
+
+            def clear(x0):
+                for layer, net, wx, bottom, top in wires:
+                    if top <= y_low - LINE / 2 - SPACE or bottom >= y_high + LINE / 2 + SPACE:
+                        continue
+                    distance = abs(wx - x0)
+                    if layer == "Metal4" and distance < TWIST + LINE + SPACE:
+                        return False
+                    if layer == "Metal2" and net == twist["n"] and distance < TWIST + 100:
+                        return False
+                    if layer == "Metal2" and net != twist["n"] and 0 < distance < LINE + SPACE:
+                        return False
+                    if layer == "Metal2" and net != twist["p"] and distance == 0:
+                        return False
+                return True
+
+            for x0 in sorted(range(-8000, 8001, 10), key=lambda v: (abs(v), v)):
+                if clear(x0):
+                    twist["x"] = x0
+                    break
+            else:
+                near = sorted((w[0], w[1], round(w[2]), round(w[3]), round(w[4])) for w in wires if abs(w[2]) < 4000)
+                fail("no crossover for %s and %s in channel %d (levels at %d and %d, wires %s)"
+                     % (twist["p"], twist["n"], index, y_low, y_high, near))
 
     # draw the rows
     for row in placed_rows:
@@ -619,14 +776,11 @@ def main():
     for index, pins in enumerate(channels):
         for pin in pins:
             net = pin["net"]
-            ty = level_y(index, net)
-            row = placed_rows[pin["row"]]
-            unit = pin["unit"]
-            edge = row["edge"]
             x = pin["x"]
+            ty = level_y(index, net, x)
+            py = pin_y(pin)
+            low, high = min(py, ty) - 150, max(py, ty) + 150
             if pin["role"] == "cap":
-                py = edge + unit.pin_y(pin["px"], unit.sd_up)
-                low, high = min(py, ty) - 150, max(py, ty) + 150
                 if pin["from"] == "above":
                     drawing.box("Metal4", x - LINE / 2, low, x + LINE / 2, high)
                     cut("Via3", x, ty)
@@ -638,15 +792,7 @@ def main():
                     drawing.box("Metal2", x - LINE / 2, low, x + LINE / 2, high)
                     cut("Via2", x, ty)
                 continue
-            bottom = active_bottom(row, unit)
-            if pin["role"] == "gate":
-                py = bottom - 360 if unit.sd_up else bottom + unit.height + 360
-            elif pin["role"] == "tap":
-                py = bottom + unit.height - 300 if unit.sd_up else bottom + 300
-            else:
-                py = bottom + unit.height + 200 if unit.sd_up else bottom - 200
             cut("Via1", x, py)
-            low, high = min(py, ty) - 150, max(py, ty) + 150
             if pin["from"] == "below":
                 drawing.box("Metal2", x - LINE / 2, low, x + LINE / 2, high)
                 cut("Via2", x, ty)
@@ -660,26 +806,50 @@ def main():
 
     # trunks
     for net, x, a, b in trunks:
-        y1, y2 = level_y(a, net), level_y(b, net)
+        y1, y2 = level_y(a, net, x), level_y(b, net, x)
         drawing.box("Metal4", x - LINE / 2, y1 - 150, x + LINE / 2, y2 + 150)
         cut("Via3", x, y1)
         cut("Via3", x, y2)
 
-    # tracks on Metal3
-    tracks = {}
+    # tracks on Metal3, twisted pairs in two pieces each with their crossover
+    tracks = []
     for index in range(len(channels)):
         for net, (x1, x2) in levels[index]["spans"].items():
-            ty = level_y(index, net)
-            drawing.box("Metal3", x1, ty - LINE / 2, x2, ty + LINE / 2)
-            tracks[(index, net)] = (x1, x2, ty)
+            twist = twist_of(index, net)
+            if twist is None:
+                pieces = [(x1, x2, level_y(index, net, x1))]
+            else:
+                x0 = twist["x"]
+                lo, hi = twist["span"]
+                low, high = track_y[index][twist["low"]], track_y[index][twist["high"]]
+                if net == twist["p"]:
+                    pieces = [(lo, x0 + 150, low), (x0 - 150, hi, high)]
+                else:
+                    pieces = [(lo, x0 - TWIST + 150, high), (x0 + TWIST - 150, hi, low)]
+            for px1, px2, ty in pieces:
+                drawing.box("Metal3", px1, ty - LINE / 2, px2, ty + LINE / 2)
+                tracks.append((px2 - px1, net, px1, px2, ty))
+        for twist in levels[index]["twists"]:
+            x0 = twist["x"]
+            low, high = track_y[index][twist["low"]], track_y[index][twist["high"]]
+            cut("Via2", x0, low)
+            cut("Via2", x0, high)
+            drawing.box("Metal2", x0 - LINE / 2, low - 150, x0 + LINE / 2, high + 150)
+            cut("Via3", x0 - TWIST, high)
+            drawing.box("Metal4", x0 - TWIST - LINE / 2, low - 150, x0 - TWIST + LINE / 2, high + 150)
+            drawing.box("Metal4", x0 - TWIST - LINE / 2, low - 150, x0 + TWIST + LINE / 2, low + 150)
+            cut("Via3", x0 + TWIST, low)
+            if x0:
+                print("note: %s and %s cross %.2f um off the axis in channel %d"
+                      % (twist["p"], twist["n"], x0 / 1000.0, index))
+    print("%d twisted pairs" % sum(len(level["twists"]) for level in levels))
 
     # port labels on the longest track of each port
     for port in ports:
-        candidates = [(t[1] - t[0], key) for key, t in tracks.items() if key[1] == port]
+        candidates = [track for track in tracks if track[1] == port]
         if not candidates:
             fail("port %s has no wire" % port)
-        length, key = max(candidates)
-        x1, x2, ty = tracks[key]
+        _, _, x1, x2, ty = max(candidates)
         middle = (x1 + x2) / 2
         drawing.box("Metal3.pin", middle - 400, ty - LINE / 2, middle + 400, ty + LINE / 2)
         text = pya.Text(port, pya.Trans(pya.Point(snap(middle), snap(ty))))
