@@ -24,6 +24,10 @@ ARRAYS = {
     "SOURCES": {"pairs": [("xsrcp", "xsrcn", 1)], "centre": ["xprefs", "xprefc"]},
 }
 
+# shared devices drawn as mirrored units of this many fingers, because an odd finger count puts the
+# source on one side and the drain on the other
+SPLIT = {"xtail": 1}
+
 # Rows from bottom to top: name, side of the source and drain pins, the P half's groups from the outside in,
 # and the shared groups on the axis. The N half is drawn as the mirror of the P half. A group is one well
 # (PMOS, with its net) or one substrate area (NMOS), tapped at its ends. A group marked "flip" turns its pins
@@ -190,11 +194,12 @@ def tap_unit(drawing, kind, net, height):
     return Unit("tap", 1000, height, [(net, 500, "tap")], draw)
 
 
-def cap_unit(drawing, device):
+def cap_unit(drawing, device, reverse=False):
     cell = drawing.pcell("cmim", {"w": um(device["w"]), "l": um(device["l"])})
     width, height = device["w"], device["l"]
-    pins = [(device["bottom"], 1000, "cap"), (device["top"], width - 1500, "cap")]
-    depth = {1000: 1605, width - 1500: 3300}
+    bottom_x, top_x = (width - 1000, 1500) if reverse else (1000, width - 1500)
+    pins = [(device["bottom"], bottom_x, "cap"), (device["top"], top_x, "cap")]
+    depth = {bottom_x: 1605, top_x: 3300}
 
     def draw(x, y, up):
         drawing.place(cell, x, y)
@@ -207,11 +212,12 @@ def cap_unit(drawing, device):
                 drawing.box(layer, x1, y - d1, x2, y - d2)
 
         # bottom plate tab with its Via4
-        box("Metal5", x + 500, 600, x + 1500, 2000)
-        box("Via4", x + 1000 - 95, 1510, x + 1000 + 95, 1700)
-        box("Metal4", x + 850, 1355, x + 1150, 1855)
+        bx = x + bottom_x
+        box("Metal5", bx - 500, 600, bx + 500, 2000)
+        box("Via4", bx - 95, 1510, bx + 95, 1700)
+        box("Metal4", bx - 150, 1355, bx + 150, 1855)
         # top plate brought out through TopVia1 and Via4
-        tx = x + width - 1500
+        tx = x + top_x
         box("TopMetal1", tx - 1000, -1000, tx + 1000, 4000)
         box("TopVia1", tx - 210, 3090, tx + 210, 3510)
         box("Metal5", tx - 500, 2800, tx + 500, 3800)
@@ -361,12 +367,16 @@ def build_units(drawing, devices, twins, halves):
                 name = token.lstrip("~")
                 device = devices[name]
                 if kind == "cmim":
-                    units.append(cap_unit(drawing, device))
+                    units.append(cap_unit(drawing, device, reverse))
                     continue
                 if device["kind"] != kind or device["b"] != well:
                     fail("%s is a %s on %s, not a %s on %s" % (name, device["kind"], device["b"], kind, well))
-                units.append(mos_unit(drawing, kind, device["w"] // device["ng"], device["l"], device["ng"],
-                                      device, reverse))
+                count = device["ng"] // SPLIT.get(name, device["ng"]) if device["ng"] % SPLIT.get(name, 1) == 0 \
+                    else 1
+                for part in range(count):
+                    mirrored = reverse != (count > 1 and part >= (count + 1) // 2)
+                    units.append(mos_unit(drawing, kind, device["w"] // device["ng"], device["l"],
+                                          device["ng"] // count, device, mirrored))
             row.append(("group", kind, well, units, bool(flip)))
         built.append((row_name, side, row))
 
@@ -532,8 +542,8 @@ def main():
     def free(x, first, last):
         return all(abs(ox - x) >= LINE + SPACE or last < o1 or first > o2 for ox, o1, o2 in metal4)
 
-    # Trunks: for each net, one Metal4 line between each pair of neighbouring channels it reaches. The
-    # two halves of a net take mirrored places.
+    # Trunks: for each net, Metal4 lines between each pair of neighbouring channels it reaches. The two
+    # halves of a net take mirrored places, and a shared net takes the axis or a mirrored pair of places.
     xs = {}
     for index, pins in enumerate(channels):
         for pin in pins:
@@ -562,12 +572,16 @@ def main():
             for x in candidates:
                 if not free(x, a, b):
                     continue
-                if twin is not None and (abs(x) < (LINE + SPACE) / 2 or not free(-x, a, b)):
+                if x == 0 and twin is None:
+                    break
+                if abs(x) < (LINE + SPACE) / 2 or not free(-x, a, b):
                     continue
                 break
             else:
                 fail("no trunk for %s between channels %d and %d" % (net, a, b))
-            placed = [(net, x)] + ([(twin, -x)] if twin is not None else [])
+            placed = [(net, x)]
+            if x:
+                placed.append((twin or net, -x))
             for name, at in placed:
                 metal4.append((at, a, b))
                 trunks.append((name, at, a, b))
