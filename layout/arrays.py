@@ -11,6 +11,13 @@ HALVES = [
     ("TOPP", "TOPN"), ("BOTP", "BOTN"),
 ]
 
+# matched arrays: P/N pairs with their preferred fingers per unit, and the shared devices on the axis
+ARRAYS = {
+    "INPUT_PAIR": {"pairs": [("xinp", "xinn", 4)], "centre": []},
+    "SINKS": {"pairs": [("xsinkp", "xsinkn", 2), ("xcmp", "xcmn", 2)], "centre": ["xnrefc", "xnrefs"]},
+    "SOURCES": {"pairs": [("xsrcp", "xsrcn", 1)], "centre": ["xprefs", "xprefc"]},
+}
+
 TERMINALS = ("d", "g", "s", "b", "top", "bottom")
 
 
@@ -199,7 +206,7 @@ def array_sequence(pairs, centre=0, tap_every=None, tap_slots=1, reach=None, att
                         break
                     sides[index] = split
                 else:
-                    return assemble(pairs, slots, owners, sides, slots_on_axis)
+                    return assemble(pairs, slots, owners, sides, slots_on_axis, tap_slots)
     raise ArrangementError("no common-centroid sequence for %s" % ", ".join(
         "%s/%s x%d" % pair for pair in pairs))
 
@@ -216,13 +223,13 @@ def spread(pairs):
     return owners
 
 
-def assemble(pairs, slots, owners, sides, slots_on_axis):
+def assemble(pairs, slots, owners, sides, slots_on_axis, tap_slots):
     # left half from the centre outwards
     half = []
     unit = 0
     for kind, distance in slots:
         if kind == "tap":
-            half.append("tap")
+            half.extend(["tap"] * tap_slots)
             continue
         index = owners[unit]
         first, second, _ = pairs[index]

@@ -9,20 +9,13 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
-from arrays import ArrangementError, array_sequence, find_twins, read_devices, unit_choices  # noqa: E402
+from arrays import ARRAYS, ArrangementError, array_sequence, find_twins, read_devices, unit_choices  # noqa: E402
 
 OUTPUT = os.path.join(ROOT, "build", "gds", "hq_otacm.gds")
 CELLS = os.path.join(ROOT, "cells")
 
 # Device sizes come from the schematic files, read at every run, so a changed size is drawn as it
 # stands there. The tables below only set how each device is cut into units and where the units go.
-
-# matched arrays: P/N pairs with their preferred fingers per unit, and the shared devices on the axis
-ARRAYS = {
-    "INPUT_PAIR": {"pairs": [("xinp", "xinn", 4)], "centre": []},
-    "SINKS": {"pairs": [("xsinkp", "xsinkn", 2), ("xcmp", "xcmn", 2)], "centre": ["xnrefc", "xnrefs"]},
-    "SOURCES": {"pairs": [("xsrcp", "xsrcn", 1)], "centre": ["xprefs", "xprefc"]},
-}
 
 # shared devices drawn as mirrored units of this many fingers, because an odd finger count puts the
 # source on one side and the drain on the other
@@ -333,7 +326,8 @@ def array_units(drawing, devices, spec, kind, well):
                 nets = {"d": well, "g": well, "s": well}
                 slots.append(("unit", unit(first, fingers[0], False, nets)))
             elif token == "tap":
-                slots.append(("tap", tap_slots))
+                if tokens[position - 1] != "tap":
+                    slots.append(("tap", tap_slots))
             elif token == "centre":
                 if not slots or slots[-1][0] != "centre":
                     slots.append(("centre", tokens.count("centre"), shared))
