@@ -132,13 +132,38 @@ def partition(values):
     if sums[0] == sums[1]:
         return set(greedy[0]), set(greedy[1])
 
-    # otherwise any subset of the right sum, built from the greedy first set where it can be
+    # otherwise a depth-first search in the same order, each value tried first in the lighter set
+    order = sorted(values, reverse=True)
+    rest = [sum(order[k:]) for k in range(len(order) + 1)]
+    chosen = []
+    budget = [20000]
+
+    def search(k, first, second):
+        if abs(first - second) > rest[k]:
+            return False
+        if k == len(order):
+            return True
+        budget[0] -= 1
+        if budget[0] < 0:
+            return False
+        for side in ((0, 1) if first <= second else (1, 0)):
+            chosen.append(side)
+            if search(k + 1, first + order[k] * (side == 0), second + order[k] * (side == 1)):
+                return True
+            chosen.pop()
+        return False
+
+    if search(0, 0, 0):
+        found = {value for value, side in zip(order, chosen) if side == 0}
+        return found, set(values) - found
+
+    # any subset of the right sum
     reachable = {0: ()}
-    for value in greedy[0] + greedy[1]:
-        for done, chosen in list(reachable.items()):
+    for value in order:
+        for done, subset in list(reachable.items()):
             reach = done + value
             if reach <= target and reach not in reachable:
-                reachable[reach] = chosen + (value,)
+                reachable[reach] = subset + (value,)
     if target not in reachable:
         return None
     first = set(reachable[target])

@@ -278,7 +278,7 @@ def add_new_devices(devices, twins, halves, rows):
             left.insert(0, (kind, well, [p_name]))
             placed[twin] = index
             print("note: %s and %s are not in the arrangement table, so they are drawn as a mirrored pair at "
-                  "the ends of row %s" % (p_name, twin, row_name))
+                  "the ends of row %s" % (p_name, twins[p_name], row_name))
         else:
             kind = device["kind"]
             centre.append((kind, None if kind == "cmim" else device["b"], [name]))
