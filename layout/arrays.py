@@ -33,10 +33,6 @@ def net_twins(halves=HALVES):
     return twins
 
 
-def twin_name(name, twins):
-    return twins.get(name, name)
-
-
 def same_size(first, second):
     keys = ("kind", "w", "l", "ng")
     return all(first.get(key) == second.get(key) for key in keys)
@@ -101,18 +97,6 @@ def match(device, other, halves):
             continue
         return None
     return new if differ else None
-
-
-def p_side(name, devices, twins, halves):
-    """True for the device of a twin pair that sits on the P halves of its nets."""
-    first = dict(halves)
-    device = devices[name]
-    if any(device[t] in first for t in TERMINALS if t in device):
-        return True
-    other = devices[twins[name]]
-    if any(other[t] in first for t in TERMINALS if t in other):
-        return False
-    return name < twins[name]
 
 
 def partition(values):
