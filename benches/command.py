@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+
 
 def signoff_inputs(bench):
     """(run folder, header text, netlist text) of this run; exits with status 1 where signoff gave none."""
@@ -36,3 +38,43 @@ def run_deck(folder, name, text, bench, echo=False):
     if run.returncode != 0 or re.search(r"(?im)^\s*error", log):
         raise DeckError(f"ngspice failed on {name}.sp, see {name}.log")
     return run.stdout, log
+
+
+class BenchError(Exception):
+    """The bench can't be built or run."""
+
+
+def inline(path, leaves, seen=()):
+    """A deck's text with its includes filled in, leaving out the leaf cells that the netlist supplies.
+
+    Leaf cells are included as cells/NAME.spice from the project's root, which no deck's own folder holds, or by a
+    file named after a subcircuit of the netlist."""
+    path = Path(path)
+    if path in seen:
+        raise BenchError(f"{path}: included from itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"(?i)^\s*\.include\s+(\S+)\s*$", line)
+        if not match:
+            lines.append(line)
+            continue
+        target = (path.parent / match.group(1).strip("'\"")).resolve()
+        if target.stem.lower() in leaves:
+            continue
+        if target.is_file():
+            lines.append(inline(target, leaves, (*seen, path)))
+        elif re.match(r"^cells/hq_\w+\.spice$", match.group(1)):
+            continue
+        else:
+            raise BenchError(f"{path}: no file {match.group(1)} to include")
+    return "\n".join(lines)
+
+
+def compose(deck_path, header, netlist, edit=None):
+    """Title, signoff's header and cells, then the deck's body with its includes filled in."""
+    leaves = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist)}
+    text = inline(deck_path, leaves).replace("$ROOT", str(ROOT))
+    if edit:
+        text = edit(text)
+    title, _, body = text.partition("\n")
+    return "\n".join([title, header, netlist, body, ""])

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from command import DeckError, run_deck, signoff_inputs  # noqa: E402
+from command import BenchError, DeckError, compose, run_deck, signoff_inputs  # noqa: E402
 from measure import model  # noqa: E402
 from measure.biquad import coefficients, ratios  # noqa: E402
 from measure.samples import sampled  # noqa: E402
@@ -31,46 +31,6 @@ SLEW_STEP_V = 1.2
 SLEW_CYCLES = 3
 
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?=\s|$)")
-
-
-class BenchError(Exception):
-    """The bench can't be built or run."""
-
-
-def inline(path, leaves, seen=()):
-    """A deck's text with its includes filled in, leaving out the leaf cells that the netlist supplies.
-
-    Leaf cells are included as cells/NAME.spice from the project's root, which no deck's own folder holds, or by a
-    file named after a subcircuit of the netlist."""
-    path = Path(path)
-    if path in seen:
-        raise BenchError(f"{path}: included from itself")
-    lines = []
-    for line in path.read_text().splitlines():
-        match = re.match(r"(?i)^\s*\.include\s+(\S+)\s*$", line)
-        if not match:
-            lines.append(line)
-            continue
-        target = (path.parent / match.group(1).strip("'\"")).resolve()
-        if target.stem.lower() in leaves:
-            continue
-        if target.is_file():
-            lines.append(inline(target, leaves, (*seen, path)))
-        elif re.match(r"^cells/hq_\w+\.spice$", match.group(1)):
-            continue
-        else:
-            raise BenchError(f"{path}: no file {match.group(1)} to include")
-    return "\n".join(lines)
-
-
-def compose(deck_path, header, netlist, edit=None):
-    """Title, signoff's header and cells, then the deck's body with its includes filled in."""
-    leaves = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist)}
-    text = inline(deck_path, leaves).replace("$ROOT", str(ROOT))
-    if edit:
-        text = edit(text)
-    title, _, body = text.partition("\n")
-    return "\n".join([title, header, netlist, body, ""])
 
 
 def simulate(folder, name, text):

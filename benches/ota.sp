@@ -1,4 +1,4 @@
-Hutquad OTA open-loop gain
+Hutquad OTA open-loop gain and headroom
 
 .include cells/hq_ota.spice
 .include cells/hq_cmfb.spice
@@ -26,6 +26,7 @@ set num_threads=1
 option noopiter=0
 let holdlimit = 5
 let cmclimit = 200
+let swing = 0.4
 
 * The phi1 operating point is the starting guess for phi2: at ss -40 C the phi2 one fails from scratch
 op
@@ -58,6 +59,9 @@ foreach ota 1 2
  end
 end
 
+set case = vcm
+* signal-path device operating points
+
 * Take each gain from the OTA's own pins at 100 Hz
 * The servo inductors are open there, so the ratio is the open-loop gain under the
 * integrator, sampler and CMFB load.
@@ -78,6 +82,65 @@ foreach ota 1 2
  let gdeg = 180/pi*ph(gain)
  echo "gain_ota{$ota}_db = $&gdb (phase $&gdeg deg)"
  echo "gain_db = $&gdb"
+end
+
+* Hold each output 0.2 V from VCM, OUTP high and then OUTP low, and take the operating point and the gain there
+* A reset would undo the altered holds, so the drives are set and cleared by hand here.
+foreach side p n
+ let half = swing/2
+ strcmp low $side n
+ if $low = 0
+  let half = -swing/2
+ end
+ foreach ota 1 2
+  alter @v.xfilter.vh{$ota}p[dc] = half
+  alter @v.xfilter.vh{$ota}n[dc] = -half
+  alter vdrvp{$ota} acmag = 0
+  alter vdrvn{$ota} acmag = 0
+ end
+ set before = $curplot
+ op
+ strcmp same $curplot $before
+ if $same = 0
+  echo "Error: no operating point with OUTP held $side"
+  quit 1
+ end
+ foreach ota 1 2
+  let hold = 1e6*(i(v.xfilter.vh{$ota}p) + i(v.xfilter.vh{$ota}n))
+  let cmc = 1000*(v(xfilter.cmc{$ota}) - v(vbn))
+  let out = 1000*(v(drv{$ota}p) - v(drv{$ota}n))
+  echo "hold_swing_ua = $&hold (OTA$ota, OUTP held $side)"
+  echo "cmc_swing_mv = $&cmc (OTA$ota, OUTP held $side, from VBN)"
+  echo "out_swing_ota{$ota}_{$side}_mv = $&out"
+  if abs(hold) > holdlimit
+   echo "Error: OTA$ota needs $&hold uA to hold its output CM with OUTP held $side"
+   quit 1
+  end
+  if abs(cmc) > cmclimit
+   echo "Error: CMC of OTA$ota is $&cmc mV from VBN with OUTP held $side"
+   quit 1
+  end
+ end
+ set case = swing_{$side}
+* signal-path device operating points
+
+ foreach ota 1 2
+  alter vdrvp{$ota} acmag = 0.5
+  alter vdrvn{$ota} acmag = -0.5
+  set before = $curplot
+  ac lin 1 100 100
+  strcmp same $curplot $before
+  if $same = 0
+   echo "Error: no AC solution for OTA$ota with OUTP held $side"
+   quit 1
+  end
+  let gain = (v(drv{$ota}p) - v(drv{$ota}n))/(v(vg{$ota}p) - v(vg{$ota}n))
+  let gdb = db(gain)
+  echo "gain_swing_ota{$ota}_{$side}_db = $&gdb"
+  echo "gain_swing_db = $&gdb"
+  alter vdrvp{$ota} acmag = 0
+  alter vdrvn{$ota} acmag = 0
+ end
 end
 .endc
 

@@ -7,17 +7,22 @@ Hutquad step response against the difference equation
 * The controller releases RST on the second rising CLK edge (trst, printed as rst_fall_cycles). The step comes 16
 * cycles later, when an offset's own settling has fallen below 0.05% of the step, and the run ends 26 samples after
 * it, past the error's peak about 11 samples after the step and six of the response's time constants.
+* A step from a start level other than zero (vstart, differential) comes 36 cycles after the release instead,
+* because the outputs leave reset at VCM and must first settle at the start's level. For the full scale's -0.35 V
+* start the difference equation leaves 2.1% of the 0.7 V step in the step error after 16 cycles, 0.06% after 34 and
+* 0.03% after 36.
 .param fclk=10e6
 .param tper={1/fclk}
 .param trst={2*tper}
-.param tstep={trst+16.24*tper}
+.param vstart=0
+.param tstep={trst+(vstart == 0 ? 16.24 : 36.24)*tper}
 .param tstop={tstep+26.76*tper}
 .param vstep=0.3
 .param vicm=0
 
-* differential input step in the middle of phi1
-vinp inp_src 0 pwl(0 {vdd/2+vicm} {tstep} {vdd/2+vicm} {tstep+1n} {vdd/2+vicm+vstep/2})
-vinn inn_src 0 pwl(0 {vdd/2+vicm} {tstep} {vdd/2+vicm} {tstep+1n} {vdd/2+vicm-vstep/2})
+* differential input step in the middle of phi1, from vstart to vstart + vstep
+vinp inp_src 0 pwl(0 {vdd/2+vicm+vstart/2} {tstep} {vdd/2+vicm+vstart/2} {tstep+1n} {vdd/2+vicm+vstart/2+vstep/2})
+vinn inn_src 0 pwl(0 {vdd/2+vicm-vstart/2} {tstep} {vdd/2+vicm-vstart/2} {tstep+1n} {vdd/2+vicm-vstart/2-vstep/2})
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
@@ -39,7 +44,7 @@ rinn inn_src inn 1k
 .meas tran rst_fall when v(xdut.rst)={vdd/2} fall=1
 .meas tran rst_fall_cycles param='rst_fall/tper'
 
-* output extremes after the step, each side against mid-supply, for the full-scale run
+* output extremes after the step, each side against mid-supply, for the full-scale row
 .meas tran vo1p_hi max v(xdut.xcore.vo1p) from={tstep} to={tstop}
 .meas tran vo1p_lo min v(xdut.xcore.vo1p) from={tstep} to={tstop}
 .meas tran vo1n_hi max v(xdut.xcore.vo1n) from={tstep} to={tstop}
