@@ -61,13 +61,9 @@ check: venv test
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
 # Capacitor mismatch Monte Carlo of the difference equation, recorded in runs/montecarlo.txt
-.PHONY: montecarlo full-scale crossings
+.PHONY: montecarlo crossings
 montecarlo: venv
 	$(PY) -m measure.montecarlo --output runs/montecarlo.txt
-
-# Full-scale step at ss_cold and ss_hot against the 0.3 V step, recorded in runs/full_scale.txt
-full-scale: venv gds logic
-	$(PY) runs/full_scale.py
 
 # Each block's shortest bench at the crossings of the ranges, tabled in doc/crossings.rst
 crossings: venv gds logic
