@@ -56,7 +56,7 @@ def flatten(cells, name, prefix="", ports=None):
     """Every MOS device below subcircuit NAME, with its nets named from the top of NAME."""
     if name not in cells:
         raise BenchError(f"no subcircuit {name} in the netlist")
-    names, body = cells[name]
+    body = cells[name][1]
     ports = ports or {}
     devices = []
 
@@ -64,7 +64,7 @@ def flatten(cells, name, prefix="", ports=None):
         return ports.get(local.lower(), prefix + local)
 
     for line in body:
-        if not line[:1].lower() == "x":
+        if line[:1].lower() != "x":
             continue
         label, nets, model, _ = instance(line)
         if MOS.match(model):
@@ -188,18 +188,25 @@ def report(worst, found):
 def main():
     folder, header, netlist = signoff_inputs("ota")
     try:
+        # Find each schematic device's units in the netlist
         schematic = flatten(schematic_cells(), TOP)
         units = flatten(subcircuits(uncommented(netlist)), TOP)
         found = match(schematic, units)
-        print("ota: " + ", ".join(f"{name} {len(found[name])}" for name in DEVICES) + " units", file=sys.stderr)
+        print("ota: units " + ", ".join(f"{name} {len(found[name])}" for name in DEVICES), file=sys.stderr)
+
+        # Run ota.sp with the reads filled in
         text = compose(HERE / "ota.sp", header, netlist, with_reads(found))
         stdout, log = run_deck(folder, "ota", text, "ota")
         if re.search(r"(?i)transient op", log):
             raise BenchError("ota.sp fell back to a transient operating point, see ota.log")
+
+        # Take each device's worst unit
         figures = report(margins(stdout, found), found)
     except (BenchError, DeckError, OSError) as error:
         print(f"ota: {error}", file=sys.stderr)
         return 1
+
+    # Print the deck's own figures, then the margins
     print("\n".join(line for line in stdout.splitlines() if not line.startswith("opread")))
     print("\n".join(figures))
     return 0

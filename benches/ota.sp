@@ -27,6 +27,8 @@ option noopiter=0
 let holdlimit = 5
 let cmclimit = 200
 let swing = 0.4
+* ota.py reads the operating point of every signal-path device at each line that names them below. The extraction
+* renumbers the devices, so the reads can't be written here.
 
 * The phi1 operating point is the starting guess for phi2: at ss -40 C the phi2 one fails from scratch
 op
