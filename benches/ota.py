@@ -135,6 +135,12 @@ def with_reads(found):
     return edit
 
 
+def checked(log):
+    """Refuses a deck's log in which an operating point fell back to a transient one."""
+    if re.search(r"(?i)transient op", log):
+        raise BenchError("ota.sp fell back to a transient operating point, see ota.log")
+
+
 def margins(stdout, found):
     """{(case, ota, name): (margin V, vds, vdsat, unit)} of the worst unit of each device.
 
@@ -197,8 +203,7 @@ def main():
         # Run ota.sp with the reads filled in
         text = compose(HERE / "ota.sp", header, netlist, with_reads(found))
         stdout, log = run_deck(folder, "ota", text, "ota")
-        if re.search(r"(?i)transient op", log):
-            raise BenchError("ota.sp fell back to a transient operating point, see ota.log")
+        checked(log)
 
         # Take each device's worst unit
         figures = report(margins(stdout, found), found)

@@ -189,3 +189,10 @@ def test_project_schematic_holds_every_listed_device():
     units = ota.match(schematic, schematic)
     assert set(units) == set(ota.DEVICES)
     assert all(len(found_units) == 1 for found_units in units.values())
+
+
+def test_transient_operating_point_fails():
+    print("a log in which the operating point fell back to a transient one")
+    ota.checked("Note: Starting dynamic gmin stepping\nNote: Source stepping completed\n")
+    with pytest.raises(ota.BenchError, match="transient"):
+        ota.checked("Warning: source stepping failed\nNote: Transient op started\n")
