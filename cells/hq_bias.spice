@@ -2,45 +2,45 @@
 
 .subckt hq_bias VDD VSS IREF PD VBP VBPC VBNC VBN
 
-* reference input, self-cascoded N_u diode
-xref_top IREF IREF ref_mid VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8x N_u strength, holds ref_mid near 0.13 V
-xref ref_mid IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+* reference input, self-cascoded diode of the 2u/1u reference unit
+xref_top IREF IREF ref_mid VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8x the reference unit's strength, holds ref_mid near 0.13 V
+xref ref_mid IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reference unit, 10 uA
 
-* VBPC: 20 uA into two Pc_u diodes on 10 kohm, so a cascode source sits I*R below VDD
+* VBPC: 20 uA into two Pc_u diodes on 10.8 kohm, so a cascode source sits I*R below VDD
 xvbpc_sink_top1 VBPC IREF vbpc_tail VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same stack as the reference
-xvbpc_sink1 vbpc_tail IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+xvbpc_sink1 vbpc_tail IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reference unit, 10 uA
 xvbpc_sink_top2 VBPC IREF vbpc_tail VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same stack as the reference
-xvbpc_sink2 vbpc_tail IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+xvbpc_sink2 vbpc_tail IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reference unit, 10 uA
 xvbpc_diode1 VBPC VBPC vbpc_source VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
 xvbpc_diode2 VBPC VBPC vbpc_source VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
-xvbpc_res VDD vbpc_source VSS rppd w=1u l=38u $ 10 kohm, 0.2 V at 20 uA
+xvbpc_res VDD vbpc_source VSS rppd w=1u l=41u $ 10.8 kohm, 0.22 V at 20 uA: the sources clear VDSAT by 50 mV at ss 125 C, where the swing is tightest
 
 * VBP: two P_u under Pc_u cascodes, diode taken at the cascode drain
 xvbp_sink_top1 VBP IREF vbp_tail VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same stack as the reference
-xvbp_sink1 vbp_tail IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+xvbp_sink1 vbp_tail IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reference unit, 10 uA
 xvbp_sink_top2 VBP IREF vbp_tail VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same stack as the reference
-xvbp_sink2 vbp_tail IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+xvbp_sink2 vbp_tail IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reference unit, 10 uA
 xvbp_cascode1 VBP VBPC vbp_cascode VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
 xvbp_cascode2 VBP VBPC vbp_cascode VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
-xvbp_source1 vbp_cascode VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
-xvbp_source2 vbp_cascode VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
+xvbp_source1 vbp_cascode VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
+xvbp_source2 vbp_cascode VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
 
-* VBNC: 20 uA into two Nc_u diodes on 10 kohm, so a cascode source sits I*R above VSS
-xvbnc_source1 VBNC VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
-xvbnc_source2 VBNC VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
+* VBNC: 20 uA into two Nc_u diodes on 9.2 kohm, so a cascode source sits I*R above VSS
+xvbnc_source1 VBNC VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
+xvbnc_source2 VBNC VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
 xvbnc_diode1 VBNC VBNC vbnc_source VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
 xvbnc_diode2 VBNC VBNC vbnc_source VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
-xvbnc_res vbnc_source VSS VSS rppd w=1u l=38u $ 10 kohm, 0.2 V at 20 uA
+xvbnc_res vbnc_source VSS VSS rppd w=1u l=35u $ 9.2 kohm, 0.18 V at 20 uA: the sinks clear VDSAT by 50 mV at ss 125 C, where the swing is tightest
 
 * VBN: cascoded P_u feed into two N_u under Nc_u cascodes, diode taken at the cascode drain
-xvbn_source1 vbn_feed VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
-xvbn_source2 vbn_feed VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ P_u, 10 uA
+xvbn_source1 vbn_feed VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
+xvbn_source2 vbn_feed VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
 xvbn_feed1 VBN VBPC vbn_feed VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
 xvbn_feed2 VBN VBPC vbn_feed VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
 xvbn_cascode1 VBN VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
 xvbn_cascode2 VBN VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
-xvbn_sink1 vbn_cascode VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
-xvbn_sink2 vbn_cascode VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N_u, 10 uA
+xvbn_sink1 vbn_cascode VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ N_u, 10 uA
+xvbn_sink2 vbn_cascode VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ N_u, 10 uA
 
 * power-down inverter
 xpd_n pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum
