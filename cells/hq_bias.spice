@@ -32,15 +32,19 @@ xvbnc_diode1 VBNC VBNC vbnc_source VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad
 xvbnc_diode2 VBNC VBNC vbnc_source VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
 xvbnc_res vbnc_source VSS VSS rppd w=1u l=35u $ 9.2 kohm, 0.18 V at 20 uA: the sinks clear VDSAT by 50 mV at ss 125 C, where the swing is tightest
 
-* VBN: cascoded P_u feed into two N_u under Nc_u cascodes, diode taken at the cascode drain
+* VBN: cascoded P_u feed into two N_u under Nc_u cascodes, the diode taken at the cascode drain through a follower
+* The weak-inversion N_u needs as little as 0.13 V of VGS at ff 125 C, too little to hold the cascode in saturation,
+* so the follower lifts the diode node one VGS above VBN. The N_u then sit at VBNC's I*R, as the folding sinks do.
 xvbn_source1 vbn_feed VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
 xvbn_source2 vbn_feed VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
-xvbn_feed1 VBN VBPC vbn_feed VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
-xvbn_feed2 VBN VBPC vbn_feed VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
-xvbn_cascode1 VBN VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
-xvbn_cascode2 VBN VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
+xvbn_feed1 vbn_diode VBPC vbn_feed VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
+xvbn_feed2 vbn_diode VBPC vbn_feed VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
+xvbn_cascode1 vbn_diode VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
+xvbn_cascode2 vbn_diode VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
 xvbn_sink1 vbn_cascode VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ N_u, 10 uA
 xvbn_sink2 vbn_cascode VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ N_u, 10 uA
+xvbn_follow VDD vbn_diode VBN VSS sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ N_u, so the lift is one N_u VGS
+xvbn_load VBN IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reference unit, 10 uA, the follower's bias
 
 * power-down inverter
 xpd_n pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum
@@ -61,5 +65,6 @@ xclamp_vbpc vbpc_tail pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0
 xclamp_vbp vbp_tail pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, no current
 xclamp_vbp_cascode vbp_cascode pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, no current
 xclamp_vbn_feed vbn_feed PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, no current
+xclamp_vbn_diode vbn_diode PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, no current
 xclamp_vbn_cascode vbn_cascode PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, no current
 .ends hq_bias
