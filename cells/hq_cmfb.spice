@@ -3,12 +3,12 @@
 .subckt hq_cmfb OUTP OUTN CMC VCM VREF P1 P1B P2 P2B VDD VSS
 
 * sense capacitors
-xccp OUTP CMC cap_cmim w=12.86u l=12.86u $ 250 fF, three times the CMC gate load
-xccn OUTN CMC cap_cmim w=12.86u l=12.86u $ 250 fF
+xccp OUTP CMC cap_cmim w=9.09u l=9.09u $ 125 fF: at 250 fF the phi2 CM loop crossed over with the NMOS booster near 50 MHz and took both margins below 60 deg
+xccn OUTN CMC cap_cmim w=9.09u l=9.09u $ 125 fF
 
 * refreshed capacitors
-xcsp TOPP BOTP cap_cmim w=8.11u l=8.11u $ 100 fF, 0.4 of Cc, a small DM load
-xcsn TOPN BOTN cap_cmim w=8.11u l=8.11u $ 100 fF
+xcsp TOPP BOTP cap_cmim w=5.73u l=5.73u $ 50 fF, 0.4 of Cc, a small DM load
+xcsn TOPN BOTN cap_cmim w=5.73u l=5.73u $ 50 fF
 
 * refresh to VCM and VREF in phi1
 * VREF and CMC sit near 0.45 V, where an NMOS alone conducts, so the bottom plates have no PMOS.
