@@ -72,8 +72,8 @@ crossings: venv gds logic
 # Step at tt from the schematic and from the extracted core, side by side in the datasheet
 .PHONY: datasheet-step
 datasheet-step: venv gds
-	signoff sim runs/schematic.toml step --corner tt --samples 0 --at fclk=10e6 --at vicm=0 --out build/datasheet/schematic & \
-	signoff sim signoff/hutquad.toml step --corner tt --samples 0 --at fclk=10e6 --at vicm=0 --out build/datasheet/extracted; \
+	signoff sim runs/schematic.toml step --corner tt --samples 0 --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3 --out build/datasheet/schematic & \
+	signoff sim signoff/hutquad.toml step --corner tt --samples 0 --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3 --out build/datasheet/extracted; \
 	status=$$?; wait $$! && [ $$status -eq 0 ]
 	$(PY) -m measure.plot_step doc/step_tt.png "build/datasheet/schematic/spec=schematic, tt" \
 		"build/datasheet/extracted/spec=extracted core, tt"

@@ -60,7 +60,7 @@ xbnnl GNN VBP VDD VDD sg13_lv_pmos w=28u l=1u ng=4 as=7.42p ad=5.32p ps=44.12u p
 * PMOS cascode booster, OUTP side
 * The input pair runs in strong inversion and the PMOS diode in weak inversion, so the pair's
 * sources stay a saturation voltage below the diode with inputs 0.2 V under VDD.
-xbppt BPPT VBN VSS VSS sg13_lv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ 2 N_u, 20 uA
+xbppt BPPT VBN VSS VSS sg13_lv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ 2 N_u, about 28 uA at its higher drain voltage
 xbppr BPPM PREF BPPT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4u for gm, so the pair's offset stays small; 0.5u keeps the tail in saturation
 xbppf VDD SRCP BPPT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xbppr
 xbppd BPPM BPPM VDD VDD sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ wide for a small VSG, short so the mirror pole stays far above the crossover

@@ -80,6 +80,110 @@ Gain-boost loops with 24 degrees of phase margin
    loops' phase margin rose from 78.3 to 87.7 deg at worst (ff_cold), as the ringing boosters had taken phase from
    them.
 
+Load sources below saturation, and no room for the full scale at ss_hot
+   The first OTA's units ran in strong inversion: a P_u of 4/1 um read VDSAT 0.235 V at tt against the 0.209 V
+   that the cascode bias left it, and at ss_hot the sources were 55 mV short and the sinks 1 mV clear. With the
+   outputs at VCM +- 0.2 V the cascodes left saturation at ss_hot. Cause: each half stack has VDD/2 - 0.2 V, which
+   is 0.34 V at 1.08 V, for two saturation voltages and their margins, and the units took 0.25 to 0.28 V of it
+   alone. Fix: every unit in weak inversion (P_u 32/1 um, N_u 24/1 um, VDSAT 0.167 and 0.155 V at ss_hot), the
+   cascodes at 160/0.25 um (NMOS) and 192/0.25 um (PMOS), and the bias resistors at 9.2 and 10.8 kohm, so that
+   the sinks and sources clear VDSAT by about 55 mV at ss_hot. The boosters' own offsets, 20 to 50 mV once their
+   tails and loads sat at different drain voltages, were nulled by trimming the load widths (28 and 42 um).
+
+   The ``ota`` bench on commit b73f2a9 (extracted core) reads:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - worst margin at VCM
+        - worst margin at VCM +- 0.2 V
+        - gain at VCM
+        - gain at VCM +- 0.2 V
+        - OTA current
+      * - tt
+        - 76.1 mV (xprefs)
+        - 64.8 mV (PMOS cascode)
+        - 78.0 dB
+        - 77.2 dB
+        - 533 uA
+      * - ss_hot
+        - 54.9 mV (xprefs)
+        - -39.0 mV (PMOS cascode)
+        - 72.5 dB
+        - 68.8 dB
+        - 514 uA
+      * - ss_cold
+        - 106.9 mV (xnrefs)
+        - 22.2 mV (PMOS cascode)
+        - 76.4 dB
+        - 75.2 dB
+        - 504 uA
+      * - ff_cold
+        - 83.7 mV (xprefs)
+        - 83.7 mV (xprefs)
+        - 81.7 dB
+        - 81.0 dB
+        - 559 uA
+
+   The swing row stays unmet at ss_hot. There the PMOS cascode reads VSD 0.118 V against VDSAT 0.157 V and the
+   NMOS cascode VDS 0.122 V against 0.149 V, with the sources and sinks 56 and 63 mV clear. In weak inversion at
+   125 C the kit's VDSAT does not fall below about 0.14 V for either type (a single device swept at ss_hot), so
+   the two devices of a half stack need at least 0.28 V plus the 50 and 20 mV margins, 0.35 V against the 0.34 V
+   available. Three attempts are recorded. The first two come from an exploration deck that takes the ota bench's
+   phi2 operating point on the schematic, and only the third from the bench itself.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - change
+        - worst margin at VCM, ss_hot
+        - worst margin at VCM +- 0.2 V, ss_hot
+      * - 1
+        - units at L = 0.5 um (P_u 16/0.5, N_u 12/0.5 um), cascodes 120 and 144 um
+        - 22.9 mV (xnrefc)
+        - -77.8 mV (PMOS cascode)
+      * - 2
+        - units at L = 1 um (P_u 32/1, N_u 24/1 um), booster offsets nulled
+        - 50.6 mV (xprefs)
+        - -37.1 mV (PMOS cascode)
+      * - 3
+        - PMOS cascodes at 192 um, bias resistors trimmed, the VBN reference lifted (below)
+        - 54.9 mV (xprefs)
+        - -39.0 mV (PMOS cascode)
+
+Booster gain near 19
+   With the headroom re-budget alone the OTA read 67.4 dB at tt and 62.3 dB at ss_hot. The NMOS booster's gain
+   (loop gain 23.5 dB at 1 kHz, ``loop`` bench) set the folding side's output resistance, and the sinks, in weak
+   inversion at 180 uA, give the folding node only about 4 kohm. Fix: an Nc_u-type cascode (4/0.5 um, gate VBNC)
+   on each NMOS booster's mirror output, with the mirror at 1/0.5 and 2/0.5 um so that it stays saturated under
+   it. The booster loop gain rose to 36 dB, the OTA to 78.0 dB at tt and 72.5 dB at ss_hot (table above), and the
+   step error at tt fell from 0.110% to 0.029% (``step`` bench at tt, schematic, before and after the cascode).
+   The four boosters take 145 uA of the OTA's 533 uA at tt, against 180 uA of 575 uA before the re-budget.
+
+Common-mode loop crossing over with the NMOS booster
+   On the extracted core the gain-boost margin read 57.0 deg at tt and 59.95 deg at ff_cold, and OTA1's phi2
+   common-mode loop 64.6 deg at tt (``loop`` bench on commit 953bd69). Cause: the weak-inversion CMC sinks load CMC
+   with about twelve times the old gate capacitance, and the phi2 common-mode loop crossed over at 50 to 59 MHz,
+   where the NMOS booster crosses over too. A narrower NMOS cascode (120 um) moved the booster onto the loop and
+   read 47.2 deg at ff_cold. Fix: the CMFB capacitors halved (Cc 125 fF, Cs 50 fF), which moves the common-mode
+   crossover to 17 to 35 MHz. The gain-boost margin now reads 63.7 deg at worst (tt) and the main loops 79.1 deg
+   (``loop`` bench at tt, ss_hot, ss_cold and ff_cold, the same cells on a branch). The NMOS boosters cross over at
+   48 to 58 MHz, below the main differential loops' 100 to 130 MHz, and the step shows no slow settling from it.
+
+Differential routes unbalanced by construction
+   The drawn core's track packer put every P net below the shared nets and every N net above them, the sinks'
+   right half was a translated copy of the left, the tail's fingers put its source on one side and its drain on
+   the other, and the shared trunks stood on one side only. The C-only extraction gave FOLDP 58.6 fF against
+   FOLDN 48.7 fF, GPP 14.4 against GPN 12.0 and SRCP 46.7 against SRCN 43.9 (worst imbalance 18.9%, ``balance``
+   bench on the old extraction). Fix: the layout script draws the N half of every row as the mirror of the P half,
+   builds each matched array from mirrored halves with P and N exchanged and dummies at both ends, twists the
+   three pairs whose halves overlap (INP/INN, FOLDP/FOLDN, SRCP/SRCN) with the crossover on the axis, and mirrors
+   the tail's units, the capacitor pins and every trunk. Mirrored halves need at least 3 units a side. The worst
+   imbalance of the redrawn core with today's OTA is 0.79% (INP/INN), every other pair within 0.13%
+   (``signoff run signoff/hq_otacm.toml`` on commit 953bd69, before the CMFB capacitors were halved).
+
 Bias generator
 --------------
 
@@ -92,6 +196,16 @@ Power-down current after the clamps were added
    Clamping the stack midpoints in power-down raised the bias current to 0.25 uA at ss_hot, because the wide
    stacked devices then saw the whole supply. Fix: each midpoint is clamped toward the side that leaves the wider
    device without drain voltage, which gives 0.043 uA.
+
+VBN reference out of saturation at ff 125 C
+   With the weak-inversion N_u the VBN reference needs as little as 0.13 V of VGS at ff, 125 C, and its cascode,
+   whose drain is the diode node, sat in triode there (N_u VDS 0.083 V against the folding sinks' 0.175 V). The
+   sinks then ran 27% above their units, and CMC sat 42 mV below VBN to balance them. Even at tt the reference's
+   N_u sat at 0.165 V against the sinks' 0.208 V. Fix: the diode is taken at the cascode drain through an N_u
+   follower biased by a reference unit, so the diode node stands one VGS above VBN. CMC now sits within 5 mV of
+   VBN at the sign-off corners and 10 mV at ff, 125 C, and the start-up row reads 10.8 mV at ff, 1.08 V, 125 C
+   (23.3 mV before the re-budget) and 4.7 mV at ss, 125 C with bcs passives (36.2 mV before), ``startup`` bench at
+   those crossings on a branch with today's cells, extracted core.
 
 Clock generator
 ---------------

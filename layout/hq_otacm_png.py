@@ -29,5 +29,5 @@ while not layers.at_end():
     layers.next()
 
 view.zoom_fit()
-view.save_image(PNG, 900, 900)
+view.save_image(PNG, 1200, 540)
 print("wrote %s, %d bytes" % (PNG, os.path.getsize(PNG)))

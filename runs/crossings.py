@@ -28,8 +28,9 @@ BENCHES = ["step", "startup", "loop", "ota", "clk", "sw", "bias"]
 BLOCKS = {"sw": "switches", "clk": "clock generator", "bias": "bias generator", "ota": "OTA core",
           "loop": "OTA core", "startup": "whole filter", "step": "whole filter"}
 
-# The step runs once, at 10 MHz and the input common mode at VCM. Its 20 MHz and common-mode rows are left out.
-BENCH_AT = {"step": ["fclk=10e6", "vicm=0"]}
+# The step runs once, the 0.3 V step at 10 MHz with the input common mode at VCM. Its 20 MHz, common-mode and
+# full-scale rows are left out.
+BENCH_AT = {"step": ["fclk=10e6", "vicm=0", "vstart=0", "vstep=0.3"]}
 
 ROW = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+): (?P<value>\S+)(?: (?P<unit>[^(\s]+))? "
                  r"\((?P<limit>[^)]*)\) at (?P<where>.*)$")
@@ -150,8 +151,9 @@ def write_table(results, commit):
     lines += ["Results", "-------", ""]
     lines += [
         "Each figure is the worst of its run. A row that the configuration restricts to named corners is judged "
-        "here as well and is marked in the source column. The step runs once for each crossing, at 10 MHz with "
-        "the input common mode at VCM, so its 20 MHz and input common-mode rows are not run. Mismatch rows are "
+        "here as well and is marked in the source column. The step runs once for each crossing, the 0.3 V step at 10 "
+        "MHz with the input common mode at VCM, so its 20 MHz, input common-mode and full-scale rows are not run. "
+        "Mismatch rows are "
         "left out (``--samples 0``). The run that made a figure is the one of its bench and crossing in the list "
         "of runs below.",
         "",
