@@ -43,7 +43,8 @@ xvbn_cascode1 vbn_diode VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.
 xvbn_cascode2 vbn_diode VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
 xvbn_sink1 vbn_cascode VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ N_u, 10 uA
 xvbn_sink2 vbn_cascode VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ N_u, 10 uA
-xvbn_follow VDD vbn_diode VBN VSS sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ N_u, so the lift is one N_u VGS
+xvbn_follow vbn_follow_top vbn_diode VBN VSS sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ N_u, so the lift is one N_u VGS
+xvbn_follow_on vbn_follow_top PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off in power-down, where the follower alone leaked 1.5 uA at ff 125 C
 xvbn_load VBN IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reference unit, 10 uA, the follower's bias
 
 * power-down inverter

@@ -60,19 +60,21 @@ xbnnl GNN VBP VDD VDD sg13_lv_pmos w=28u l=1u ng=4 as=7.42p ad=5.32p ps=44.12u p
 * PMOS cascode booster, OUTP side
 * The input pair runs in strong inversion and the PMOS diode in weak inversion, so the pair's
 * sources stay a saturation voltage below the diode with inputs 0.2 V under VDD.
-xbppt BPPT VBN VSS VSS sg13_lv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ 2 N_u, about 28 uA at its higher drain voltage
+xbppt BPPT VBN BPPS VSS sg13_lv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ 2 N_u, 20 to 25 uA over the corners
 xbppr BPPM PREF BPPT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4u for gm, so the pair's offset stays small; 0.5u keeps the tail in saturation
 xbppf VDD SRCP BPPT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xbppr
 xbppd BPPM BPPM VDD VDD sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ wide for a small VSG, short so the mirror pole stays far above the crossover
 xbppm GPP BPPM VDD VDD sg13_lv_pmos w=16u l=0.25u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ twice the diode
-xbppl GPP VBN VSS VSS sg13_lv_nmos w=42u l=1u ng=5 as=9.24p ad=9.24p ps=52.6u pd=52.6u $ 42u, not 2 N_u: its drain sits higher than the tail's, and the trimmed width holds SRCP within 4 mV of PREF
+xbppl GPP VBN BPPS VSS sg13_lv_nmos w=42u l=1u ng=5 as=9.24p ad=9.24p ps=52.6u pd=52.6u $ 42u, not 2 N_u: its drain sits higher than the tail's, and the trimmed width holds SRCP within 4 mV of PREF
+xbpps BPPS VBNC VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ off with VBNC in power-down, where the booster's tail and load leaked 0.33 uA each at ss 125 C; 20u keeps its drop near 10 mV
 
 * PMOS cascode booster, OUTN side
-xbpnt BPNT VBN VSS VSS sg13_lv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ as xbppt
+xbpnt BPNT VBN BPNS VSS sg13_lv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ as xbppt
 xbpnr BPNM PREF BPNT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xbppr
 xbpnf VDD SRCN BPNT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xbppr
 xbpnd BPNM BPNM VDD VDD sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as xbppd
 xbpnm GPN BPNM VDD VDD sg13_lv_pmos w=16u l=0.25u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ twice the diode
-xbpnl GPN VBN VSS VSS sg13_lv_nmos w=42u l=1u ng=5 as=9.24p ad=9.24p ps=52.6u pd=52.6u $ as xbppl
+xbpnl GPN VBN BPNS VSS sg13_lv_nmos w=42u l=1u ng=5 as=9.24p ad=9.24p ps=52.6u pd=52.6u $ as xbppl
+xbpns BPNS VBNC VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ as xbpps
 
 .ends hq_ota

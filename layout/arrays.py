@@ -8,7 +8,7 @@ import re
 HALVES = [
     ("INP", "INN"), ("OUTP", "OUTN"), ("SENP", "SENN"), ("FOLDP", "FOLDN"), ("SRCP", "SRCN"),
     ("GNP", "GNN"), ("GPP", "GPN"), ("BNPT", "BNNT"), ("BNPM", "BNNM"), ("BPPT", "BPNT"), ("BPPM", "BPNM"),
-    ("TOPP", "TOPN"), ("BOTP", "BOTN"), ("BNPC", "BNNC"),
+    ("TOPP", "TOPN"), ("BOTP", "BOTN"), ("BNPC", "BNNC"), ("BPPS", "BPNS"),
 ]
 
 # matched arrays: P/N pairs with their preferred fingers per unit, and the shared devices on the axis
