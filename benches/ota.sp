@@ -23,7 +23,9 @@ set num_threads=1
 * generator operating points need at ss -40 C. This bench's phi2 operating point fails there without that step,
 * so the bench takes it again. A reset brings back the netlist's options, so every reset below is followed by
 * the option again; without it each operating point fell back to gmin stepping and took three times as long.
-option noopiter=0
+* A 1 Tohm shunt on every node (rshunt) goes with it: with the PMOS boosters' power-down switches the extracted
+* core's phi2 operating point failed at ss -40 C without it, and the gain moves by 0.0002 dB.
+option noopiter=0 rshunt=1e12
 let holdlimit = 5
 let cmclimit = 200
 let swing = 0.4
@@ -34,7 +36,7 @@ let swing = 0.4
 op
 alterparam phi1=0
 reset
-option noopiter=0
+option noopiter=0 rshunt=1e12
 
 * Check that each servo balanced its OTA
 set before = $curplot
@@ -69,7 +71,7 @@ set case = vcm
 * integrator, sampler and CMFB load.
 foreach ota 1 2
  reset
- option noopiter=0
+ option noopiter=0 rshunt=1e12
  alter vdrvp{$ota} acmag = 0.5
  alter vdrvn{$ota} acmag = -0.5
  set before = $curplot

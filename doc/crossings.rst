@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The specification's ranges also allow the crossings below, and each block's shortest bench is run once at each of them, outside CI. Every figure in this page comes from ``signoff sim`` of the configuration ``runs/crossings.toml``, which includes the sign-off configuration and adds the crossing corners. The table of netlists below says which blocks each bench simulated from their schematics, with junction areas and estimated wire loads, and the rest come from their extracted layout. The runs below were made by ``runs/crossings.py``, which ``make crossings`` calls, on commit 68c9319 with local changes.
+The sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The specification's ranges also allow the crossings below, and each block's shortest bench is run once at each of them, outside CI. Every figure in this page comes from ``signoff sim`` of the configuration ``runs/crossings.toml``, which includes the sign-off configuration and adds the crossing corners. The table of netlists below says which blocks each bench simulated from their schematics, with junction areas and estimated wire loads, and the rest come from their extracted layout. The runs below were made by ``runs/crossings.py``, which ``make crossings`` calls, on commit 7b280d6 with local changes.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ The sign-off corners pair slow transistors with low supply and worst-case passiv
      - Schematic of hq_tg, hq_nsw, hq_bias
    * - ota
      - OTA core
-     - Schematic of hq_bias, hq_tg, hq_nsw
+     - Schematic of hq_tg, hq_nsw, hq_bias
    * - clk
      - clock generator
      - Schematic of hq_clkgen
@@ -59,7 +59,7 @@ The sign-off corners pair slow transistors with low supply and worst-case passiv
 Results
 -------
 
-Each figure is the worst of its run. A row that the configuration restricts to named corners is judged here as well and is marked in the source column. The step runs once for each crossing, at 10 MHz with the input common mode at VCM, so its 20 MHz and input common-mode rows are not run. Mismatch rows are left out (``--samples 0``). The run that made a figure is the one of its bench and crossing in the list of runs below.
+Each figure is the worst of its run. A row that the configuration restricts to named corners is judged here as well and is marked in the source column. The step runs once for each crossing, the 0.3 V step at 10 MHz with the input common mode at VCM, so its 20 MHz, input common-mode and full-scale rows are not run. Mismatch rows are left out (``--samples 0``). The run that made a figure is the one of its bench and crossing in the list of runs below.
 
 .. list-table::
    :header-rows: 1
@@ -78,212 +78,232 @@ Each figure is the worst of its run. A row that the configuration restricts to n
      - step_err_tt
      - specification, holds at tt only
      - at most 0.5 %
-     - 0.137152
-     - 0.379298
-     - 0.106086
-     - 0.444293
-     - 0.0764076
-     - 0.208686
+     - 0.0615637
+     - 0.0840005
+     - 0.04989
+     - 0.0618866
+     - 0.0446594
+     - 0.0835344
    * - step
      - step_err
      - specification
      - at most 1 %
-     - 0.137152
-     - 0.379298
-     - 0.106086
-     - 0.444293
-     - 0.0764076
-     - 0.208686
+     - 0.0615637
+     - 0.0840005
+     - 0.04989
+     - 0.0618866
+     - 0.0446594
+     - 0.0835344
    * - step
      - f0
      - specification
      - at least 485, at most 515 kHz
-     - 499.138
-     - 499.996
-     - 499.434
-     - 499.959
-     - 499.582
-     - 499.829
+     - 499.43
+     - 500.016
+     - 499.463
+     - 499.866
+     - 499.594
+     - 499.865
    * - step
      - power
      - specification, holds at tt only
      - at most 2.5 mW
-     - 1.29156
-     - 1.44007
-     - 1.32383
-     - 1.40101
-     - 1.72837
-     - 1.77273
+     - 1.23236
+     - 1.32343
+     - 1.25011
+     - 1.27016
+     - 1.6569
+     - 1.68971
    * - startup
      - startup
      - specification
      - at most 20 mV
-     - 1.84766
-     - 23.2728 (missed on the schematic)
-     - 5.29213
-     - 36.1783 (missed on the schematic)
-     - 1.80221
-     - 1.23798
+     - 2.35829
+     - 10.8104
+     - 1.8663
+     - 4.71138
+     - not run
+     - 14.4357
    * - loop
      - ota_pm
      - specification
      - at least 60 deg
-     - 92.9252
-     - 87.6057
-     - 90.5762
-     - 88.1679
-     - 86.757
-     - 86.4515
+     - 88.8568
+     - 81.9901
+     - 87.3093
+     - 85.4071
+     - 78.8869
+     - 79.6969
    * - loop
      - boost_pm
      - project
      - at least 60 deg
-     - 65.9379
-     - 71.0842
-     - 66.4748
-     - 71.559
-     - 64.8233
-     - 68.1376
+     - 64.2133
+     - 73.3398
+     - 64.7202
+     - 68.3933
+     - 62.7334
+     - 69.8136
    * - ota
      - ota_gain
      - specification, holds at ss_hot only
      - at least 55 dB
-     - 69.8648
-     - 58.8687
-     - 67.7095
-     - 57.9676
-     - 72.8727
-     - 64.5405
+     - 76.3796
+     - 69.8395
+     - 76.5718
+     - 71.6701
+     - 81.7313
+     - 73.4289
+   * - ota
+     - ota_headroom_vcm
+     - project
+     - at least 50 mV
+     - 106.9
+     - 25.28 (missed on the schematic)
+     - 69.15
+     - 17.01 (missed on the schematic)
+     - 124.6
+     - 71.54
+   * - ota
+     - ota_headroom_swing
+     - project
+     - at least 20 mV
+     - 22.21
+     - -9.431 (missed on the schematic)
+     - 56.82
+     - -5.622 (missed on the schematic)
+     - 122.1
+     - 64.99
    * - clk
      - clk_nonoverlap_min
      - project
      - at least 1 ns
-     - 2.164
-     - 1.637
-     - 2.034
-     - 2.078
+     - 2.161
+     - 1.636
+     - 2.0318
+     - 2.0759
      - 1.4497
-     - 1.533
+     - 1.5332
    * - clk
      - clk_nonoverlap_max
      - project
      - at most 3 ns
-     - 2.433
-     - 1.9701
-     - 2.244
+     - 2.4335
+     - 1.9692
+     - 2.2441
      - 2.346
-     - 1.6926
+     - 1.6925
      - 1.814
    * - clk
      - clk_early_min
      - project
      - at least 0.3 ns
-     - 0.594
-     - 0.568
-     - 0.511
-     - 0.563
-     - 0.6216
-     - 0.641
+     - 0.5579
+     - 0.5419
+     - 0.48
+     - 0.5318
+     - 0.595
+     - 0.617
    * - clk
      - clk_early_max
      - project
      - at most 1 ns
-     - 0.615
-     - 0.571
+     - 0.616
+     - 0.569
      - 0.526
-     - 0.571
-     - 0.6432
-     - 0.656
+     - 0.5633
+     - 0.6433
+     - 0.6556
    * - clk
      - smp_lead
      - project
      - at least 3 ns
-     - 5.193
-     - 4.588
-     - 4.608
-     - 4.6295
-     - 4.497
-     - 4.993
+     - 5.225
+     - 4.615
+     - 4.636
+     - 4.6647
+     - 4.523
+     - 5.015
    * - clk
      - smp_after_p1
      - project
      - at least 0 ns
-     - 0.605
+     - 0.6049
      - 0.434
-     - 0.6054
+     - 0.605
      - 0.631
-     - 0.2695
+     - 0.269
      - 0.312
    * - clk
      - clk_early_rise
      - project
      - at least 0 ns
-     - 1.568
-     - 1.0508
-     - 1.523
-     - 1.516
-     - 0.8105
-     - 0.865
+     - 1.605
+     - 1.087
+     - 1.553
+     - 1.549
+     - 0.845
+     - 0.8959
    * - clk
      - clk_usable
      - project
      - at least 41 ns
-     - 43.854
-     - 45.157
-     - 44.3344
-     - 44.314
-     - 44.855
-     - 45.0296
+     - 43.889
+     - 45.184
+     - 44.365
+     - 44.351
+     - 44.8816
+     - 45.0519
    * - clk
      - clk_edge
      - project
      - at most 0.6 ns
-     - 0.482797
-     - 0.420538
-     - 0.482527
-     - 0.546016
-     - 0.260245
-     - 0.331896
+     - 0.483031
+     - 0.420517
+     - 0.482572
+     - 0.546029
+     - 0.260239
+     - 0.331923
    * - clk
      - clk_skew
      - project
      - at most 0.2 ns
-     - 0.139
+     - 0.1393
      - 0.097
-     - 0.1392
-     - 0.121
-     - 0.0566
-     - 0.0794
+     - 0.14
+     - 0.1211
+     - 0.0565
+     - 0.08
    * - clk
      - clk_idle
      - project
      - at most 1 uA
-     - 0.000705588
-     - 0.728599
-     - 0.000703509
-     - 0.0727357
-     - 0.0209237
-     - 0.792281
+     - 0.000737074
+     - 0.75424
+     - 0.000734995
+     - 0.074388
+     - 0.0216891
+     - 0.819962
    * - clk
      - clk_idle_ff_hot
      - project, holds at ff_cold only
      - at most 1 uA
-     - 0.0830339
-     - 0.728599
-     - 0.0830321
-     - 0.0830321
-     - 0.792281
-     - 0.792281
+     - 0.084956
+     - 0.75424
+     - 0.0849542
+     - 0.0849542
+     - 0.819962
+     - 0.819962
    * - clk
      - clk_usable_20mhz
      - project, stretch
      - at least 18 ns
-     - 19.8564
-     - 21.1592
-     - 20.3355
-     - 20.3153
-     - 20.8634
-     - 21.0435
+     - 19.8905
+     - 21.1864
+     - 20.3661
+     - 20.3529
+     - 20.888
+     - 21.0646
    * - sw
      - sw_ron
      - project
@@ -308,58 +328,65 @@ Each figure is the worst of its run. A row that the configuration restricts to n
      - bias_p_vds
      - project
      - at least 0.15 V
-     - 0.200444
-     - 0.178031
-     - 0.165718
-     - 0.172931
-     - 0.214617
-     - 0.222605
+     - 0.213995
+     - 0.188737
+     - 0.176691
+     - 0.182764
+     - 0.230078
+     - 0.237508
    * - bias
      - bias_n_vds
      - project
      - at least 0.15 V
-     - 0.218294
-     - 0.229967
-     - 0.19105
-     - 0.226554
-     - 0.241608
-     - 0.261345
+     - 0.201292
+     - 0.18225
+     - 0.169895
+     - 0.176299
+     - 0.223443
+     - 0.226191
    * - bias
      - bias_idle
      - project
      - at most 1 uA
-     - 2.97065e-05
-     - 0.360594
-     - 2.97061e-05
-     - 0.0430869
-     - 0.000898329
-     - 0.388247
+     - 9.35691e-05
+     - 1.79522 (missed on the schematic)
+     - 9.3567e-05
+     - 0.247185
+     - 0.00313631
+     - 1.95322 (missed on the schematic)
    * - bias
      - bias_p_vds_max
      - project
      - at most 0.3 V
-     - 0.200444
-     - 0.178031
-     - 0.165718
-     - 0.172931
-     - 0.214617
-     - 0.222605
+     - 0.213995
+     - 0.188737
+     - 0.176691
+     - 0.182764
+     - 0.230078
+     - 0.237508
    * - bias
      - bias_n_vds_max
      - project
      - at most 0.3 V
-     - 0.218294
-     - 0.229967
-     - 0.19105
-     - 0.226554
-     - 0.241608
-     - 0.261345
+     - 0.201292
+     - 0.18225
+     - 0.169895
+     - 0.176299
+     - 0.223443
+     - 0.226191
 
 Misses and failed runs
 ----------------------
 
-- fast_hot_low, row startup (startup bench): 23.2728 mV against at most 20 mV, missed on the schematic, at ff_cold temp=125.0 vdd=1.08; 2 values from 23.234 to 23.273, 2 outside.
-- ss_bcs_hot, row startup (startup bench): 36.1783 mV against at most 20 mV, missed on the schematic, at ss_bcs_hot; 2 values from 35.231 to 36.178, 2 outside.
+- fast_hot_low, row ota_headroom_vcm (ota bench): 25.28 mV against at least 50 mV, missed on the schematic, at ff_cold temp=125.0 vdd=1.08.
+- ss_bcs_hot, row ota_headroom_vcm (ota bench): 17.01 mV against at least 50 mV, missed on the schematic, at ss_bcs_hot.
+- fast_hot_low, row ota_headroom_swing (ota bench): -9.431 mV against at least 20 mV, missed on the schematic, at ff_cold temp=125.0 vdd=1.08.
+- ss_bcs_hot, row ota_headroom_swing (ota bench): -5.622 mV against at least 20 mV, missed on the schematic, at ss_bcs_hot.
+- fast_hot_low, row bias_idle (bias bench): 1.79522 uA against at most 1 uA, missed on the schematic, at ff_cold temp=125.0 vdd=1.08.
+- ff_wcs_hot, row bias_idle (bias bench): 1.95322 uA against at most 1 uA, missed on the schematic, at ff_wcs_hot.
+- ff_wcs_cold, startup: row startup, not measured: cm_err_mv is 0.57053 against at most 20 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["cm_err_mv"]
+- ff_wcs_cold, startup: signoff sim exited with 1: startup ff_wcs_cold: pd_fall=1.201e-06, pd_fall_cycles=12.01, rst_fall=2.0008e-06, rst_fall_cycles=20.008, cm_err_mv=0.1957..0.57053 | row startup, not measured: cm_err_mv is 0.57053 against at most 20 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["cm_err_mv"] | Not a sign-off. Schematic of hq_bias, hq_clkgen, hq_tg, hq_nsw; runs in build/crossings/ff_wcs_cold/startup/spec
+- ff_wcs_cold, startup: no row was judged
 
 Runs
 ----
@@ -376,129 +403,129 @@ Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/
      - minutes
    * - slow_cold
      - step
-     - ``signoff sim runs/crossings.toml step --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/step --at fclk=10e6 --at vicm=0``
+     - ``signoff sim runs/crossings.toml step --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/step --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3``
      - 0
-     - 6.3
+     - 8.2
    * - fast_hot_low
      - step
-     - ``signoff sim runs/crossings.toml step --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/step --at vdd=1.08 --at temp=125 --at fclk=10e6 --at vicm=0``
+     - ``signoff sim runs/crossings.toml step --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/step --at vdd=1.08 --at temp=125 --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3``
      - 0
-     - 6.5
+     - 7.9
    * - ss_bcs_cold
      - step
-     - ``signoff sim runs/crossings.toml step --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/step --at fclk=10e6 --at vicm=0``
+     - ``signoff sim runs/crossings.toml step --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/step --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3``
      - 0
-     - 6.2
+     - 8.1
    * - ss_bcs_hot
      - step
-     - ``signoff sim runs/crossings.toml step --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/step --at fclk=10e6 --at vicm=0``
+     - ``signoff sim runs/crossings.toml step --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/step --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3``
      - 0
-     - 6.3
+     - 8.2
    * - ff_wcs_cold
      - step
-     - ``signoff sim runs/crossings.toml step --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/step --at fclk=10e6 --at vicm=0``
+     - ``signoff sim runs/crossings.toml step --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/step --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3``
      - 0
-     - 5.2
+     - 9.2
    * - ff_wcs_hot
      - step
-     - ``signoff sim runs/crossings.toml step --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/step --at fclk=10e6 --at vicm=0``
+     - ``signoff sim runs/crossings.toml step --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/step --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3``
      - 0
-     - 4.9
+     - 8.6
    * - slow_cold
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/startup``
      - 0
-     - 2.9
+     - 5.4
    * - fast_hot_low
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/startup --at vdd=1.08 --at temp=125``
-     - 1
-     - 2.8
+     - 0
+     - 5.2
    * - ss_bcs_cold
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/startup``
      - 0
-     - 2.7
+     - 4.9
    * - ss_bcs_hot
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/startup``
-     - 1
-     - 2.5
+     - 0
+     - 4.5
    * - ff_wcs_cold
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/startup``
-     - 0
-     - 2.9
+     - 1
+     - 5.4
    * - ff_wcs_hot
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/startup``
      - 0
-     - 2.7
+     - 4.9
    * - slow_cold
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/loop``
      - 0
-     - 5.1
+     - 4.1
    * - fast_hot_low
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/loop --at vdd=1.08 --at temp=125``
      - 0
-     - 2.2
+     - 4.4
    * - ss_bcs_cold
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/loop``
      - 0
-     - 5.3
+     - 4.2
    * - ss_bcs_hot
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/loop``
      - 0
-     - 5.3
+     - 10.0
    * - ff_wcs_cold
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/loop``
      - 0
-     - 4.4
+     - 4.7
    * - ff_wcs_hot
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/loop``
      - 0
-     - 2.3
+     - 4.8
    * - slow_cold
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/ota``
      - 0
-     - 0.3
+     - 1.2
    * - fast_hot_low
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/ota --at vdd=1.08 --at temp=125``
-     - 0
-     - 0.2
+     - 1
+     - 1.1
    * - ss_bcs_cold
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/ota``
      - 0
-     - 0.2
+     - 1.3
    * - ss_bcs_hot
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/ota``
-     - 0
-     - 0.2
+     - 1
+     - 1.1
    * - ff_wcs_cold
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/ota``
      - 0
-     - 0.4
+     - 1.3
    * - ff_wcs_hot
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/ota``
      - 0
-     - 0.2
+     - 1.6
    * - slow_cold
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/clk``
      - 0
-     - 1.5
+     - 1.3
    * - fast_hot_low
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/clk --at vdd=1.08 --at temp=125``
@@ -508,7 +535,7 @@ Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/clk``
      - 0
-     - 1.5
+     - 1.3
    * - ss_bcs_hot
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/clk``
@@ -518,12 +545,12 @@ Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/clk``
      - 0
-     - 1.6
+     - 1.4
    * - ff_wcs_hot
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/clk``
      - 0
-     - 1.4
+     - 1.3
    * - slow_cold
      - sw
      - ``signoff sim runs/crossings.toml sw --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/sw``
@@ -562,7 +589,7 @@ Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/
    * - fast_hot_low
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/bias --at vdd=1.08 --at temp=125``
-     - 0
+     - 1
      - 0.0
    * - ss_bcs_cold
      - bias
@@ -582,5 +609,5 @@ Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/
    * - ff_wcs_hot
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/bias``
-     - 0
+     - 1
      - 0.0

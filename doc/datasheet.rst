@@ -125,8 +125,9 @@ Operating conditions
 The clock must run whenever EN is high. Drive CLK from a divider, so that its duty cycle stays within 48 to 52%,
 because the usable half phase is budgeted on the shorter half. Your ADC must open its sampling switch at most
 2 ns after SMP falls, because the early phase P1E falls at least 3 ns after SMP (4.9 ns at the fast corner,
-cold), and the output starts to move in the phase that follows. The full scale of 0.7 Vppd keeps both integrator outputs within VCM +- 0.19 V for each side, which
-is the swing that the switches and the OTA cascodes are sized for.
+cold), and the output starts to move in the phase that follows. The full scale of 0.7 Vppd keeps both integrator outputs within VCM +- 0.19 V for each side. The
+switches and the OTA are budgeted for VCM +- 0.2 V. At ss, 125 C and 1.08 V the OTA's cascodes then lack up to 39 mV of their
+saturation voltage (see Limits not met), and the 0.7 V step about VCM still settles to within 0.13% there.
 
 Power-up and power-down
 -----------------------
@@ -374,7 +375,7 @@ Curves
 
 .. figure:: hq_otacm_layout.png
 
-   Layout of the OTA core hq_otacm, 93 x 95 um, from layout/hq_otacm.py.
+   Layout of the OTA core hq_otacm, 262 x 113 um, from layout/hq_otacm.py.
 
 .. figure:: hq_ctrl_layout.png
 

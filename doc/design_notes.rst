@@ -172,6 +172,25 @@ Common-mode loop crossing over with the NMOS booster
    (``loop`` bench at tt, ss_hot, ss_cold and ff_cold, the same cells on a branch). The NMOS boosters cross over at
    48 to 58 MHz, below the main differential loops' 100 to 130 MHz, and the step shows no slow settling from it.
 
+Power-down current of the weak-inversion OTA
+   With the re-budgeted OTA the idle row read 3.11 uA at ss_hot against 1 uA (``idle`` bench on commit c8baff9's
+   parent, extracted core). Cause: a weak-inversion device leaks about exp(-VGS/(n kT/q)) of its on-current at
+   VGS = 0, near 1% at ss 125 C where VBN is 0.21 V, and the PMOS boosters' tails and loads, 90 um of N_u between
+   diode-fed nodes and VSS, took 1.3 uA of each OTA's 1.47 uA (an operating point of one OTA in power-down). The
+   VBN follower of the bias generator added 1.5 uA at ff 125 C. Fix: an NMOS switch of 20/0.5 um under each PMOS
+   booster's tail and load, gated by VBNC, which is zero in power-down, and a PMOS switch on the follower's drain
+   gated by PD. The switch drops 5 to 11 mV in operation and the booster current falls from about 24 to 20 uA at
+   ss_cold. The idle row reads 0.66 uA at ss_hot and 0.053 uA at tt (``idle`` bench on commit c8baff9), and the
+   gain-boost margin 64.9 deg at worst (``loop`` bench at every corner on the same commit). The ota bench's phi2
+   operating point then failed at ss_cold on the extracted core, and a 1 Tohm shunt on every node (rshunt) in that
+   bench mends it, with the gain moving by 0.0002 dB.
+
+Minimum-length cascodes no longer cut the gain
+   The planted fault that draws xncp, xncn and xnrefc at 0.13 um read 53.8 dB on the first OTA, below the 55 dB of
+   ota_gain. With the cascoded booster mirror the OTA keeps 70.6 dB at ss_hot with it, so ota_gain passes, while
+   ota_headroom_vcm reads -5.4 mV there, because xnrefc no longer copies the cascode reference (``ota`` bench at
+   ss_hot on a copy with the patch). The fault now targets ota_headroom_vcm.
+
 Differential routes unbalanced by construction
    The drawn core's track packer put every P net below the shared nets and every N net above them, the sinks'
    right half was a translated copy of the left, the tail's fingers put its source on one side and its drain on
@@ -685,7 +704,8 @@ Start-up common mode at the hot crossings
    VBN. With the redesigned clock generator and the shorter bench sampler delays (``make crossings`` on commit
    68c9319) they read 36.2 mV and 23.3 mV. Cause: the CMC offset of the OTA, which is largest where the bias generator's resistor-set cascode voltage
    is lowest (0.173 V of drain voltage on the PMOS unit against 0.200 V at ss_cold) and the die is hot. It is not
-   mended yet, because a change in hq_bias moves the balance of the 17-unit tail at every corner.
+   mended yet, because a change in hq_bias moves the balance of the 17-unit tail at every corner. The OTA's
+   re-budget mended it (Bias generator, VBN reference out of saturation at ff 125 C).
 
 Full-scale step
    ``make full-scale`` steps the input from -0.35 V to +0.35 V differential about VCM, the whole 0.7 Vppd full scale,
@@ -711,6 +731,16 @@ Full-scale step read its start's settling
    this; the step is not yet a row of the step bench. The same 0.7 V step from zero, which ends at twice the full
    scale's +0.35 V, reads 2.75% at ss_cold and 7.52% at ss_hot, and ``signoff sim`` exits 1 on its missed rows, so
    ``make full-scale`` ends with two failed runs in its record.
+
+Full-scale step as a row
+   The 0.7 V step about VCM is now the step bench's row step_err_full_scale at ss_hot and ss_cold, and
+   ``make full-scale`` with its script and record is retired. The step deck takes a start level (vstart, zero by
+   default) and steps 36.24 cycles after the release only when the start level is not zero, so the 0.3 V runs are
+   unchanged (11,757 points at tt before and after, the same sampled output). By the difference equation the
+   start's settling leaves 2.1% in the error after 16 cycles, 0.044% after 35 and 0.034% after 36. On the
+   re-budgeted OTA the row reads 0.123% at ss_hot and 0.103% at ss_cold (``step`` bench on commit b73f2a9,
+   extracted core), and 0.053% at tt, where ``signoff sim`` runs it too. A full-scale run takes 15,837 points at
+   ss_hot, 16,175 at ss_cold and 17,005 at tt, against 10,901, 11,116 and 11,725 for the 0.3 V step.
 
 
 Real-number model

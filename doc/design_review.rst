@@ -78,10 +78,9 @@ reading of the plan later added case SR1. Each fault below is open until the tes
      - A 0.8 Vppd step takes VO1 beyond the +-0.2 V for which the cascodes are sized at ss, -40 C and 1.08 V.
      - medium
      - input full scale 0.7 Vppd
-     - full-scale step at ss_cold and ss_hot as a make target (``make full-scale``)
-     - covered: the 0.7 V step about VCM reads 0.17% at ss_cold and 0.42% at ss_hot once its start has settled
-       (``make full-scale`` on commit 84e0218, extracted core); the 1.15% and 0.93% read before were most likely
-       the start's settling
+     - the step bench's full-scale row (step_err_full_scale, the 0.7 V step about VCM at ss_hot and ss_cold)
+     - covered: the row reads 0.123% at ss_hot and 0.103% at ss_cold (``step`` bench on commit b73f2a9,
+       extracted core); ``make full-scale`` is retired
    * - DR10
      - Holding CMC with a source in the static benches sets the output common mode only to about +-50 mV and
        shorts the loop being measured.
@@ -145,10 +144,10 @@ the bench read 0.075%, with f0 499.8 kHz, Q 0.707 and a DC gain of -0.9996.
    * - FC3
      - The OTA gain with its outputs held at VCM +- 0.2 V read 56.2 dB at ss_hot against the plan's 60 dB.
      - medium
-     - none yet
-     - ``make full-scale``
-     - open: the OTA's gain at VCM +- 0.2 V is not mended; the full-scale step reads 0.17% at ss_cold and 0.42%
-       at ss_hot once its start has settled
+     - the OTA re-budgeted for headroom, with a cascode on each NMOS booster's mirror output
+     - the ota bench's gain with the outputs held at VCM +- 0.2 V (gain_swing_db); the full-scale step row
+     - closed: the gain at VCM +- 0.2 V reads 68.8 dB at ss_hot and 77.2 dB at tt (``ota`` bench on commit
+       b73f2a9, extracted core), and the full-scale row 0.123% at ss_hot
 
 Review of the built design
 --------------------------
@@ -184,34 +183,43 @@ equation (0.125% against the bench's 0.121% at tt, f0 499.73 kHz, Q 0.706).
      - high
      - wider PMOS units (VDSAT near 0.15 V) and the cascode bias set again
      - the ota bench's VDS - VDSAT of every signal-path device, at least 50 mV at VCM at every corner
-     - open: the OTA's headroom re-budget
+     - closed: units in weak inversion and the cascode bias set again; ota_headroom_vcm reads 54.9 mV at worst
+       (ss_hot, xprefs), ``ota`` bench on commit b73f2a9, extracted core (design notes, Load sources below
+       saturation)
    * - BD3
      - At 0.7 Vppd the cascodes leave saturation at ss_hot (xncp 0.106 V against 0.158 V), and the full-scale step
        reads 1.15% at ss_cold.
      - high
      - headroom re-budget with BD2
      - the 0.7 V step as a row of the step bench at ss_hot and ss_cold, at most 1%
-     - open: the OTA's headroom re-budget; ``make full-scale`` with its start settled reads 0.17% at ss_cold and
-       0.42% at ss_hot (design notes, Full-scale step read its start's settling)
+     - closed for the step: step_err_full_scale reads 0.123% at ss_hot and 0.103% at ss_cold (``step`` bench on
+       commit b73f2a9, extracted core). The cascodes still leave saturation at VCM +- 0.2 V at ss_hot, which
+       stays open under CP3
    * - BD4
      - The boosters' gains (about 6.5 and 18) leave the OTA near 69 dB.
      - medium
      - longer or cascoded booster output devices, mirror poles kept high
      - ota bench gain; boost_pm at every corner
-     - open: the OTA's headroom re-budget
+     - closed: an Nc_u-type cascode on each NMOS booster's mirror output lifts the OTA to 78.0 dB at tt and
+       72.5 dB at ss_hot (``ota`` bench); boost_pm reads 63.7 deg at worst once the CMFB capacitors were halved
+       (``loop`` bench at every corner, extracted core; design notes, Common-mode loop crossing over with the
+       NMOS booster)
    * - BD5
      - The drawn core's sinks and sources are translated, not mirrored, and only the input pair has dummies.
      - medium
      - mirrored halves, common-centroid sources, dummies at both ends of each matched array
      - a test of the layout script's unit sequences
-     - open: the core's redraw
+     - closed: every array is drawn from mirrored halves with dummies at both ends, and
+       ``tests/test_layout_arrays.py`` checks the centroids, the dummies and the unit counts, odd and unequal
+       counts included
    * - BD6
      - The extraction gives FOLDP 58.6 fF against FOLDN 48.7 fF, GPP 14.4 against GPN 12.0 and SRCP 46.7 against
        SRCN 43.9.
      - medium
      - P and N tracks at mirrored places with the same neighbours
      - a bench on the extraction printing the worst P/N capacitance imbalance, at most 3%
-     - open: the core's redraw
+     - closed: otacm_balance reads 0.79% (``signoff run signoff/hq_otacm.toml`` on commit 953bd69), and the
+       planted fault with one folding track beside the VSS line reads 17.69% and is caught
    * - BD7
      - model_f0 moves by 0.011% between tt's and ss_hot's block figures, so it cannot show that the model used its
        corner, and the model's step error differs from the transistors' (0.288% against 0.415% at ss_hot).
@@ -326,7 +334,10 @@ by hand calculation only.
      - high
      - rows at VCM +- 0.2 V with 20 mV of margin, both half stacks re-budgeted
      - the ota bench's headroom rows at every corner; the full-scale step rows
-     - open: the OTA's headroom re-budget
+     - open: ota_headroom_vcm is met at every corner (54.9 mV at worst), the full-scale row too, but
+       ota_headroom_swing reads -39.0 mV at ss_hot (PMOS cascode), pending after three recorded attempts. At
+       125 C the kit's VDSAT stays above about 0.14 V, so each half stack needs about 0.35 V of the 0.34 V
+       there (design notes, Load sources below saturation)
    * - CP4
      - The networks' ratio row held the virtual grounds with a bench source and allowed 0.1% a ratio, while a1 and
        a4 0.1% apart cost 0.2% of DC gain, and a C-only extraction cannot see a translated array.

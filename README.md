@@ -65,8 +65,8 @@ tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1
 | otacm_gain (hq_otacm), one OTA under its integrator load | at least 55 dB | 60.3 dB worst | ss_hot | extracted core |
 | layout_rules (hq_otacm), own LU.b and wide-metal rules | 0 violations | 0 | drawn | layout |
 
-The planted faults are caught: the minimum-length NMOS cascodes fail ota_gain (53.8 dB at ss_hot, checked by hand
-before they were planted), CR3's switches on swapped phases fail model_f0 (20.0% at every corner, where the
+The planted faults are caught: the minimum-length NMOS cascodes fail ota_headroom_vcm (-5.4 mV at ss_hot; the
+boosted OTA keeps 70.6 dB of gain with them), CR3's switches on swapped phases fail model_f0 (20.0% at every corner, where the
 transistors read 625 kHz and the model 500 kHz), READY one cycle early fails the controller's testbench (2233
 failures), and the input pair wired to the wrong diagonal fails LVS. The capacitor Monte Carlo (`make montecarlo`) puts every one of
 10,000 draws within 0.5%, the full-scale step (`make full-scale` on commit 84e0218, its start settled, extracted
@@ -80,7 +80,7 @@ in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
 
 ![Step response at tt from the schematic and from the extracted core, `make datasheet-step` at commit 4b367fa](doc/step_tt.png)
 
-![Drawn core hq_otacm, 93 x 95 um](doc/hq_otacm_layout.png)
+![Drawn core hq_otacm, 262 x 113 um](doc/hq_otacm_layout.png)
 
 ## Interface
 
@@ -109,7 +109,6 @@ make logic       # the controller compiled for ngspice's d_cosim, into build/log
 make run         # the GDS, the logic and the whole filter's step runs at tt, build/step_tt.png and their table
 make check       # Python environment, tests, the GDS, then signoff run on each configuration in signoff/
 make montecarlo  # capacitor mismatch of the difference equation, 10,000 draws, into runs/montecarlo.txt
-make full-scale  # the 0.7 Vppd step at ss_cold and ss_hot, into runs/full_scale.txt
 make crossings   # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 make model-corners model-response model-spectrum  # the model bench at each corner, the model's response and spectrum
 make ctrl-tb ctrl-flow ctrl-layout  # the controller's testbench, its flow with the reset test, and its picture by hand
@@ -123,10 +122,11 @@ that the project needs, installed (`signoff help`). The targets after `make chec
 write the documents' records and pictures; they are run by hand, and their results are committed. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all
 that failed is on the pending list. `.ci/run` installs what CI uses and calls `make check`, then `make run`.
 
-`make run` runs the step bench at tt once for each of its rows: the 10 MHz step at VCM, the 20 MHz step and the
-input common mode 0.1 V either side of VCM, four runs side by side. The Where column of its table names the run
-behind each row. The input common-mode row belongs to ss_cold, where `make check` runs it, so the main job's
-reading of it at tt is not that row's sign-off.
+`make run` runs the step bench at tt once for each of its rows: the 10 MHz step at VCM, the 20 MHz step, the
+input common mode 0.1 V either side of VCM and the 0.7 V step about VCM, five runs side by side. The Where column
+of its table names the run behind each row. The input common-mode row belongs to ss_cold and the full-scale row to
+ss_hot and ss_cold, where `make check` runs them, so the main job's readings of them at tt are not those rows'
+sign-off.
 
 ## Layout of the project
 
@@ -136,16 +136,22 @@ reading of it at tt is not that row's sign-off.
   bridges timed from the kit's standard-cell Liberty.
 - `model/`: hq_model.sv, the real-number model of hq_core, and its stimulus testbench.
 - `flow/`: the controller's configuration and constraints for the kit's stock OpenROAD flow.
-- `layout/`: hq_otacm.py draws the core with the kit's PCells, reading every size from the schematic;
-  rules.py measures LU.b and the wide-metal spacing rules on it, because the kit's LU.b check passes an N+ area
+- `layout/`: hq_otacm.py draws the core with the kit's PCells, reading every size from the schematic, its
+  matched arrays from mirrored halves with dummies at both ends and its differential routes mirrored about the
+  axis (arrays.py holds the unit sequences, tested in `tests/`); rules.py measures LU.b and the wide-metal spacing rules on it, because the kit's LU.b check passes an N+ area
   when any part of it lies near a tie.
-- `benches/`: plain ngspice decks, one for each row of the specification and for the block budgets.
+- `benches/`: plain ngspice decks, one for each row of the specification and for the block budgets, and the
+  command benches that build their decks from the netlist that signoff hands them: ota.py (gain and the
+  headroom of every signal-path device), loop.py, model.py, ctrl.py and balance.py (the drawn core's P/N
+  capacitance balance).
 - `measure/`: the Python measurements (step error and f0 fit against the difference equation, SFDR, noise
   estimate), tested in `tests/`.
 - `signoff/`: hutquad.limits.toml, an unchanged copy of the locked limits; hutquad.toml, the project's cells,
   benches, block-budget rows and planted circuit fault; hq_otacm.toml, the drawn core's own sign-off (DRC, LVS,
-  extraction, its gain, the own rules and the planted layout fault); pending, the open items.
-- `runs/`: the crossings, full-scale and Monte Carlo scripts and their recorded results.
+  extraction, its gain, the own rules, its P/N capacitance balance and the two planted layout faults); pending,
+  the open items.
+- `runs/`: the crossings and Monte Carlo scripts and their recorded results.
 - `tests/faults/`: the planted faults, each a patch that signoff applies to a copy: NMOS cascodes at minimum
-  length, CR3's switches on swapped phases, the input pair on the wrong diagonal, and READY one cycle early.
+  length, CR3's switches on swapped phases, the input pair on the wrong diagonal, one folding track drawn beside
+  the VSS line, and READY one cycle early.
 - `tests/ctrl/`: the controller's self-checking testbench around the model and its reset test.
