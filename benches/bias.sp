@@ -18,10 +18,10 @@ cvbnc vbnc 0 1p
 cvbn vbn 0 2p
 
 * unit replicas, drains at mid-supply, on their own supply
-xrp1 rps vbp vddr vddr sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xrp1 rps vbp vddr vddr sg13_lv_pmos w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 xrp2 rpo vbpc rps vddr sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vrpo rpo 0 {vdd/2}
-xrn1 rns vbn 0 0 sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+xrn1 rns vbn 0 0 sg13_lv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 xrn2 rno vbnc rns 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vrno rno 0 {vdd/2}
 

@@ -28,7 +28,7 @@ set num_threads=1
 * generator operating points need at ss -40 C. This bench's phi2 operating point fails there without that step,
 * so the bench takes it again. A reset brings back the netlist's options, so every reset below is followed by
 * the option again; without it each operating point fell back to gmin stepping and took three times as long.
-option noopiter=0
+option noopiter=0 rshunt=1e12
 let holdlimit = 5
 let cmclimit = 200
 
@@ -42,7 +42,7 @@ foreach ph 1 2
 
  * Check that each servo balanced its OTA
  reset
- option noopiter=0
+ option noopiter=0 rshunt=1e12
  set before = $curplot
  op
  strcmp same $curplot $before
@@ -79,7 +79,7 @@ foreach ph 1 2
    end
 
    reset
-   option noopiter=0
+   option noopiter=0 rshunt=1e12
    alter vbrkp{$ota} acmag = 0.5
    alter vbrkn{$ota} acmag = $half
    set before = $curplot
@@ -93,7 +93,7 @@ foreach ph 1 2
    let tv = -(v(drv{$ota}p) + $sg*v(drv{$ota}n))/(v(out{$ota}p) + $sg*v(out{$ota}n))
 
    reset
-   option noopiter=0
+   option noopiter=0 rshunt=1e12
    alter iinjp{$ota} acmag = 0.5
    alter iinjn{$ota} acmag = $half
    set before = $curplot
@@ -127,7 +127,7 @@ foreach ph 1 2
  foreach ota 1 2
   foreach node foldp foldn srcp srcn
    reset
-   option noopiter=0
+   option noopiter=0 rshunt=1e12
    alter v.xfilter.vbb{$ota}{$node} acmag = 1
    set before = $curplot
    ac dec 20 1k 10g
@@ -140,7 +140,7 @@ foreach ph 1 2
    let tv = -v(xfilter.b{$ota}{$node}_drive)/v(xfilter.b{$ota}{$node}_gate)
 
    reset
-   option noopiter=0
+   option noopiter=0 rshunt=1e12
    alter i.xfilter.ibb{$ota}{$node} acmag = 1
    set before = $curplot
    ac dec 20 1k 10g

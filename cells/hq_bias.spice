@@ -22,12 +22,12 @@ xvbp_sink_top2 VBP IREF vbp_tail VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2
 xvbp_sink2 vbp_tail IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reference unit, 10 uA
 xvbp_cascode1 VBP VBPC vbp_cascode VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
 xvbp_cascode2 VBP VBPC vbp_cascode VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
-xvbp_source1 vbp_cascode VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
-xvbp_source2 vbp_cascode VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
+xvbp_source1 vbp_cascode VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ P_u, 10 uA
+xvbp_source2 vbp_cascode VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ P_u, 10 uA
 
 * VBNC: 20 uA into two Nc_u diodes on 9.2 kohm, so a cascode source sits I*R above VSS
-xvbnc_source1 VBNC VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
-xvbnc_source2 VBNC VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
+xvbnc_source1 VBNC VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ P_u, 10 uA
+xvbnc_source2 VBNC VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ P_u, 10 uA
 xvbnc_diode1 VBNC VBNC vbnc_source VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
 xvbnc_diode2 VBNC VBNC vbnc_source VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
 xvbnc_res vbnc_source VSS VSS rppd w=1u l=35u $ 9.2 kohm, 0.18 V at 20 uA: the sinks clear VDSAT by 50 mV at ss 125 C, where the swing is tightest
@@ -35,15 +35,15 @@ xvbnc_res vbnc_source VSS VSS rppd w=1u l=35u $ 9.2 kohm, 0.18 V at 20 uA: the s
 * VBN: cascoded P_u feed into two N_u under Nc_u cascodes, the diode taken at the cascode drain through a follower
 * The weak-inversion N_u needs as little as 0.13 V of VGS at ff 125 C, too little to hold the cascode in saturation,
 * so the follower lifts the diode node one VGS above VBN. The N_u then sit at VBNC's I*R, as the folding sinks do.
-xvbn_source1 vbn_feed VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
-xvbn_source2 vbn_feed VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ P_u, 10 uA
+xvbn_source1 vbn_feed VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ P_u, 10 uA
+xvbn_source2 vbn_feed VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ P_u, 10 uA
 xvbn_feed1 vbn_diode VBPC vbn_feed VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
 xvbn_feed2 vbn_diode VBPC vbn_feed VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pc_u, 10 uA
 xvbn_cascode1 vbn_diode VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
 xvbn_cascode2 vbn_diode VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Nc_u, 10 uA
-xvbn_sink1 vbn_cascode VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ N_u, 10 uA
-xvbn_sink2 vbn_cascode VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ N_u, 10 uA
-xvbn_follow vbn_follow_top vbn_diode VBN VSS sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ N_u, so the lift is one N_u VGS
+xvbn_sink1 vbn_cascode VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ N_u, 10 uA
+xvbn_sink2 vbn_cascode VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ N_u, 10 uA
+xvbn_follow vbn_follow_top vbn_diode VBN VSS sg13_lv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ N_u, so the lift is one N_u VGS
 xvbn_follow_on vbn_follow_top PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off in power-down, where the follower alone leaked 1.5 uA at ff 125 C
 xvbn_load VBN IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reference unit, 10 uA, the follower's bias
 

@@ -191,6 +191,24 @@ Minimum-length cascodes no longer cut the gain
    ota_headroom_vcm reads -5.4 mV there, because xnrefc no longer copies the cascode reference (``ota`` bench at
    ss_hot on a copy with the patch). The fault now targets ota_headroom_vcm.
 
+One extracted device a finger doubled the run cost
+   CI's run of commit a65ee41 (clean clone, empty HOME) took 59 minutes for the hutquad spec check alone, against
+   27 before the re-budget, and its step run at tt 7.3 minutes of wall time. Cause: the extraction gives one
+   device for each finger, and the weak-inversion units at 8 um fingers put about 480 devices in each OTA against
+   about 190 before, so each whole-filter time point cost about twice as much. Fix: 16 um fingers for P_u, 12 um
+   for N_u and 20 to 24 um for the cascodes, with every mirror and its reference at the same finger width, because
+   the kit's model moves a unit's current with its finger count (an 8-finger bias reference against 4-finger OTA
+   units put CMC 83 mV below VBN). The boosters' load trims were set again (47.5 and 27 um). The step run at tt
+   now takes 11,665 points and 273 s of CPU time with seven other runs on the machine (257 s before the re-budget),
+   the core is 179 x 162 um, and ``signoff run signoff/hq_otacm.toml`` ends SIGNOFF PASS on it. The same run of
+   a65ee41 failed model_f0 and model_step_err at ss_cold: the model bench's loop deck lost its phi2 operating
+   point there, as the ota bench had, and loop.sp now takes the same 1 Tohm node shunt. On the finer fingers
+   ``signoff sim`` reads ota_headroom_vcm 54.6 mV and ota_headroom_swing -38.5 mV at ss_hot, ota_gain 73.0 dB
+   there, boost_pm 61.1 deg at worst (ss_cold), ota_pm 80.1 deg, model_step_err 0.013% at ss_cold, idle
+   0.71 uA at ss_hot and the step error 0.024% at tt (extracted core, ``signoff sim`` of each bench on the working tree that became the commit after a65ee41,
+   before its last reordering of the sink and source arrays, which ``signoff run signoff/hq_otacm.toml`` then passed
+   with a 0.98% worst imbalance).
+
 Differential routes unbalanced by construction
    The drawn core's track packer put every P net below the shared nets and every N net above them, the sinks'
    right half was a translated copy of the left, the tail's fingers put its source on one side and its drain on
@@ -1088,11 +1106,11 @@ Run-cost budget
         - 123.2
         - 80
       * - step
-        - 20: four corners, six samples, four at 20 MHz, two input common modes at ss_cold, and ``make run``'s
-          four at tt
-        - 11,757
-        - 257
-        - 85.7
+        - 23: four corners, six samples, four at 20 MHz, two input common modes at ss_cold, the full-scale step
+          at ss_hot and ss_cold, and ``make run``'s five at tt
+        - 11,725 (17,005 for the full-scale step)
+        - 257 (about 373 for the full-scale step)
+        - 104.4
         - 56
       * - model
         - 8: four corners, and four for the CR3 fault
@@ -1131,13 +1149,14 @@ Run-cost budget
         - 1.5
         - 2
       * - noise, ota, bias, sw, ctrl_tb
-        - noise 4, ota 2 (with the cascode fault), bias 4, sw 4, ctrl_tb 2 (with the READY fault)
+        - noise 4, ota 8 (four corners and the cascode fault's four), bias 4, sw 4, ctrl_tb 2 (with the READY
+          fault)
         - 
-        - 11, 13, 2, 1 and 4
-        - 1.7
+        - 11, about 25, 2, 1 and 4
+        - 2.8
         - 3
       * - hq_otacm sign-off
-        - DRC, LVS, extraction, otacm at four corners, the layout fault
+        - DRC, LVS, extraction, otacm at four corners, the rules and balance benches, the two layout faults
         - 
         - 44
         - 0.7
@@ -1152,14 +1171,15 @@ Run-cost budget
         - 
         - 
         - 
-        - 289.6
+        - 309.4
         - 200
 
    By this estimate the SFDR, step and model benches take 85% of the CPU time and the SFDR alone 45%. In CI's
    run of commit b2598b5 below, the SFDR runs took about 133 CPU-minutes (47% of 285), the step runs 75 with ``make
    run``'s (26%), and the whole CI 8 minutes more than the estimate, the slow corners' longer runs. The budget's
-   bench rows alone come to 271.6 CPU-minutes, so the 200 are not met: the shares are what each bench must come
-   down to.
+   bench rows alone come to 291.4 CPU-minutes, so the 200 are not met: the shares are what each bench must come
+   down to. The OTA's re-budget added three full-scale step runs (two rows and ``make run``'s reading at tt),
+   about 18.7 CPU-minutes by this estimate, and no cut was found that drops no row or gate.
 
 Attempts
    The aim was a step run at tt of 12,000 time points or fewer, an SFDR run of 30,000 or fewer, and a
@@ -1242,6 +1262,14 @@ Whole CI
         - 306 s
         - exit 0: SIGNOFF PASS for hq_otacm and for hutquad with every row met, all four planted faults caught,
           ``make run`` (four step runs) 3.6 min
+      * - a65ee41
+        - stopped after 73 min
+        - not recorded
+        - about 3540 s
+        - stopped
+        - failed: SIGNOFF PASS for hq_otacm, then model_f0 and model_step_err gave no value at ss_cold (the model
+          bench's loop deck lost its operating point), so the hutquad sign-off would end SIGNOFF FAIL; the run was
+          stopped in its faults check, and four benches of the design's own ran beside it for four minutes
 
    In the run of commit b2598b5 the Python environment, the tests and hq_otacm's sign-off took the first
    50 s, the spec check from 0.8 to 35.2 minutes, the faults check to 41.4 minutes and ``make run`` to 45.6.

@@ -14,8 +14,8 @@ HALVES = [
 # matched arrays: P/N pairs with their preferred fingers per unit, and the shared devices on the axis
 ARRAYS = {
     "INPUT_PAIR": {"pairs": [("xinp", "xinn", 4)], "centre": []},
-    "SINKS": {"pairs": [("xsinkp", "xsinkn", 2), ("xcmp", "xcmn", 2)], "centre": ["xnrefc", "xnrefs"]},
-    "SOURCES": {"pairs": [("xsrcp", "xsrcn", 1)], "centre": ["xprefs", "xprefc"]},
+    "SINKS": {"pairs": [("xsinkp", "xsinkn", 4), ("xcmp", "xcmn", 4)], "centre": ["xnrefc", "xnrefs"]},
+    "SOURCES": {"pairs": [("xsrcp", "xsrcn", 3)], "centre": ["xprefs", "xprefc"]},
 }
 
 TERMINALS = ("d", "g", "s", "b", "top", "bottom")

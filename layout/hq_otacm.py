@@ -19,7 +19,7 @@ CELLS = os.path.join(ROOT, "cells")
 
 # shared devices drawn as mirrored units of this many fingers, because an odd finger count puts the
 # source on one side and the drain on the other
-SPLIT = {"xtail": 1}
+SPLIT = {"xtail": 2}
 
 # Rows from bottom to top: name, side of the source and drain pins, the P half's groups from the outside in,
 # and the shared groups on the axis. The N half is drawn as the mirror of the P half. A group is one well

@@ -31,7 +31,8 @@ acts through ngspice's d_cosim (Icarus). signoff labels a row "met on the schema
 is schematic, so every figure below marked "extracted core" comes from the extracted hq_otacm inside otherwise
 schematic benches. Every figure was made by CI's `signoff run` (`.ci/run` on a clean clone of commit 4b367fa, 37
 minutes of wall time and 236 CPU-minutes on eight cores), which ended SIGNOFF PASS for hq_otacm and for hutquad
-with every row met, stretch rows too; the open items are on the pending list. The corners are
+with every row met, stretch rows too; the open items are on the pending list. Since that run the OTA has been re-budgeted for its headroom and
+its core redrawn (design notes, OTA and common-mode feedback), and CI has not yet read the table again on it. The corners are
 tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The
 [datasheet](doc/datasheet.rst) tables each figure's minimum, typical and maximum.
 
