@@ -28,6 +28,8 @@ set num_threads=1
 * generator operating points need at ss -40 C. This bench's phi2 operating point fails there without that step,
 * so the bench takes it again. A reset brings back the netlist's options, so every reset below is followed by
 * the option again; without it each operating point fell back to gmin stepping and took three times as long.
+* A 1 Tohm shunt on every node (rshunt) goes with it, as in the ota bench: the model bench's copy of this deck
+* lost its phi2 operating point at ss -40 C on the extracted core without it.
 option noopiter=0 rshunt=1e12
 let holdlimit = 5
 let cmclimit = 200

@@ -3,7 +3,7 @@
 .subckt hq_cmfb OUTP OUTN CMC VCM VREF P1 P1B P2 P2B VDD VSS
 
 * sense capacitors
-xccp OUTP CMC cap_cmim w=9.09u l=9.09u $ 125 fF: at 250 fF the phi2 CM loop crossed over with the NMOS booster near 50 MHz and took both margins below 60 deg
+xccp OUTP CMC cap_cmim w=9.09u l=9.09u $ 125 fF: at 250 fF the phi2 CM loop crossed over with the NMOS booster near 50 MHz, and the booster's margin fell below 60 deg
 xccn OUTN CMC cap_cmim w=9.09u l=9.09u $ 125 fF
 
 * refreshed capacitors
