@@ -375,7 +375,7 @@ Curves
 
 .. figure:: hq_otacm_layout.png
 
-   Layout of the OTA core hq_otacm, 262 x 113 um, from layout/hq_otacm.py.
+   Layout of the OTA core hq_otacm, 179 x 162 um, from layout/hq_otacm.py.
 
 .. figure:: hq_ctrl_layout.png
 

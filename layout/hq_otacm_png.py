@@ -28,6 +28,9 @@ while not layers.at_end():
     view.set_layer_properties(layers, props)
     layers.next()
 
+# the picture takes the core's own aspect, 900 pixels tall, so no margin is wasted
 view.zoom_fit()
-view.save_image(PNG, 1200, 540)
+box = view.active_cellview().cell.dbbox()
+HEIGHT = 900
+view.save_image(PNG, int(round(HEIGHT * box.width() / box.height())), HEIGHT)
 print("wrote %s, %d bytes" % (PNG, os.path.getsize(PNG)))

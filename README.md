@@ -81,7 +81,7 @@ in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
 
 ![Step response at tt from the schematic and from the extracted core, `make datasheet-step` at commit 4b367fa](doc/step_tt.png)
 
-![Drawn core hq_otacm, 262 x 113 um](doc/hq_otacm_layout.png)
+![Drawn core hq_otacm, 179 x 162 um](doc/hq_otacm_layout.png)
 
 ## Interface
 
