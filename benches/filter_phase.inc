@@ -13,65 +13,14 @@
 * first integrator
 vsupply1 vdd vdd1 0
 xota1 vdd1 vss vg1p vg1n drv1p drv1n out1p out1n cmc1 vcm vbp vbpc vbnc vbn p1 p1b p2 p2b hq_otacm
-xci1p vg1n out1p cap_cmim w=36.46u l=36.46u
-xci1n vg1p out1n cap_cmim w=36.46u l=36.46u
-xcr1p t1p s1p cap_cmim w=17.085u l=17.085u
-xcr1n t1n s1n cap_cmim w=17.085u l=17.085u
-xs1p_in s1p inp p2 p2b vdd vss hq_tg
-xs1n_in s1n inn p2 p2b vdd vss hq_tg
-xs1_join s1p s1n p1 p1b vdd vss hq_tg
-xt1p_vg t1p vg1n p2e vss hq_nsw
-xt1n_vg t1n vg1p p2e vss hq_nsw
-xt1p_cm t1p vcmi p1e vss hq_nsw
-xt1n_cm t1n vcmi p1e vss hq_nsw
-xcr4p t4p s4p cap_cmim w=17.085u l=17.085u
-xcr4n t4n s4n cap_cmim w=17.085u l=17.085u
-xs4p_fb s4p out2p p2 p2b vdd vss hq_tg
-xs4n_fb s4n out2n p2 p2b vdd vss hq_tg
-xs4p_cm s4p vcm p1 p1b vdd vss hq_tg
-xs4n_cm s4n vcm p1 p1b vdd vss hq_tg
-xt4p_vg t4p vg1n p2e vss hq_nsw
-xt4n_vg t4n vg1p p2e vss hq_nsw
-xt4p_cm t4p vcmi p1e vss hq_nsw
-xt4n_cm t4n vcmi p1e vss hq_nsw
-xr1_s1p s1p vcm vss vdd vdd vss hq_tg
-xr1_s1n s1n vcm vss vdd vdd vss hq_tg
-xr1_vgp vg1p vcmi vss vss hq_nsw
-xr1_vgn vg1n vcmi vss vss hq_nsw
-xr1_outp out1p vcm vss vdd vdd vss hq_tg
-xr1_outn out1n vcm vss vdd vdd vss hq_tg
-xr1_cmc cmc1 vbn vss vss hq_nsw
+* its network, reset held off
+xsc1 vdd vss inp inn out2p out2n vg1p vg1n out1p out1n cmc1 vcm vcmi vbn p1 p1b p1e p2 p2b p2e vss vdd hq_sc1
 
 * second integrator
 vsupply2 vdd vdd2 0
 xota2 vdd2 vss vg2p vg2n drv2p drv2n out2p out2n cmc2 vcm vbp vbpc vbnc vbn p1 p1b p2 p2b hq_otacm
-xci2p vg2n out2p cap_cmim w=36.46u l=36.46u
-xci2n vg2p out2n cap_cmim w=36.46u l=36.46u
-xcr2p t2p s2p cap_cmim w=27.255u l=27.255u
-xcr2n t2n s2n cap_cmim w=27.255u l=27.255u
-xs2p_in s2p out1p p1 p1b vdd vss hq_tg
-xs2n_in s2n out1n p1 p1b vdd vss hq_tg
-xs2p_cm s2p vcm p2 p2b vdd vss hq_tg
-xs2n_cm s2n vcm p2 p2b vdd vss hq_tg
-xt2p_cm t2p vcmi p1e vss hq_nsw
-xt2n_cm t2n vcmi p1e vss hq_nsw
-xt2p_vg t2p vg2n p2e vss hq_nsw
-xt2n_vg t2n vg2p p2e vss hq_nsw
-xcr3p t3p s3p cap_cmim w=27.255u l=27.255u
-xcr3n t3n s3n cap_cmim w=27.255u l=27.255u
-xs3p_out s3p out2p p2 p2b vdd vss hq_tg
-xs3n_out s3n out2n p2 p2b vdd vss hq_tg
-xs3p_cm s3p vcm p1 p1b vdd vss hq_tg
-xs3n_cm s3n vcm p1 p1b vdd vss hq_tg
-xt3p_vg t3p vg2n p2e vss hq_nsw
-xt3n_vg t3n vg2p p2e vss hq_nsw
-xt3p_cm t3p vcmi p1e vss hq_nsw
-xt3n_cm t3n vcmi p1e vss hq_nsw
-xr2_vgp vg2p vcmi vss vss hq_nsw
-xr2_vgn vg2n vcmi vss vss hq_nsw
-xr2_outp out2p vcm vss vdd vdd vss hq_tg
-xr2_outn out2n vcm vss vdd vdd vss hq_tg
-xr2_cmc cmc2 vbn vss vss hq_nsw
+* its network, reset held off
+xsc2 vdd vss out1p out1n vg2p vg2n out2p out2n cmc2 vcm vcmi vbn p1 p1b p1e p2 p2b p2e vss vdd hq_sc2
 
 * ADC sampler, tracks in phi1 and resets to VCM in phi2
 xsmp_p out2p sampp p1 p1b vdd vss hq_tg
@@ -85,7 +34,7 @@ csmp_n sampn vss 1p
 rinp vcm inp 1k
 rinn vcm inn 1k
 
-* estimated wire loads, as in the integrator and core cells
+* estimated wire loads, as in the integrator and core cells (the networks' own nets are inside hq_sc1 and hq_sc2)
 xw1_vgp vg1p vss cparasitic c=15f
 xw1_vgn vg1n vss cparasitic c=15f
 xw1_outp out1p vss cparasitic c=90f
@@ -94,22 +43,6 @@ xw2_vgp vg2p vss cparasitic c=15f
 xw2_vgn vg2n vss cparasitic c=15f
 xw2_outp out2p vss cparasitic c=100f
 xw2_outn out2n vss cparasitic c=100f
-xw_s1p s1p vss cparasitic c=5f
-xw_s1n s1n vss cparasitic c=5f
-xw_t1p t1p vss cparasitic c=5f
-xw_t1n t1n vss cparasitic c=5f
-xw_s4p s4p vss cparasitic c=5f
-xw_s4n s4n vss cparasitic c=5f
-xw_t4p t4p vss cparasitic c=5f
-xw_t4n t4n vss cparasitic c=5f
-xw_s2p s2p vss cparasitic c=5f
-xw_s2n s2n vss cparasitic c=5f
-xw_t2p t2p vss cparasitic c=5f
-xw_t2n t2n vss cparasitic c=5f
-xw_s3p s3p vss cparasitic c=5f
-xw_s3n s3n vss cparasitic c=5f
-xw_t3p t3p vss cparasitic c=5f
-xw_t3n t3n vss cparasitic c=5f
 
 * Hold each output at VCM and servo CMC and the input DM until the holding currents vanish, so
 * the operating point is the one the CMFB sets. Held outputs converge where free ones did not,

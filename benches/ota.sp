@@ -3,6 +3,8 @@ Hutquad OTA open-loop gain and headroom
 .include cells/hq_ota.spice
 .include cells/hq_cmfb.spice
 .include cells/hq_otacm.spice
+.include cells/hq_sc1.spice
+.include cells/hq_sc2.spice
 .include cells/hq_tg.spice
 .include cells/hq_nsw.spice
 .include cells/hq_bias.spice
