@@ -14,7 +14,8 @@ EDGE_F_PER_UM = 40e-18
 # largest fit residual, as a share of the step, that still counts as a second-order response
 FIT_RESIDUAL_LIMIT = 0.01
 
-_CAP = re.compile(r"(?im)^x(ci|cr[1-4])([pn])\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u\s*$")
+# one unit of an array: xcip_3, xcr1n_f and so on
+_CAP = re.compile(r"(?im)^x(ci|cr[1-4])([pn])_\w+\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u(?:\s*\$.*)?$")
 
 
 def capacitance(width_um, length_um):
@@ -22,23 +23,23 @@ def capacitance(width_um, length_um):
 
 
 def capacitor_sizes(root="."):
-    """{(name, half): (width_um, length_um)} of every capacitor of both integrators, CI named ci1 and ci2."""
+    """{(name, half): [(width_um, length_um) of each unit]} of both integrators' networks, CI named ci1 and ci2."""
     sizes = {}
     for stage in (1, 2):
-        path = Path(root, "cells", f"hq_int{stage}.spice")
+        path = Path(root, "cells", f"hq_sc{stage}.spice")
         if not path.is_file():
             raise MeasureError(f"{path}: no such schematic")
         for name, half, width, length in _CAP.findall(path.read_text()):
             key = "ci%d" % stage if name.lower() == "ci" else name.lower()
-            sizes[(key, half.lower())] = (float(width), float(length))
+            sizes.setdefault((key, half.lower()), []).append((float(width), float(length)))
     return sizes
 
 
 def ratios(root="."):
     """a1 to a4 from the integrators' capacitor sizes, each half of a differential pair averaged."""
     sizes = {}
-    for (key, _), size in capacitor_sizes(root).items():
-        sizes.setdefault(key, []).append(capacitance(*size))
+    for (key, _), units in capacitor_sizes(root).items():
+        sizes.setdefault(key, []).append(sum(capacitance(*unit) for unit in units))
     wanted = ["ci1", "ci2", "cr1", "cr2", "cr3", "cr4"]
     if any(len(sizes.get(key, [])) != 2 for key in wanted):
         raise MeasureError(f"expected a p and an n capacitor for each of {', '.join(wanted)}, found {sorted(sizes)}")

@@ -28,7 +28,7 @@ NAMES = ["ci1", "cr1", "cr4", "ci2", "cr2", "cr3"]
 
 
 def instances(root="."):
-    """{(name, half): (width_um, length_um)} of every capacitor of both integrators."""
+    """{(name, half): [(width_um, length_um) of each unit]} of every capacitor of both integrators."""
     sizes = capacitor_sizes(root)
     wanted = [(name, half) for name in NAMES for half in "pn"]
     missing = [f"{name}{half}" for name, half in wanted if (name, half) not in sizes]
@@ -38,11 +38,13 @@ def instances(root="."):
 
 
 def draw(sizes, draws, rng, scale=1.0):
-    """{(name, half): capacitance of each draw}, every instance drawn on its own."""
+    """{(name, half): capacitance of each draw}, every unit of an array drawn on its own."""
     values = {}
-    for key, (width, length) in sizes.items():
-        sigma = scale * SIGMA_PER_SQRT_UM2 / np.sqrt(width * length)
-        values[key] = capacitance(width, length) * (1 + sigma * rng.standard_normal(draws))
+    for key, units in sizes.items():
+        values[key] = np.zeros(draws)
+        for width, length in units:
+            sigma = scale * SIGMA_PER_SQRT_UM2 / np.sqrt(width * length)
+            values[key] += capacitance(width, length) * (1 + sigma * rng.standard_normal(draws))
     return values
 
 

@@ -3,10 +3,10 @@
 
 module hq_model #(
     // capacitor ratios: CR1/CI1, CR2/CI2, CR3/CI2, CR4/CI1
-    parameter real A1 = 0.220308334804291,
-    parameter real A2 = 0.5593539341574363,
-    parameter real A3 = 0.5593539341574363,
-    parameter real A4 = 0.220308334804291,
+    parameter real A1 = 0.22030917802646433,
+    parameter real A2 = 0.5593505368665845,
+    parameter real A3 = 0.5593505368665845,
+    parameter real A4 = 0.22030917802646433,
 
     // Block figures default to the model bench at tt (extracted core)
 

@@ -8,10 +8,10 @@ module hq_model_tb;
     parameter real VCM_LEVEL = 0.6;
     parameter integer RESET_CYCLES = 2;
 
-    parameter real A1 = 0.220308334804291;
-    parameter real A2 = 0.5593539341574363;
-    parameter real A3 = 0.5593539341574363;
-    parameter real A4 = 0.220308334804291;
+    parameter real A1 = 0.22030917802646433;
+    parameter real A2 = 0.5593505368665845;
+    parameter real A3 = 0.5593505368665845;
+    parameter real A4 = 0.22030917802646433;
     parameter real GAIN_OTA1 = 2318.5;
     parameter real GAIN_OTA2 = 2318.5;
     parameter real GAIN_LEVEL_OTA1 = 2151.5;

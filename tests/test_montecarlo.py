@@ -76,8 +76,8 @@ def test_schematic_without_a_half_fails(tmp_path):
     print("an integrator schematic without CR3N")
     (tmp_path / "cells").mkdir()
     for stage in (1, 2):
-        text = (ROOT / "cells" / f"hq_int{stage}.spice").read_text()
-        lines = [line for line in text.splitlines() if not line.lower().startswith("xcr3n ")]
-        (tmp_path / "cells" / f"hq_int{stage}.spice").write_text("\n".join(lines) + "\n")
+        text = (ROOT / "cells" / f"hq_sc{stage}.spice").read_text()
+        lines = [line for line in text.splitlines() if not line.lower().startswith("xcr3n_")]
+        (tmp_path / "cells" / f"hq_sc{stage}.spice").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="cr3n"):
         montecarlo.instances(tmp_path)
