@@ -29,13 +29,16 @@ run: venv gds logic
 	$(PY) -m measure.plot_step build/step_tt.png "$(STEP_RUN)/step/tt=extracted core, tt"
 	cat $(STEP_RUN)/table.md
 
-# Drawn core's GDS from its klayout.db script, built before the sign-off
+# Drawn cells' GDS from their klayout.db scripts, built before the sign-off
+DRAWN := hq_otacm hq_sc1 hq_sc2
 .PHONY: gds
 # The kit's PCell library writes its preprocessed modules under one fixed name in the temporary folder, so two
 # builds at once (signoff builds its faults' copies in parallel) delete each other's. Each build gets its own.
 gds:
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-		klayout -zz -r layout/hq_otacm.py && rm -rf $$scratch
+	@for cell in $(DRAWN); do \
+		scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+			klayout -zz -r layout/$$cell.py && rm -rf $$scratch || exit 1; \
+	done
 
 # Controller logic for the d_cosim instance in hutquad, built before the sign-off
 LOGIC := build/logic

@@ -1,12 +1,15 @@
-# hq_otacm layout picture
+# Drawn cell's layout picture
 
 import os
 
 import pya
 
+# the cell comes from "klayout -zz -rd cell=hq_sc1 -r ...", hq_otacm by default
+CELL = globals().get("cell", "hq_otacm")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "hq_otacm.gds")
-PNG = os.environ.get("HQ_OTACM_PNG", os.path.join(ROOT, "doc", "hq_otacm_layout.png"))
+GDS = os.path.join(ROOT, "build", "gds", CELL + ".gds")
+PNG = os.environ.get("HQ_OTACM_PNG" if CELL == "hq_otacm" else "HQ_LAYOUT_PNG",
+                     os.path.join(ROOT, "doc", CELL + "_layout.png"))
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # layers shown, the rest hidden to keep the picture readable
@@ -28,7 +31,7 @@ while not layers.at_end():
     view.set_layer_properties(layers, props)
     layers.next()
 
-# the picture takes the core's own aspect, 900 pixels tall, so no margin is wasted
+# the picture takes the cell's own aspect, 900 pixels tall, so no margin is wasted
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
 HEIGHT = 900
