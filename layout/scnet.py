@@ -122,8 +122,9 @@ def net_sides(pairs, caps, ports):
 
 
 # cap units with their connections
-def cap_unit(drawing, w, l, x, y, top_dir, nets):
-    """One capacitor centred on (x, y). Returns its tabs: (net, kind, direction, y, pad x)."""
+def cap_unit(drawing, w, l, x, y, top_dir, nets, tab_y=None):
+    """One capacitor centred on (x, y). Returns its tabs: (net, kind, direction, y, pad x). tab_y gives the
+    height of the tab facing each direction, a unit's own by default."""
     cell = drawing.pcell("cmim", {"w": um(w), "l": um(l)})
     drawing.place(cell, x - w / 2, y - l / 2)
     if nets is None:
@@ -131,7 +132,7 @@ def cap_unit(drawing, w, l, x, y, top_dir, nets):
     tabs = []
     for kind, direction in (("top", top_dir), ("bottom", -top_dir)):
         edge = x + direction * w / 2
-        ty = y + (TAB_DY if direction > 0 else -TAB_DY)
+        ty = tab_y[direction] if tab_y else y + (TAB_DY if direction > 0 else -TAB_DY)
 
         def box(layer, d1, d2, half):
             drawing.box(layer, edge + direction * d1, ty - half, edge + direction * d2, ty + half)
@@ -344,13 +345,23 @@ class Network:
                 tabs.setdefault(self.gap_of(column, tab[2]), []).append(tab)
         if self.fraction:
             middle = self.plan["fractions"]["P"][1]
+            # The fractional unit spans rows, so its tabs take the heights that a unit's would in the row
+            # nearest its middle, to keep TM1.b to the tabs of the column beside it.
+            centre = self.y_of(middle)
+            tab_y = {}
+            for direction in (1, -1):
+                heights = [self.y_of(r) + direction * TAB_DY for r in range(rows)]
+                heights = [h for h in heights if abs(h - centre) + 1000 <= self.frac_l / 2 - 500]
+                if not heights:
+                    fail("the fractional unit is too short for the tabs of its rows")
+                tab_y[direction] = min(heights, key=lambda h: (abs(h - centre), h))
             for column, device in ((-(half + 1), self.fraction[0]), (half + 1, self.fraction[1])):
                 name = "x%s_f" % device
                 names[device].remove(name)
                 placed.append(name)
                 cap = self.caps[name]
-                for tab in cap_unit(d, cap["w"], cap["l"], self.x_of(column), self.y_of(middle),
-                                    self.top_dir[column], cap):
+                for tab in cap_unit(d, cap["w"], cap["l"], self.x_of(column), centre,
+                                    self.top_dir[column], cap, tab_y):
                     tabs.setdefault(self.gap_of(column, tab[2]), []).append(tab)
         left = [n for names_left in names.values() for n in names_left]
         if left or len(placed) != len(self.caps):
@@ -398,7 +409,7 @@ class Network:
             if kind == "top":
                 for column, sign in ((gap, 1), (gap + 1, -1)):
                     edge = self.x_of(column) + sign * uw / 2
-                    d.box("Metal4", edge - sign * 200, self.y_of(-1), edge + sign * 800, self.y_of(rows))
+                    d.box("Metal4", edge - sign * 200, self.y_of(-1) - 500, edge + sign * 800, self.y_of(rows) + 500)
                     for row in (-1, rows):
                         d.cut("Via4", edge + sign * 200, self.y_of(row))
         print("%d gaps, %d tracks" % (len(self.tracks), sum(len(o) for o in self.tracks.values())))
