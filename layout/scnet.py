@@ -18,7 +18,7 @@ LINE = 300          # Metal2 to Metal4 routing width
 PITCH = 600         # routing pitch
 CUT = 190           # Via1 to Via4
 MARGIN = 600        # Metal5 bottom plate beyond the MIM (Mim_c)
-ROW_GAP = 2400      # MIM to MIM between rows, so the top plates keep TM1.b
+ROW_GAP = 3600      # MIM to MIM between rows, room for a VSS strip with M5.f to both plates
 GAP_LEAST = 6000    # MIM to MIM between columns, so a top plate tab keeps TM1.b and MIM.e
 TRACK_CLEAR = 2100  # MIM edge to the nearest track of a gap
 TAB_DY = 2500       # tabs into a gap sit this far above (facing right) or below (facing left) a unit's middle
@@ -413,6 +413,21 @@ class Network:
                     for row in (-1, rows):
                         d.cut("Via4", edge + sign * 200, self.y_of(row))
         print("%d gaps, %d tracks" % (len(self.tracks), sum(len(o) for o in self.tracks.values())))
+
+        # VSS strips between the rows, cut round the fractional units, end to end on the ring columns
+        for row in range(-1, rows):
+            low, high = self.y_of(row) + ul / 2 + MARGIN + 600, self.y_of(row + 1) - ul / 2 - MARGIN - 600
+            cuts = []
+            if self.fraction:
+                centre = self.y_of(self.plan["fractions"]["P"][1])
+                if abs((low + high) / 2 - centre) < self.frac_l / 2 + MARGIN + 600 + (high - low) / 2:
+                    for column in (-(half + 1), half + 1):
+                        middle = self.x_of(column)
+                        cuts.append((middle - self.frac_w / 2 - MARGIN - 600, middle + self.frac_w / 2 + MARGIN + 600))
+            x = self.x_of(-(half + 2))
+            for cut1, cut2 in sorted(cuts) + [(self.x_of(half + 2), None)]:
+                d.box("Metal5", x, low, cut1, high)
+                x = cut2
 
         # dummies: plates joined down each column and along the ring rows, top plates tied in the ring gaps
         grid = self.plan["grid"]
