@@ -247,7 +247,7 @@ class Network:
             fail(str(error))
         self.side, self.twin = net_sides(self.pairs, self.caps, self.ports)
         self.drawing = Drawing(name)
-        self.wires = []         # (layer, net, box) of the routing, for the label search
+        self.wires = []         # (net, x1, x2, y) of the horizontal lines, for the port labels
 
     # array geometry
     def arrange(self):
@@ -259,16 +259,14 @@ class Network:
             self.frac_w, self.frac_l = frac["w"], frac["l"]
             if self.frac_w > uw:
                 fail("the fractional unit is wider than a unit")
+            # rows of its column that it blocks, keeping 1.2 um of Metal5 to the dummies there
             fraction_height = (self.frac_l + ul + 4 * MARGIN + 1200) / self.row_pitch - 1
         try:
             self.plan = arrange(self.pairs, fraction_height, (uw + GAP_LEAST + 1000, self.row_pitch))
         except ArrangementError as error:
             fail(str(error))
-        names = {}
-        for first, second, _ in self.pairs:
-            names[first], names[second] = first, second
         print("array %d rows x %d columns a half:" % (self.plan["rows"], self.plan["half_columns"]))
-        for line in describe(self.plan, names):
+        for line in describe(self.plan):
             print("  " + line)
 
         # column orientation: odd columns turn the top plate to the axis
@@ -387,7 +385,7 @@ class Network:
             centre = (gap + 0.5) * self.pitch
             xs = {net: snap(centre + (k - (len(order) - 1) / 2) * PITCH) for k, net in enumerate(order)}
             span = {}
-            for net, kind_, direction, ty, pad in tabs.get(gap, []):
+            for net, _, direction, ty, pad in tabs.get(gap, []):
                 x = xs[net]
                 d.box("Metal3", min(x, pad) - 250, ty - LINE / 2, max(x, pad) + 250, ty + LINE / 2)
                 d.cut("Via2", x, ty)
@@ -577,8 +575,6 @@ class Network:
         gate_links = []
         for unit in units:
             bottom = active_edge if which == "top" else active_edge - unit.height
-            if unit.kind == "tap":
-                bottom = active_edge if which == "top" else active_edge - unit.height
             unit.draw(unit.x, bottom, which == "top")
             far = bottom + unit.height if which == "top" else bottom
             for net, px, role in unit.pins:
@@ -615,7 +611,7 @@ class Network:
         clock_base = active_edge + sign * (tallest + 560 + 1500)
         for x in (-ring, ring):
             gate_links.append({"net": "VSS", "x": x, "y": None, "ring": True})
-        clock_levels, count = self.levels(gate_links, twisted=False)
+        clock_levels, _ = self.levels(gate_links, twisted=False)
         ys = {}
         for net, level in clock_levels.items():
             ys[net] = clock_base + sign * PITCH * level[0]
@@ -636,7 +632,6 @@ class Network:
         for link in gate_links:
             spans.setdefault(link["net"], []).append(link["x"])
         self.clock[which] = {"ys": ys, "spans": spans}
-        self.outer[which] = clock_base + sign * PITCH * count
 
     def well_groups(self, units):
         groups, current = [], []
@@ -744,7 +739,6 @@ class Network:
                 d.box("Metal4", TWIST - 150, min(left, right) - 150, TWIST + 150, max(left, right) + 150)
             self.wires.append((net, min(xs), -TWIST, left))
             self.wires.append((net, TWIST, max(xs), right))
-        self.band_spans[which] = spans
         print("%s band: %d levels for %d nets" % (which, len({v[0] for v in levels.values()} |
                                                              {v[1] for v in levels.values() if len(v) > 1}),
                                                   len(spans)))
@@ -801,7 +795,7 @@ class Network:
     def build(self):
         self.arrange()
         self.draw_array()
-        self.band_spans, self.clock, self.outer = {}, {}, {}
+        self.clock = {}
         self.draw_side("top")
         self.draw_side("bottom")
         self.join_clocks()
