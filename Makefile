@@ -24,7 +24,7 @@ test: venv
 # Whole filter step response at tt, its plot and the result table
 # Every row of the step bench is answered by its own run at tt: the plain step, the 20 MHz step and the two input
 # common-mode steps run side by side, and the Where column names each run.
-run: venv gds logic
+run: venv gds pex logic
 	signoff sim signoff/hutquad.toml step --corner tt --samples 0
 	$(PY) -m measure.plot_step build/step_tt.png "$(STEP_RUN)/step/tt=extracted core, tt"
 	cat $(STEP_RUN)/table.md
@@ -40,6 +40,15 @@ gds:
 			klayout -zz -r layout/$$cell.py && rm -rf $$scratch || exit 1; \
 	done
 
+# Netlists that the filter benches simulate: each drawn cell's C-only extraction by Magic (signoff extract, on the
+# cell's own configuration), with the parallel fingers of every device merged back into one instance
+.PHONY: pex
+pex: venv gds
+	@for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml $$cell && \
+			$(PY) layout/fingers.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
+	done
+
 # Controller logic for the d_cosim instance in hutquad, built before the sign-off
 LOGIC := build/logic
 $(LOGIC)/hutquad_logic.vvp: cells/hutquad_logic.sv rtl/hq_ctrl.sv
@@ -52,7 +61,7 @@ $(LOGIC)/hutquad_logic_running.vvp: benches/hutquad_logic_running.sv rtl/hq_ctrl
 
 logic: $(LOGIC)/hutquad_logic.vvp $(LOGIC)/hutquad_logic_running.vvp
 
-check: gds logic
+check: gds pex logic
 
 # Build, tests, then the sign-off on every configuration
 check: venv test

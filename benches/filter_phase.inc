@@ -35,14 +35,14 @@ rinp vcm inp 1k
 rinn vcm inn 1k
 
 * estimated wire loads, as in the integrator and core cells (the networks' own nets are inside hq_sc1 and hq_sc2)
-xw1_vgp vg1p vss cparasitic c=15f
-xw1_vgn vg1n vss cparasitic c=15f
-xw1_outp out1p vss cparasitic c=90f
-xw1_outn out1n vss cparasitic c=90f
-xw2_vgp vg2p vss cparasitic c=15f
-xw2_vgn vg2n vss cparasitic c=15f
-xw2_outp out2p vss cparasitic c=100f
-xw2_outn out2n vss cparasitic c=100f
+xw1_vgp vg1p vss cparasitic c=5f
+xw1_vgn vg1n vss cparasitic c=5f
+xw1_outp out1p vss cparasitic c=70f
+xw1_outn out1n vss cparasitic c=70f
+xw2_vgp vg2p vss cparasitic c=5f
+xw2_vgn vg2n vss cparasitic c=5f
+xw2_outp out2p vss cparasitic c=70f
+xw2_outn out2n vss cparasitic c=70f
 
 * Hold each output at VCM and servo CMC and the input DM until the holding currents vanish, so
 * the operating point is the one the CMFB sets. Held outputs converge where free ones did not,

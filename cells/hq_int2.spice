@@ -9,10 +9,10 @@ xota VDD VSS vgp vgn OUTP OUTN OUTP OUTN cmc VCM VBP VBPC VBNC VBN P1 P1B P2 P2B
 * capacitors, switches and reset switches
 xsc VDD VSS INP INN vgp vgn OUTP OUTN cmc VCM VCMI VBN P1 P1B P1E P2 P2B P2E RST RSTB hq_sc2
 
-* estimated wire loads of the virtual grounds and outputs within the integrator; the network's own nets are
-* inside hq_sc2, which holds devices only
-xw_vgp vgp VSS cparasitic c=15f
-xw_vgn vgn VSS cparasitic c=15f
-xw_outp OUTP VSS cparasitic c=40f
-xw_outn OUTN VSS cparasitic c=40f
+* estimated wire loads of the links between the OTA core and its network (about 50 um each), which neither
+* drawn cell holds
+xw_vgp vgp VSS cparasitic c=5f
+xw_vgn vgn VSS cparasitic c=5f
+xw_outp OUTP VSS cparasitic c=10f
+xw_outn OUTN VSS cparasitic c=10f
 .ends hq_int2
