@@ -221,6 +221,55 @@ Differential routes unbalanced by construction
    imbalance of the redrawn core with today's OTA is 0.79% (INP/INN), every other pair within 0.13%
    (``signoff run signoff/hq_otacm.toml`` on commit 953bd69, before the CMFB capacitors were halved).
 
+Switched-capacitor networks
+---------------------------
+
+Each integrator's capacitors, their switches and the reset switches form one drawn leaf cell, hq_sc1 and hq_sc2,
+and hq_int1 and hq_int2 hold the OTA core and their network. Every capacitor is built of one unit cap_cmim. The
+kit's model gives a capacitor 1.5 fF/um2 of area and 0.04 fF/um of edge, so a ratio of unit counts holds to the
+edge as well as to the area. hq_sc1 takes a 12.065 um unit (220.28 fF), two for CR1 and two for CR4, and CI1 is
+8 units and one fractional unit of 9.5 x 16.52 um, whose area and edge are both 1.0782 units to 0.02%.
+hq_sc2 takes a 13.6 um unit (279.62 fF), four for CR2 and four for CR3, and CI2 is 6 units and one fractional unit
+of 9.975 x 21.345 um (1.1512 units to 0.03%). A fractional unit with both area and edge in proportion exists only
+between one and two units, which sets the counts. The ratios are those of the single capacitors before them to
+0.0006% (a1 = a4 = 0.22031, a2 = a3 = 0.55935), and the real-number model takes the new values.
+
+Network cells read the same as the single capacitors
+   ``signoff sim signoff/hutquad.toml step --corner tt --samples 0 --schematic`` read a step error of 0.0197%
+   and f0 of 499.745 kHz with the single capacitors (commit fd242b9) and 0.0234% and 499.716 kHz with the unit
+   arrays in hq_sc1 and hq_sc2 (commit 8acce3b, its post rerun once measure.biquad read the units), with 11,881
+   and 11,901 points. The input common-mode and full-scale steps at tt moved by 0.003 to 0.02%, some up and some
+   down. The 5 fF wire loads estimated on the branch plates were left out, because a drawn cell holds devices
+   only.
+
+Drawing the networks
+   Each P/N pair of capacitors is mirrored about the array's vertical axis with P and N exchanged, so every
+   device's centroid sits on the array centre in both axes, the fractional units are a mirrored pair at the ends
+   of the middle row, and a ring of VSS dummy units surrounds the array (layout/sc_arrays.py, tested by
+   tests/test_layout_sc.py). Columns alternate their orientation, so each gap between columns holds only top
+   plates or only bottom plates. Top plates and virtual grounds rise to a band above the array with the NMOS
+   switches beyond it, bottom plates and outputs fall to a band below with the transmission gates, and no
+   virtual-ground track crosses an input, output or bottom-plate track. hq_sc1 is 173.8 x 163.3 um and hq_sc2
+   187.6 x 208.8 um, and both pass DRC, LVS and the own rules script (``signoff run`` on their configurations).
+
+Shield vias and fractional tabs failed DRC
+   The first build failed V4.c1 in 16 places, because the VSS shields of the top-plate gaps ended at the ring rows
+   with their Via4 half outside the Metal4, and TM1.b in 4 places, because the fractional units sit between two
+   rows and their TopMetal1 tabs came within 1.3 um of the next column's. The shields now run 0.5 um past the ring
+   rows, and each fractional unit's tabs take the heights that a unit's would in its nearest row.
+
+Neighbouring units coupled plate to plate
+   The first extraction read 0.1 to 0.4 fF from each unit's top plate to the bottom plate of the unit above or
+   below it. The rows were spread from 2.4 to 3.6 um, and a VSS strip on Metal5 runs between them. The C-only
+   extraction (``signoff extract``) then read VGN to s1p 0.096 fF against 0.145, VGN to OUTN 0.537 fF against
+   0.819 in hq_sc1, and s3p to t3n 0.326 fF against 0.420 in hq_sc2, for 1.2 um more height a row.
+
+Virtual-ground load above its estimate
+   The extraction puts 37.6 fF from VGN to the supplies in hq_sc1 and 29.3 fF in hq_sc2, against the 15 fF that
+   hq_int1 and hq_int2 estimated for the whole integrator, and the t nodes add 7.7 to 25.6 fF in phi2. The
+   integrators now estimate only the links between the OTA core and its network, 5 fF on each virtual ground and
+   10 fF on each output, and the static benches' loads follow (5 fF and 70 fF with the core's lines).
+
 Bias generator
 --------------
 
@@ -1083,6 +1132,22 @@ Operating points after a reset fell back to gmin stepping
    Leaving out the resets before the loop deck's AC runs kept each earlier AC source on, so the later loop
    readings failed, and it saved only 12 of 216 s, because the 48 AC sweeps of 141 points, not the operating
    points, take the loop deck's time. The resets stay.
+
+Parallel fingers merged in the simulated extraction
+   CI's run of commit fd242b9 (clean clone, empty HOME) ended green, SIGNOFF OPEN with only the pending row
+   ota_headroom_swing, but took 56.6 minutes of wall time and 364.2 CPU-minutes, past the ceiling of 55 minutes
+   and 330 CPU-minutes. Cause: Magic extracts every finger as a device of its own, 307 devices in each OTA core
+   against 62 instances in its schematic, and the kit's PSP evaluation takes nearly all of a run's time. The step
+   run at tt took 263 s on the extraction and 107 s with the core's schematic. Fix: ``make pex`` takes each drawn
+   cell's C-only extraction from ``signoff extract`` and merges every set of fingers that share their four nets,
+   width and length into one instance with the summed width, junction areas and perimeters and the finger count
+   (layout/fingers.py, tested by tests/test_fingers.py). Every parasitic capacitor is kept, and signoff/hutquad.toml
+   names the merged netlists as the cells' extraction. Without wire resistance the fingers of a device are in
+   parallel between the same four nodes, so only the mismatch draws change, one for the device's whole area
+   instead of one a finger. The ota bench at ss_hot read the same figures on both netlists to the last digit
+   printed (ota_gain 72.997 dB, ota_headroom_vcm 54.59 mV, ota_headroom_swing -38.51 mV), and the step run at tt
+   took 116 s with the merged core and the schematic networks (11,841 points), and 111 s (11,720 points) once both
+   networks were drawn and extracted too. The loop bench now takes 55 to 68 s a corner.
 
 Run-cost budget
    The table gives, for each bench, the runs that CI makes of it, the time points and CPU time of one run at tt,
