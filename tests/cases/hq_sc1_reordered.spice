@@ -1,0 +1,53 @@
+* Test case of the ratio bench, written for it, not extracted: hq_sc1 with its ports and devices in reverse order
+* It is the schematic network, so the bench must read no move on it.
+
+.subckt hq_sc1 RSTB RST P2E P2B P2 P1E P1B P1 VBN VCMI VCM CMC OUTN OUTP VGN VGP FBN FBP INN INP VSS VDD
+xr_cmc CMC VBN RST VSS hq_nsw
+xr_outn OUTN VCM RST RSTB VDD VSS hq_tg
+xr_outp OUTP VCM RST RSTB VDD VSS hq_tg
+xr_vgn VGN VCMI RST VSS hq_nsw
+xr_vgp VGP VCMI RST VSS hq_nsw
+xr_s1n s1n VCM RST RSTB VDD VSS hq_tg
+xr_s1p s1p VCM RST RSTB VDD VSS hq_tg
+xt4n_cm t4n VCMI P1E VSS hq_nsw
+xt4p_cm t4p VCMI P1E VSS hq_nsw
+xt4n_vg t4n VGP P2E VSS hq_nsw
+xt4p_vg t4p VGN P2E VSS hq_nsw
+xs4n_cm s4n VCM P1 P1B VDD VSS hq_tg
+xs4p_cm s4p VCM P1 P1B VDD VSS hq_tg
+xs4n_fb s4n FBN P2 P2B VDD VSS hq_tg
+xs4p_fb s4p FBP P2 P2B VDD VSS hq_tg
+xcr4n_2 t4n s4n cap_cmim w=12.065u l=12.065u
+xcr4n_1 t4n s4n cap_cmim w=12.065u l=12.065u
+xcr4p_2 t4p s4p cap_cmim w=12.065u l=12.065u
+xcr4p_1 t4p s4p cap_cmim w=12.065u l=12.065u
+xt1n_cm t1n VCMI P1E VSS hq_nsw
+xt1p_cm t1p VCMI P1E VSS hq_nsw
+xt1n_vg t1n VGP P2E VSS hq_nsw
+xt1p_vg t1p VGN P2E VSS hq_nsw
+xs1_join s1p s1n P1 P1B VDD VSS hq_tg
+xs1n_in s1n INN P2 P2B VDD VSS hq_tg
+xs1p_in s1p INP P2 P2B VDD VSS hq_tg
+xcr1n_2 t1n s1n cap_cmim w=12.065u l=12.065u
+xcr1n_1 t1n s1n cap_cmim w=12.065u l=12.065u
+xcr1p_2 t1p s1p cap_cmim w=12.065u l=12.065u
+xcr1p_1 t1p s1p cap_cmim w=12.065u l=12.065u
+xcin_f VGP OUTN cap_cmim w=9.5u l=16.52u
+xcin_8 VGP OUTN cap_cmim w=12.065u l=12.065u
+xcin_7 VGP OUTN cap_cmim w=12.065u l=12.065u
+xcin_6 VGP OUTN cap_cmim w=12.065u l=12.065u
+xcin_5 VGP OUTN cap_cmim w=12.065u l=12.065u
+xcin_4 VGP OUTN cap_cmim w=12.065u l=12.065u
+xcin_3 VGP OUTN cap_cmim w=12.065u l=12.065u
+xcin_2 VGP OUTN cap_cmim w=12.065u l=12.065u
+xcin_1 VGP OUTN cap_cmim w=12.065u l=12.065u
+xcip_f VGN OUTP cap_cmim w=9.5u l=16.52u
+xcip_8 VGN OUTP cap_cmim w=12.065u l=12.065u
+xcip_7 VGN OUTP cap_cmim w=12.065u l=12.065u
+xcip_6 VGN OUTP cap_cmim w=12.065u l=12.065u
+xcip_5 VGN OUTP cap_cmim w=12.065u l=12.065u
+xcip_4 VGN OUTP cap_cmim w=12.065u l=12.065u
+xcip_3 VGN OUTP cap_cmim w=12.065u l=12.065u
+xcip_2 VGN OUTP cap_cmim w=12.065u l=12.065u
+xcip_1 VGN OUTP cap_cmim w=12.065u l=12.065u
+.ends hq_sc1
