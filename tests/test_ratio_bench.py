@@ -23,11 +23,11 @@ C0 VGN OUTP 2p
 """
 
 
-def devices(path):
+def devices(path, name="hq_sc1"):
     """Device lines of a netlist's subcircuits, without comments, and the .subckt line's ports."""
     lines = [re.sub(r"\s+\$.*$", "", line).strip() for line in Path(path).read_text().splitlines()]
     lines = [line for line in lines if line and not line.startswith("*")]
-    subckt = next(line for line in lines if line.lower().startswith(".subckt hq_sc1 "))
+    subckt = next(line for line in lines if line.lower().startswith(f".subckt {name} "))
     return sorted(line for line in lines if not line.startswith(".")), set(subckt.split()[2:])
 
 
@@ -93,9 +93,10 @@ def test_coupled_case_is_the_cell_and_one_capacitor():
     assert set(cell) <= set(case)
 
 
-def test_reordered_case_is_the_cell():
-    cell, cell_ports = devices(ROOT / "cells" / "hq_sc1.spice")
-    case, case_ports = devices(CASES / "hq_sc1_reordered.spice")
+@pytest.mark.parametrize("name", ["hq_sc1", "hq_sc2"])
+def test_reordered_case_is_the_cell(name):
+    cell, cell_ports = devices(ROOT / "cells" / f"{name}.spice", name)
+    case, case_ports = devices(CASES / f"{name}_reordered.spice", name)
     assert case == cell and case_ports == cell_ports
 
 
