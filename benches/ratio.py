@@ -37,7 +37,7 @@ RESET_RELEASE = 2 * PERIOD + 10e-9
 
 # integration settings
 # The tolerances are far below the project's, because each ratio must resolve 0.005% of an output step of about
-# 0.1 V.
+# 0.1 V. At reltol 1e-6 the run stopped on a time step too small.
 OPTIONS = "reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-18"
 MAX_STEP = 1e-9
 
@@ -156,11 +156,11 @@ def stimulus(network):
     if network.name == "hq_sc1":
         # The input side of CR1 and CR4 is off its pin in phi1, so each pulse changes there
         start = SC1_INPUT * PERIOD + 20e-9
-        back = SC1_FEEDBACK * PERIOD + 20e-9
+        feedback = SC1_FEEDBACK * PERIOD + 20e-9
         lines = [f"vinp inp 0 {pulse_pwl(half, start, start + PERIOD)}",
                  f"vinn inn 0 {pulse_pwl(-half, start, start + PERIOD)}",
-                 f"vfbp fbp 0 {pulse_pwl(-half, back, back + PERIOD)}",
-                 f"vfbn fbn 0 {pulse_pwl(half, back, back + PERIOD)}"]
+                 f"vfbp fbp 0 {pulse_pwl(-half, feedback, feedback + PERIOD)}",
+                 f"vfbn fbn 0 {pulse_pwl(half, feedback, feedback + PERIOD)}"]
     else:
         # CR2 is off its pin in phi2, so the pulse spans one phi1
         start = (SC2_INPUT - 1) * PERIOD + 70e-9
