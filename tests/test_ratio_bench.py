@@ -85,11 +85,12 @@ def test_clock_phases_keep_their_gap_and_early_lead():
 
 # test cases
 
-def test_coupled_case_is_the_cell_and_one_capacitor():
-    cell, cell_ports = devices(ROOT / "cells" / "hq_sc1.spice")
-    case, case_ports = devices(CASES / "hq_sc1_coupled.spice")
+@pytest.mark.parametrize("name, added", [("hq_sc1", "ccouple s1p VGN 4.4f"), ("hq_sc2", "ccouple t3p s3p 11.2f")])
+def test_coupled_case_is_the_cell_and_one_capacitor(name, added):
+    cell, cell_ports = devices(ROOT / "cells" / f"{name}.spice", name)
+    case, case_ports = devices(CASES / f"{name}_coupled.spice", name)
     assert case_ports == cell_ports
-    assert sorted(set(case) - set(cell)) == ["ccouple s1p VGN 4.4f"]
+    assert sorted(set(case) - set(cell)) == [added]
     assert set(cell) <= set(case)
 
 
