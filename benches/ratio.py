@@ -59,18 +59,20 @@ class Network:
 
 
 NETWORKS = {
-    "hq_sc1": Network("hq_sc1", ["hq_sc1", "hq_tg", "hq_nsw"], {"a1": 0.22031, "a4": 0.22031}, 0.4, 30e-15, 10),
-    "hq_sc2": Network("hq_sc2", ["hq_sc2", "hq_tg", "hq_nsw"], {"a2": 0.55935, "a3": 0.55935}, 0.5, 40e-15, 11),
+    "hq_sc1": Network("hq_sc1", ["hq_sc1", "hq_tg", "hq_nsw"], {"a1": 0.22031, "a4": 0.22031}, 0.4, 30e-15, 12),
+    "hq_sc2": Network("hq_sc2", ["hq_sc2", "hq_tg", "hq_nsw"], {"a2": 0.55935, "a3": 0.55935}, 0.5, 40e-15, 15),
 }
 
 # pulse cycles
-# hq_sc1 takes its input pulse in phi2 of cycle 6 and a feedback pulse of the other sign in cycle 8, so the output
-# comes back near its start. hq_sc2 samples its input pulse in phi1 of cycle 6 and then decays through CR3.
-SC1_QUIET = (5, 9)
-SC1_INPUT = 6
-SC1_FEEDBACK = 8
-SC2_INPUT = 6
-SC2_FIRST = 3
+# hq_sc1 takes its input pulse in phi2 of cycle 8 and a feedback pulse of the other sign in cycle 10, so the output
+# comes back near its start. hq_sc2 samples its input pulse in phi1 of cycle 10 and then decays through CR3.
+# Each pulse comes at least six cycles after the reset release, because on hq_sc2 with 1% more CR3 on one side a
+# pulse four cycles after it read a3 0.015% high.
+SC1_QUIET = (7, 11)
+SC1_INPUT = 8
+SC1_FEEDBACK = 10
+SC2_INPUT = 10
+SC2_FIRST = 7
 
 DATA_ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
 

@@ -135,7 +135,7 @@ def test_a_garbled_waveform_fails(tmp_path):
 
 # ratio arithmetic
 
-def sc1_output(a1, a4, step, drift, start=0.01, cycles=10):
+def sc1_output(a1, a4, step, drift, start=0.01, cycles=ratio.NETWORKS["hq_sc1"].cycles):
     output = [start]
     for cycle in range(1, cycles):
         change = drift
@@ -153,7 +153,7 @@ def test_sc1_ratios_come_back_with_the_drift_taken_off():
     assert found["a4"] == pytest.approx(0.2211, rel=1e-12)
 
 
-def sc2_output(a2, a3, step, charge, start, cycles=11):
+def sc2_output(a2, a3, step, charge, start, cycles=ratio.NETWORKS["hq_sc2"].cycles):
     output = [start]
     for cycle in range(1, cycles):
         drive = step if cycle == ratio.SC2_INPUT else 0.0
