@@ -59,8 +59,8 @@ class Network:
 
 
 NETWORKS = {
-    "hq_sc1": Network("hq_sc1", ["hq_sc1", "hq_tg", "hq_nsw"], {"a1": 0.22031, "a4": 0.22031}, 0.4, 30e-15, 12),
-    "hq_sc2": Network("hq_sc2", ["hq_sc2", "hq_tg", "hq_nsw"], {"a2": 0.55935, "a3": 0.55935}, 0.5, 40e-15, 15),
+    "hq_sc1": Network("hq_sc1", ["hq_sc1", "hq_tg", "hq_nsw"], {"a1": 0.22031, "a4": 0.22031}, 0.4, 10e-15, 12),
+    "hq_sc2": Network("hq_sc2", ["hq_sc2", "hq_tg", "hq_nsw"], {"a2": 0.55935, "a3": 0.55935}, 0.5, 10e-15, 15),
 }
 
 # pulse cycles
@@ -211,8 +211,8 @@ xota vdd 0 vgp vgn outp outn outp outn cmc vcm vbp vbpc vbnc vbn p1 p1b p2 p2b h
 xnet {' '.join(order)} {network.name}
 
 * estimated wire loads of the integrator
-cw_vgp vgp 0 15f
-cw_vgn vgn 0 15f
+cw_vgp vgp 0 5f
+cw_vgn vgn 0 5f
 cw_outp outp 0 {network.output_load:.4g}
 cw_outn outn 0 {network.output_load:.4g}
 
