@@ -105,10 +105,11 @@ after SMP falls and take every figure from that held value. The power-up sequenc
 ## Commands
 
 ```
-make gds         # the drawn core, build/gds/hq_otacm.gds, from layout/hq_otacm.py
+make gds         # the drawn cells hq_otacm, hq_sc1 and hq_sc2 into build/gds/, from their scripts in layout/
+make pex         # their C-only extraction (signoff extract), each device's fingers merged, into build/pex/
 make logic       # the controller compiled for ngspice's d_cosim, into build/logic/
-make run         # the GDS, the logic and the whole filter's step runs at tt, build/step_tt.png and their table
-make check       # Python environment, tests, the GDS, then signoff run on each configuration in signoff/
+make run         # the GDS, the netlists, the logic and the whole filter's step runs at tt, build/step_tt.png and their table
+make check       # Python environment, tests, the GDS and netlists, then signoff run on each configuration in signoff/
 make montecarlo  # capacitor mismatch of the difference equation, 10,000 draws, into runs/montecarlo.txt
 make crossings   # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 make model-corners model-response model-spectrum  # the model bench at each corner, the model's response and spectrum
@@ -132,27 +133,31 @@ sign-off.
 ## Layout of the project
 
 - `cells/`: one block a file, hand-written SPICE. Leaf cells hq_tg, hq_nsw, hq_ota, hq_cmfb, hq_otacm (OTA with
-  CMFB, the drawn core), hq_bias, hq_clkgen; the levels above, hq_int1, hq_int2 and hq_core.
+  CMFB, the drawn core), hq_sc1 and hq_sc2 (each integrator's unit capacitor arrays with their switches, drawn),
+  hq_bias, hq_clkgen; the levels above, hq_int1, hq_int2 and hq_core.
 - `rtl/`: hq_ctrl.sv, the controller. cells/hutquad.spice is the top cell, which runs it through d_cosim behind
   bridges timed from the kit's standard-cell Liberty.
 - `model/`: hq_model.sv, the real-number model of hq_core, and its stimulus testbench.
 - `flow/`: the controller's configuration and constraints for the kit's stock OpenROAD flow.
 - `layout/`: hq_otacm.py draws the core with the kit's PCells, reading every size from the schematic, its
   matched arrays from mirrored halves with dummies at both ends and its differential routes mirrored about the
-  axis (arrays.py holds the unit sequences, tested in `tests/`); rules.py measures LU.b and the wide-metal spacing rules on it, because the kit's LU.b check passes an N+ area
-  when any part of it lies near a tie.
+  axis (arrays.py holds the unit sequences, tested in `tests/`); hq_sc1.py and hq_sc2.py draw the networks
+  through scnet.py, with their capacitor arrays common-centroid in a ring of dummies (sc_arrays.py); rules.py
+  measures LU.b and the wide-metal spacing rules on each drawn cell, because the kit's LU.b check passes an N+
+  area when any part of it lies near a tie; fingers.py merges the extraction's parallel fingers for `make pex`.
 - `benches/`: plain ngspice decks, one for each row of the specification and for the block budgets, and the
   command benches that build their decks from the netlist that signoff hands them: ota.py (gain and the
-  headroom of every signal-path device), loop.py, model.py, ctrl.py and balance.py (the drawn core's P/N
-  capacitance balance).
+  headroom of every signal-path device), loop.py, model.py, ctrl.py, balance.py (the drawn core's P/N
+  capacitance balance) and ratio.py (a drawn network's charge ratios against its schematic).
 - `measure/`: the Python measurements (step error and f0 fit against the difference equation, SFDR, noise
   estimate), tested in `tests/`.
 - `signoff/`: hutquad.limits.toml, an unchanged copy of the locked limits; hutquad.toml, the project's cells,
   benches, block-budget rows and planted circuit fault; hq_otacm.toml, the drawn core's own sign-off (DRC, LVS,
-  extraction, its gain, the own rules, its P/N capacitance balance and the two planted layout faults); pending,
-  the open items.
+  extraction, its gain, the own rules, its P/N capacitance balance and the two planted layout faults);
+  hq_sc1.toml and hq_sc2.toml, the networks' own (DRC, LVS, extraction, the own rules, the charge ratios, and in
+  hq_sc2 a planted layout fault); pending, the open items.
 - `runs/`: the crossings and Monte Carlo scripts and their recorded results.
 - `tests/faults/`: the planted faults, each a patch that signoff applies to a copy: NMOS cascodes at minimum
   length, CR3's switches on swapped phases, the input pair on the wrong diagonal, one folding track drawn beside
-  the VSS line, and READY one cycle early.
+  the VSS line, a CR2 bottom plate brought up over a unit of CI2 with no shield, and READY one cycle early.
 - `tests/ctrl/`: the controller's self-checking testbench around the model and its reset test.
