@@ -36,9 +36,10 @@ SLEW = 1e-9
 RESET_RELEASE = 2 * PERIOD + 10e-9
 
 # integration settings
-# The tolerances are far below the project's, because each ratio must resolve 0.005% of an output step of about
-# 0.1 V. At reltol 1e-6 the run stopped on a time step too small.
-OPTIONS = "reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-18"
+# At reltol 2e-5 with a 1 ns largest step a reordered copy of hq_sc1 reads 0.0003% at tt and 0.0013% at ss_cold,
+# inside the 0.005% that the row needs (0.0011% and 0.0048% at the project's 1e-4). With chgtol 1e-18 and reltol
+# 1e-5 the drawn hq_sc2 stopped on a time step too small at ss_cold.
+OPTIONS = "reltol=2e-5"
 MAX_STEP = 1e-9
 
 # OTA core and bias, from the schematic in both runs
