@@ -68,8 +68,9 @@ NETWORKS = {
 # hq_sc1 takes its input pulse in phi2 of cycle 8 and a feedback pulse of the other sign in cycle 10, so the output
 # comes back near its start. hq_sc2 samples its input pulse in phi1 of cycle 10 and then decays through CR3.
 # Each pulse comes at least six cycles after the reset release, because on hq_sc2 with 1% more CR3 on one side a
-# pulse four cycles after it read a3 0.015% high.
-SC1_QUIET = (7, 11)
+# pulse four cycles after it read a3 0.015% high. hq_sc1's drift is taken from the two cycles before the input
+# pulse only, because the cycle after each pulse still carries that pulse's settling.
+SC1_QUIET = (6, 7)
 SC1_INPUT = 8
 SC1_FEEDBACK = 10
 SC2_INPUT = 10
@@ -279,8 +280,8 @@ def sc1_ratios(output, step):
     """a1 and a4 from the output after each cycle (V, differential).
 
     The input pulse (STEP, differential) comes in phi2 of cycle SC1_INPUT and the feedback pulse (-STEP) in cycle
-    SC1_FEEDBACK. Both branches invert. The drift of the quiet cycles, where the output rests near its start,
-    is taken off each change."""
+    SC1_FEEDBACK. Both branches invert. The drift of the quiet cycles before the pulses is taken off each
+    change."""
     change = np.diff(output, prepend=np.nan)
     drift = float(np.mean([change[cycle] for cycle in SC1_QUIET]))
     return {"a1": -(change[SC1_INPUT] - drift) / step, "a4": (change[SC1_FEEDBACK] - drift) / step}
