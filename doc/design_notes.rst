@@ -270,6 +270,31 @@ Virtual-ground load above its estimate
    integrators now estimate only the links between the OTA core and its network, 5 fF on each virtual ground and
    10 fF on each output, and the static benches' loads follow (5 fF and 70 fF with the core's lines).
 
+Charge ratios of the drawn hq_sc1 move with the branch plates' load
+   The ratio bench compares each drawn network with its schematic, both loaded by the OTA core's schematic, and
+   reads each ratio at the end of phi1 (what the next stage samples) and at the end of phi2. On hq_sc1 (layout of
+   commit d9809cc, ``signoff sim signoff/hq_sc1.toml ratio``) the phi2 reads move a1 by 0.015 to 0.020% and a4 by
+   0.003 to 0.006%, but the phi1 reads move 0.046 to 0.104% (worst a4 at ss_cold), against 0.05%. The phi1
+   difference is the output's move in the hold phase after each transfer: after an 88 mV step the schematic
+   network's output moves back 0.162 mV at tt and the extraction's 0.087 mV (0.127 and 0.056 mV at ss_cold).
+   No single capacitance causes it. On edited copies of the extraction at tt the phi1 reads of a1 and a4 were
+   0.102 and 0.090% with every capacitance, 0.025 and 0.029% with none, 0.077 and 0.065% without the couplings
+   between P and N nets, 0.079 and 0.067% without the top plates' loads and 0.102 and 0.091% without the clock
+   lines. Plain capacitors on the schematic's plates move it the same way (20 fF to VSS on each top plate
+   +0.022%, 30 fF on each bottom plate +0.024%), though an ideal charge transfer puts no charge through them, so
+   the move is the OTA core's settling, which any load on the branches changes. Band trunks at twice the routing
+   pitch cut the coupling across each twisted pair (t1p to t1n 15.1 to 5.0 fF) and brought the worst to 0.095%,
+   but the hq_sc2 bench then stopped on a time step too small, and the change was reverted. The row stays open.
+   The same study found that the bench took hq_sc1's drift from a cycle that still carried the feedback pulse's
+   settling, which read the phi2 moves as +0.06% and -0.04%. The drift now comes from the two cycles before the
+   pulses.
+
+Ratio bench stopped at ss_cold on the drawn hq_sc2
+   At reltol 1e-5 and a charge tolerance of 1e-18 the bench stopped on a time step too small at 498 ns at
+   ss_cold on the drawn hq_sc2. At reltol 2e-5 with the default tolerances it runs, and a reordered copy of
+   hq_sc1 reads 0.0003% at tt and 0.0013% at ss_cold (0.0011% and 0.0048% at the project's 1e-4). hq_sc2 then
+   reads 0.031 to 0.036% at tt, ss_hot and ff_cold and 0.094% at ss_cold (a3 at the end of phi2), which is open.
+
 Bias generator
 --------------
 
