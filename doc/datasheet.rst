@@ -127,7 +127,7 @@ because the usable half phase is budgeted on the shorter half. Your ADC must ope
 2 ns after SMP falls, because the early phase P1E falls at least 3 ns after SMP (4.9 ns at the fast corner,
 cold), and the output starts to move in the phase that follows. The full scale of 0.7 Vppd keeps both integrator outputs within VCM +- 0.19 V for each side. The
 switches and the OTA are budgeted for VCM +- 0.2 V. At ss, 125 C and 1.08 V the OTA's cascodes then lack up to 39 mV of their
-saturation voltage (see Limits not met), and the 0.7 V step about VCM still settles to within 0.13% there.
+saturation voltage (see Limits not met), and the 0.7 V step about VCM still settles to within 0.10% there.
 
 Power-up and power-down
 -----------------------
@@ -173,16 +173,17 @@ Electrical characteristics
 Every figure below is taken at the ADC's sampling instant, 2 ns after SMP falls, with the bench sources
 of the sign-off: inputs through 1 kohm for each side, CLK from 50 ohm with 0.5 ns edges at 48% duty, VCM and VCMI
 through 1 kohm, and IREF from a current source. The corners are tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold
-(1.08 V, -40 C) and ff_cold (1.32 V, -40 C). "Extracted core" means that the drawn OTA core hq_otacm is simulated
-from its capacitance extraction, with the switches, the bias and clock generators, the capacitors and the wiring
-between blocks simulated from their schematics with estimated wire loads. The controller acts in every
+(1.08 V, -40 C) and ff_cold (1.32 V, -40 C). "Extracted cells" means that the drawn cells, the OTA core
+hq_otacm and the integrators' networks hq_sc1 and hq_sc2 (capacitors, switches and reset switches), are simulated
+from their capacitance extraction, with each device's fingers merged into one instance, and the bias and clock
+generators, the ADC sampler and the wiring between blocks from their schematics with estimated wire loads. The controller acts in every
 whole-filter run through ngspice's d_cosim with Icarus, which leaves the logic's own supply current out.
 
 .. characteristics: begin
 
-.. Typed out by measure/characteristics.py from CI's run of commit 4b367fa (.ci/run on a clean clone).
+.. Typed out by measure/characteristics.py from CI's run of commit 2f217cd (.ci/run on a clean clone).
 
-The figures below come from CI's run of commit 4b367fa (.ci/run on a clean clone).
+The figures below come from CI's run of commit 2f217cd (.ci/run on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -196,116 +197,137 @@ The figures below come from CI's run of commit 4b367fa (.ci/run on a clean clone
      - source
    * - f0, second-order fit to the step
      - every corner
-     - 499.35
-     - 499.71
      - 499.81
+     - 499.83
+     - 499.87
      - kHz
-     - extracted core
+     - extracted cells
    * - step error against the difference equation
      - 0.3 V step, every corner
-     - 0.042978
-     - 0.11727
-     - 0.35441
+     - 0.018842
+     - 0.02758
+     - 0.07128
      - %
-     - extracted core
+     - extracted cells
    * - step error, six mismatch samples
      - tt
-     - 0.056999
+     - 0.034692
      -
-     - 0.13619
+     - 0.2107
      - %
-     - extracted core
+     - extracted cells
    * - step error, input common mode VCM +- 0.1 V
      - ss_cold
-     - 0.071781
+     - 0.031883
      -
-     - 0.13586
+     - 0.047899
      - %
-     - extracted core
+     - extracted cells
+   * - step error, 0.7 V step about VCM
+     - ss_hot, ss_cold
+     - 0.069701
+     -
+     - 0.10031
+     - %
+     - extracted cells
    * - SFDR, 0.6 Vppd at fclk/64
      - every corner
-     - 74.577
-     - 94.203
-     - 94.203
+     - 86.442
+     - 97.645
+     - 97.645
      - dB
-     - extracted core
+     - extracted cells
    * - SFDR, six mismatch samples
      - tt
-     - 80.785
+     - 89.77
      -
-     - 95.492
+     - 99.566
      - dB
-     - extracted core
+     - extracted cells
    * - supply power while filtering
      - tt
-     - 1.5381
-     - 1.5381
-     - 1.5381
+     - 1.4076
+     - 1.4076
+     - 1.4076
      - mW
-     - extracted core
+     - extracted cells
    * - supply current with EN low, CLK running and stopped
      - tt, ss_hot
-     - 0.038315
-     - 0.038315 to 0.042794
-     - 0.41709
+     - 0.047425
+     - 0.047425 to 0.055278
+     - 0.71479
      - uA
-     - extracted core
+     - extracted cells
    * - output common mode error after power-up
      - every corner
-     - 1.7704
-     - 5.3464 to 5.7869
-     - 11.746
+     - 0.58151
+     - 0.58151 to 0.91135
+     - 6.3222
      - mV
-     - extracted core
+     - extracted cells
    * - passband output noise, an estimate from .noise
      - every corner
-     - 118.01
-     - 153.31
-     - 177.31
+     - 159.98
+     - 197.92
+     - 214.56
      - uV
-     - extracted core
+     - extracted cells
    * - differential output offset, sigma of six samples
      - tt
-     - 3.2073
+     - 3.5173
      -
-     - 3.2073
+     - 3.5173
      - mV
-     - extracted core
+     - extracted cells
    * - model f0 against the transistor-level f0
      - every corner
-     - 0.029355
-     - 0.042233
-     - 0.11712
+     - 0.019364
+     - 0.024593
+     - 0.029776
      - %
-     - model and extracted core
+     - model and extracted cells
    * - model step error against the transistor-level step error
      - every corner
-     - 0.0059074
-     - 0.0059074
-     - 0.024547
+     - 0.006168
+     - 0.014637
+     - 0.014637
      - %
-     - model and extracted core
+     - model and extracted cells
    * - OTA DC gain under its load
      - ss_hot
-     - 60.322
+     - 72.997
      -
-     - 60.323
+     - 72.997
      - dB
-     - extracted core
+     - extracted cells
+   * - OTA's worst VDS - VDSAT, outputs at VCM
+     - every corner
+     - 54.59
+     - 75.79
+     - 105.2
+     - mV
+     - extracted cells
+   * - OTA's worst VDS - VDSAT, outputs at VCM +- 0.2 V
+     - every corner
+     - -38.51
+     - 64.82
+     - 83.35
+     - mV
+     - extracted cells
    * - OTA phase margin, eight loops
      - every corner
-     - 86.77
-     - 88.792 to 97.201
-     - 106.19
+     - 81.23
+     - 83.423 to 96.953
+     - 100.48
      - deg
-     - extracted core
+     - extracted cells
    * - gain-boost loop phase margin, sixteen loops
      - every corner
-     - 65.436
-     - 67.148 to 82.877
-     - 89.624
+     - 66.767
+     - 71.736 to 77.418
+     - 78.867
      - deg
-     - extracted core
+     - extracted cells
    * - transmission gate on-resistance, VCM +- 0.2 V
      - every corner
      - 198.85
@@ -329,11 +351,11 @@ The figures below come from CI's run of commit 4b367fa (.ci/run on a clean clone
      - schematic
    * - step error at a 20 MHz clock (stretch)
      - every corner
-     - 0.051779
-     - 0.12233
-     - 0.3044
+     - 0.0094048
+     - 0.0094048
+     - 0.26323
      - %
-     - extracted core
+     - extracted cells
    * - controller's worst setup or hold slack, 5% derate
      - slow and fast Liberty
      - 0.0861
@@ -377,15 +399,41 @@ Curves
 
    Layout of the OTA core hq_otacm, 179 x 162 um, from layout/hq_otacm.py.
 
+.. figure:: hq_sc1_layout.png
+
+   Layout of the first integrator's network hq_sc1, 173.8 x 163.3 um, from layout/hq_sc1.py: CI1, CR1 and CR4 as
+   one common-centroid array of 12.065 um units in a ring of dummies, the NMOS switches above it and the
+   transmission gates below.
+
+.. figure:: hq_sc2_layout.png
+
+   Layout of the second integrator's network hq_sc2, 187.6 x 208.8 um, from layout/hq_sc2.py, built the same way
+   of 13.6 um units.
+
 .. figure:: hq_ctrl_layout.png
 
    The controller hq_ctrl routed by the kit's stock OpenROAD flow (92 cells).
 
+Area
+----
+
+The drawn cells take 125,553 um2: two OTA cores hq_otacm of 179 x 162 um, hq_sc1 of 173.8 x 163.3 um and hq_sc2 of
+187.6 x 208.8 um. Their capacitors hold 9,874 um2 of MIM, 27,006 um2 with the dummy units. The bias and clock
+generators and the assembly of the core are not drawn yet, so the filter's whole area is not stated.
+
 Limits not met
 --------------
 
-Every row of the specification is met at the four corners, except those below, which are stated with their
-figures.
+Every row of the specification is met at the four corners. The project's own rows below are not, and are stated
+with their figures (CI's run of commit 2f217cd unless named).
 
-* The output common mode after power-up reads 36.2 mV at ss, 125 C with the passives at their bcs corner and
-  23.3 mV at ff, 125 C and 1.08 V, against 20 mV (extracted core, ``make crossings``).
+* With both outputs held at VCM +- 0.2 V, the OTA's PMOS cascode lacks 38.5 mV of its saturation voltage at ss,
+  125 C and 1.08 V, against a margin of 20 mV (ota_headroom_swing, extracted cells). The full-scale step settles
+  to within 0.100% there all the same.
+* The drawn networks' charge ratios move from their schematics' by up to 0.104% (hq_sc1, a4 read at the end of
+  phi1, ss_cold) and 0.094% (hq_sc2, a3 at the end of phi2, ss_cold), against 0.05%. The filter's own rows carry
+  both extracted networks and are met.
+* At the crossings of the ranges outside the sign-off corners (``make crossings`` on commit 7b280d6, before the
+  networks were drawn), the OTA's headroom at VCM reads 17.0 mV at ss, 125 C with the passives at bcs and 25.3 mV
+  at ff, 125 C and 1.08 V, against 50 mV. The output common mode after power-up reads 4.7 and 10.8 mV there,
+  within its 20 mV.

@@ -1176,9 +1176,10 @@ Parallel fingers merged in the simulated extraction
 
 Run-cost budget
    The table gives, for each bench, the runs that CI makes of it, the time points and CPU time of one run at tt,
-   the CPU time that those runs take at tt's cost, and the share of the 200 CPU-minutes that the bench may take.
-   Add a row or a run here whenever a bench or a row is added. The slow corners take longer than tt, so the
-   estimates are low.
+   the CPU time that those runs take, and the share of the 200 CPU-minutes that the bench may take. Add a row or a
+   run here whenever a bench or a row is added. The times come from CI's run of commit 2f217cd (the drawn cells'
+   merged extraction), each run's length from its files' times with up to eight runs sharing the machine, so they
+   run a little high; the model bench starts its five decks at once, so its CPU time is about 1.7 times its length.
 
    .. list-table::
       :header-rows: 1
@@ -1187,89 +1188,88 @@ Run-cost budget
         - runs in CI
         - time points at tt
         - CPU s a run at tt
-        - CPU min in CI, estimated
+        - CPU min in CI
         - share, CPU min
       * - sfdr
         - 10: four corners, six mismatch samples
-        - 34,096
-        - 739
-        - 123.2
+        - 34,131
+        - 330
+        - 56.7
         - 80
       * - step
         - 23: four corners, six samples, four at 20 MHz, two input common modes at ss_cold, the full-scale step
           at ss_hot and ss_cold, and ``make run``'s five at tt
-        - 11,725 (17,005 for the full-scale step)
-        - 257 (about 373 for the full-scale step)
-        - 104.4
+        - 11,727 (about 17,000 for the full-scale step)
+        - 113
+        - 35.2, and about 11 in ``make run``
         - 56
       * - model
         - 8: four corners, and four for the CR3 fault
-        - 7,033 in its step, 20,918 in its clk run, 2,121 in its slew step
-        - 289
-        - 38.5
+        - 7,061 in its step, 20,983 in its clk run, 2,107 in its slew step
+        - about 205 (121 of wall time)
+        - about 27
         - 24
+      * - startup
+        - 4: four corners
+        - 9,164
+        - 70
+        - 6.4
+        - 8
+      * - ratio (hq_sc1, hq_sc2)
+        - 12: four corners of each network, and four for the hq_sc2 layout fault, each two transients
+        - 4,303 and 4,610 (hq_sc1, extraction and schematic)
+        - 23
+        - 4.6
+        - 5
       * - loop
         - 4: four corners
         - 48 AC sweeps
-        - 216
-        - 14.4
+        - 55
+        - 4.3
         - 10
-      * - startup
-        - 4: four corners
-        - 9,201
-        - 157
-        - 10.5
-        - 8
+      * - clk
+        - 10: four corners, four at 20 MHz, two at ff, 125 C
+        - 20,983
+        - 22
+        - 3.2
+        - 4
       * - ctrl_flow
         - 1
         - the kit's flow, two reset tests and the testbench on the routed netlist
-        - 276
-        - 4.6
+        - 159
+        - 2.6
         - 5
-      * - clk
-        - 10: four corners, four at 20 MHz, two at ff, 125 C
-        - 20,918
-        - 23
-        - 3.8
-        - 4
-      * - idle
-        - 2: tt and ss_hot
-        - 3,033
-        - 46
+      * - noise, ota, idle, bias, sw, ctrl_tb
+        - noise 4, ota 8 (four corners and the cascode fault's four), idle 2, bias 4, sw 4, ctrl_tb 2 (with the
+          READY fault)
+        -
+        - 11, 16, 17, 2, 1 and 5
+        - 3.5
+        - 5
+      * - drawn cells' sign-off
+        - DRC, LVS and extraction of hq_otacm, hq_sc1 and hq_sc2, otacm at four corners, the rules and balance
+          benches, the two hq_otacm layout faults
+        -
+        -
         - 1.5
         - 2
-      * - noise, ota, bias, sw, ctrl_tb
-        - noise 4, ota 8 (four corners and the cascode fault's four), bias 4, sw 4, ctrl_tb 2 (with the READY
-          fault)
-        - 
-        - 11, about 25, 2, 1 and 4
-        - 2.8
-        - 3
-      * - hq_otacm sign-off
-        - DRC, LVS, extraction, otacm at four corners, the rules and balance benches, the two layout faults
-        - 
-        - 44
-        - 0.7
-        - 2
       * - builds and tests
-        - venv, GDS for the run and two fault copies, logic, pytest, signoff's own work
-        - 
-        - 
+        - venv, GDS and merged netlists for the run and the fault copies, logic, pytest, signoff's own work
+        -
+        -
         - 5
         - 6
       * - total
-        - 
-        - 
-        - 
-        - 309.4
+        -
+        -
+        -
+        - about 160
         - 200
 
-   By this estimate the SFDR, step and model benches take 85% of the CPU time and the SFDR alone 45%. In CI's
-   run of commit b2598b5 below, the SFDR runs took about 133 CPU-minutes (47% of 285), the step runs 75 with ``make
-   run``'s (26%), and the whole CI 8 minutes more than the estimate, the slow corners' longer runs. The budget's
-   bench rows alone come to 291.4 CPU-minutes, so the 200 are not met: the shares are what each bench must come
-   down to. The OTA's re-budget added three full-scale step runs (two rows and ``make run``'s reading at tt),
-   about 18.7 CPU-minutes by this estimate, and no cut was found that drops no row or gate.
+   CI's run of commit 2f217cd took 150.1 CPU-minutes in all, 10 fewer than the sum of the estimates above, which
+   count each run's length on a shared machine. The SFDR runs take 38% of it and the step runs 31%. Against the
+   run of commit fd242b9, the merged extraction brought a step run at tt from 263 to 113 s and an SFDR run from
+   about 890 to 330 s, and the spec check from 2479 to 975 s, though both networks are now extracted too.
 
 Attempts
    The aim was a step run at tt of 12,000 time points or fewer, an SFDR run of 30,000 or fewer, and a
@@ -1305,6 +1305,12 @@ Attempts
         - 11,701 points
         - 34,096 points at tt, 32,218 at ss_hot
         - 45.6 min wall, 285.0 CPU-min (commit b2598b5)
+      * - 4
+        - after the OTA's re-budget, which had raised the cost to 56.6 min and 364.2 CPU-min (commit fd242b9): the
+          drawn cells' parallel fingers merged in the simulated extraction, both networks drawn and extracted
+        - 11,727 points, 113 s
+        - 34,131 points, 330 s at tt
+        - 24.9 min wall, 150.1 CPU-min (commit 2f217cd)
 
    The step run meets its aim, and the model bench's step, 7,033 points at tt, meets its aim of about 7,000. The
    SFDR run stays 4,096 points above its aim: it cannot be shorter than its 131 cycles (64 samples after 64
@@ -1360,6 +1366,23 @@ Whole CI
         - failed: SIGNOFF PASS for hq_otacm, then model_f0 and model_step_err gave no value at ss_cold (the model
           bench's loop deck lost its operating point), so the hutquad sign-off would end SIGNOFF FAIL; the run was
           stopped in its faults check, and four benches of the design's own ran beside it for four minutes
+      * - fd242b9
+        - 56.6 min
+        - 364.2 min (21,745 s user, 106 s system)
+        - 2479 s
+        - 432 s
+        - exit 0: SIGNOFF PASS for hq_otacm, SIGNOFF OPEN for hutquad with only ota_headroom_swing missed (its
+          pending row), all five planted faults caught; over the 55-minute and 330-CPU-minute ceiling, because the
+          extraction gives each finger a device (see Parallel fingers merged in the simulated extraction); two
+          workers' first builds overlapped the last four minutes of ``make run``
+      * - 2f217cd
+        - 24.9 min
+        - 150.1 min (8,918 s user, 86 s system)
+        - 975 s
+        - 169 s
+        - exit 0: SIGNOFF PASS for hq_otacm; SIGNOFF OPEN for hq_sc1, hq_sc2 and hutquad, each with only its
+          pending rows missed (sc1_ratio, sc2_ratio with the hq_sc2 layout fault that it cannot judge yet, and
+          ota_headroom_swing); the other five planted faults caught
 
    In the run of commit b2598b5 the Python environment, the tests and hq_otacm's sign-off took the first
    50 s, the spec check from 0.8 to 35.2 minutes, the faults check to 41.4 minutes and ``make run`` to 45.6.
@@ -1375,7 +1398,9 @@ Whole CI
 
    Against the rerun of commit 981de06, the wall time fell by 48% and the CPU time by 41%, but both stay over
    the 30 minutes and 200 CPU-minutes. A machine with two cores would take about 285 / 2 = 143 minutes of wall
-   time for the same work (an estimate from the CPU time, not run), over the 120-minute limit.
+   time for the same work (an estimate from the CPU time, not run), over the 120-minute limit. The run of commit 2f217cd is the first within
+   both aims, 24.9 minutes and 150.1 CPU-minutes, and on two cores it would take about 150 / 2 = 75 minutes (an
+   estimate from the CPU time, not run).
 
 Verification repairs
    The step measurement's applied input adds three saved vectors and no time points (11,701 at tt before and

@@ -183,26 +183,25 @@ equation (0.125% against the bench's 0.121% at tt, f0 499.73 kHz, Q 0.706).
      - high
      - wider PMOS units (VDSAT near 0.15 V) and the cascode bias set again
      - the ota bench's VDS - VDSAT of every signal-path device, at least 50 mV at VCM at every corner
-     - closed: units in weak inversion and the cascode bias set again; ota_headroom_vcm reads 54.9 mV at worst
-       (ss_hot, xprefs), ``ota`` bench on commit b73f2a9, extracted core (design notes, Load sources below
-       saturation)
+     - closed: units in weak inversion and the cascode bias set again; ota_headroom_vcm reads 54.6 mV at worst
+       (ss_hot), CI's run of commit 2f217cd, extracted cells (design notes, Load sources below saturation)
    * - BD3
      - At 0.7 Vppd the cascodes leave saturation at ss_hot (xncp 0.106 V against 0.158 V), and the full-scale step
        reads 1.15% at ss_cold.
      - high
      - headroom re-budget with BD2
      - the 0.7 V step as a row of the step bench at ss_hot and ss_cold, at most 1%
-     - closed for the step: step_err_full_scale reads 0.123% at ss_hot and 0.103% at ss_cold (``step`` bench on
-       commit b73f2a9, extracted core). The cascodes still leave saturation at VCM +- 0.2 V at ss_hot, which
+     - closed for the step: step_err_full_scale reads 0.100% at ss_hot and 0.070% at ss_cold (CI's run of
+       commit 2f217cd, extracted cells). The cascodes still leave saturation at VCM +- 0.2 V at ss_hot, which
        stays open under CP3
    * - BD4
      - The boosters' gains (about 6.5 and 18) leave the OTA near 69 dB.
      - medium
      - longer or cascoded booster output devices, mirror poles kept high
      - ota bench gain; boost_pm at every corner
-     - closed: an Nc_u-type cascode on each NMOS booster's mirror output lifts the OTA to 78.0 dB at tt and
-       72.5 dB at ss_hot (``ota`` bench); boost_pm reads 63.7 deg at worst once the CMFB capacitors were halved
-       (``loop`` bench at every corner, extracted core; design notes, Common-mode loop crossing over with the
+     - closed: an Nc_u-type cascode on each NMOS booster's mirror output lifts the OTA to 78.0 dB at tt (``ota``
+       bench) and 73.0 dB at ss_hot, and boost_pm reads 66.8 deg at worst (ss_cold) once the CMFB capacitors were
+       halved (CI's run of commit 2f217cd, extracted cells; design notes, Common-mode loop crossing over with the
        NMOS booster)
    * - BD5
      - The drawn core's sinks and sources are translated, not mirrored, and only the input pair has dummies.
@@ -218,8 +217,8 @@ equation (0.125% against the bench's 0.121% at tt, f0 499.73 kHz, Q 0.706).
      - medium
      - P and N tracks at mirrored places with the same neighbours
      - a bench on the extraction printing the worst P/N capacitance imbalance, at most 3%
-     - closed: otacm_balance reads 0.79% (``signoff run signoff/hq_otacm.toml`` on commit 953bd69), and the
-       planted fault with one folding track beside the VSS line reads 17.69% and is caught
+     - closed: otacm_balance reads 0.98% (CI's run of commit 2f217cd; 0.79% before the CMFB capacitors were
+       halved), and the planted fault with one folding track beside the VSS line reads 17.69% and is caught
    * - BD7
      - model_f0 moves by 0.011% between tt's and ss_hot's block figures, so it cannot show that the model used its
        corner, and the model's step error differs from the transistors' (0.288% against 0.415% at ss_hot).
@@ -334,8 +333,9 @@ by hand calculation only.
      - high
      - rows at VCM +- 0.2 V with 20 mV of margin, both half stacks re-budgeted
      - the ota bench's headroom rows at every corner; the full-scale step rows
-     - open: ota_headroom_vcm is met at every corner (54.9 mV at worst), the full-scale row too, but
-       ota_headroom_swing reads -39.0 mV at ss_hot (PMOS cascode), pending after three recorded attempts. At
+     - open: ota_headroom_vcm is met at every corner (54.6 mV at worst), the full-scale row too, but
+       ota_headroom_swing reads -38.5 mV at ss_hot (PMOS cascode; CI's run of commit 2f217cd), pending after
+       three recorded attempts. At
        125 C the kit's VDSAT stays above about 0.14 V, so each half stack needs about 0.35 V of the 0.34 V
        there (design notes, Load sources below saturation)
    * - CP4
@@ -345,7 +345,11 @@ by hand calculation only.
      - ratios measured with hq_otacm as the load against the same bench on the schematic, at most 0.05%; a unit-
        sequence test of the arrays
      - the networks' rows; the unit-sequence test
-     - open: hq_sc1 and hq_sc2 are not drawn
+     - open: hq_sc1 and hq_sc2 are drawn and their rows built as planned (benches/ratio.py, both runs loaded by
+       hq_otacm's schematic), and ``tests/test_layout_sc.py`` checks the arrays' centroids, dummy ring and unit
+       counts; sc1_ratio reads 0.046 to 0.104% (a1 and a4 at the end of phi1, the OTA core's hold-phase settling)
+       and sc2_ratio 0.031 to 0.094% (a3 at ss_cold), both pending (design notes, Charge ratios of the drawn
+       hq_sc1 move with the branch plates' load)
    * - CP5
      - Sized for code 3 the capacitors come to 17.5 pF before dummies, over the plan's 16 pF line.
      - medium

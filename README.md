@@ -24,56 +24,62 @@ P2E; the two CR1 input plates are joined to each other in phi1, so the filter pa
 
 ## Results
 
-The OTA core hq_otacm is drawn, and every filter bench simulates its C-only extraction. The other blocks (switches,
-bias and clock generators, the integrators' capacitors and wiring) stay schematic, with junction areas and
-estimated wire loads between the blocks. The whole-filter benches run the top cell hutquad, in which the controller
-acts through ngspice's d_cosim (Icarus). signoff labels a row "met on the schematic" while any block of its bench
-is schematic, so every figure below marked "extracted core" comes from the extracted hq_otacm inside otherwise
-schematic benches. Every figure was made by CI's `signoff run` (`.ci/run` on a clean clone of commit 4b367fa, 37
-minutes of wall time and 236 CPU-minutes on eight cores), which ended SIGNOFF PASS for hq_otacm and for hutquad
-with every row met, stretch rows too; the open items are on the pending list. Since that run the OTA has been re-budgeted for its headroom and
-its core redrawn (design notes, OTA and common-mode feedback), and CI has not yet read the table again on it. The corners are
-tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The
-[datasheet](doc/datasheet.rst) tables each figure's minimum, typical and maximum.
+Three cells are drawn: the OTA core hq_otacm and the integrators' switched-capacitor networks hq_sc1 and hq_sc2.
+Every filter bench simulates their C-only extraction, each device's parallel fingers merged into one instance
+(`make pex`). The other blocks (the bias and clock generators, the ADC sampler in the benches, the wiring between
+blocks) stay schematic, with junction areas and estimated wire loads. The whole-filter benches run the top cell
+hutquad, in which the controller acts through ngspice's d_cosim (Icarus). signoff labels a row "met on the
+schematic" while any block of its bench is schematic, so every figure below marked "extracted cells" comes from
+the three extracted cells inside otherwise schematic benches. Every figure was made by CI's `signoff run`
+(`.ci/run` on a clean clone of commit 2f217cd, 24.9 minutes of wall time and 150.1 CPU-minutes on eight cores),
+which ended SIGNOFF PASS for hq_otacm and SIGNOFF OPEN for hq_sc1, hq_sc2 and hutquad, each with only its open
+items missed, stretch rows met. The corners are tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C)
+and ff_cold (1.32 V, -40 C). The [datasheet](doc/datasheet.rst) tables each figure's minimum, typical and maximum.
 
 | row | limit | value | corner | source |
 |---|---|---|---|---|
-| step_err_tt, step error against the difference equation | at most 0.5% | 0.117% | tt | extracted core |
-| step_err, step error at every corner | at most 1% | 0.354% worst (0.043% at best) | ss_hot | extracted core |
-| step_err_mm, six mismatch samples | at most 0.5% | 0.136% worst | tt | extracted core |
-| f0 from a second-order fit | 485 to 515 kHz | 499.35 to 499.81 kHz | all four | extracted core |
-| power while filtering | at most 2.5 mW | 1.54 mW | tt | extracted core |
-| ota_gain, OTA DC gain under its load | at least 55 dB | 60.3 dB | ss_hot | extracted core |
-| ota_pm, all eight loops | at least 60 deg | 86.8 deg worst | ff_cold | extracted core |
-| boost_pm (project row), all 16 gain-boost loops | at least 60 deg | 65.4 deg worst | ff_cold | extracted core |
-| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | 74.6 dB worst (94.2 dB at tt) | ss_cold | extracted core |
-| sfdr_mm, six mismatch samples | at least 60 dB | 80.8 dB worst | tt | extracted core |
-| startup, output common mode after power-up through the controller | at most 20 mV | 11.7 mV worst | ss_hot | extracted core |
-| model_f0, model f0 against the transistors at the same corner | at most 2% | 0.117% worst | ss_cold | model and extracted core |
-| model_step_err (project row), model step error against the transistors' | at most 0.05% of step | 0.025% worst | ss_cold | model and extracted core |
-| idle (project row), supply current with EN low, CLK running and stopped | at most 1 uA | 0.417 uA worst | ss_hot | extracted core |
+| step_err_tt, step error against the difference equation | at most 0.5% | 0.028% | tt | extracted cells |
+| step_err, step error at every corner | at most 1% | 0.071% worst (0.019% at best) | ss_hot | extracted cells |
+| step_err_mm, six mismatch samples | at most 0.5% | 0.211% worst | tt | extracted cells |
+| f0 from a second-order fit | 485 to 515 kHz | 499.81 to 499.87 kHz | all four | extracted cells |
+| power while filtering | at most 2.5 mW | 1.41 mW | tt | extracted cells |
+| ota_gain, OTA DC gain under its load | at least 55 dB | 73.0 dB | ss_hot | extracted cells |
+| ota_pm, all eight loops | at least 60 deg | 81.2 deg worst | ff_cold | extracted cells |
+| boost_pm (project row), all 16 gain-boost loops | at least 60 deg | 66.8 deg worst | ss_cold | extracted cells |
+| ota_headroom_vcm (project row), worst VDS - VDSAT at VCM | at least 50 mV | 54.6 mV worst | ss_hot | extracted cells |
+| ota_headroom_swing (project row), worst VDS - VDSAT at VCM +- 0.2 V | at least 20 mV | -38.5 mV, open | ss_hot | extracted cells |
+| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | 86.4 dB worst (97.6 dB at tt) | ss_cold | extracted cells |
+| sfdr_mm, six mismatch samples | at least 60 dB | 89.8 dB worst | tt | extracted cells |
+| startup, output common mode after power-up through the controller | at most 20 mV | 6.32 mV worst | ss_hot | extracted cells |
+| model_f0, model f0 against the transistors at the same corner | at most 2% | 0.030% worst | ff_cold | model and extracted cells |
+| model_step_err (project row), model step error against the transistors' | at most 0.05% of step | 0.015% worst | tt | model and extracted cells |
+| idle (project row), supply current with EN low, CLK running and stopped | at most 1 uA | 0.715 uA worst | ss_hot | extracted cells |
 | ctrl_bench, controller testbench around the model | 0 failures | 0 | | RTL, Icarus |
 | ctrl_reset, unknown outputs after reset | 0 | 0 | | RTL and routed netlist, Icarus |
 | ctrl_bench_routed (project row), controller testbench on the routed netlist | 0 failures | 0 | | routed netlist, Icarus |
 | ctrl_route, routing and DRC violations | 0 | 0 | | routed block |
 | ctrl_slack, worst setup or hold slack, 5% derate | at least 0 ns | 0.086 ns (hold) | fast Liberty | routed block |
-| noise (stretch), passband output noise, an estimate from .noise | at most 300 uVrms | 177 uVrms worst | ss_hot | extracted core |
-| step_err_20mhz (stretch) | at most 1% | 0.304% worst (0.052% at best) | ss_hot | extracted core |
-| offset (stretch), untrimmed | no limit | 3.21 mV sigma of six samples | tt | extracted core |
-| step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.136% | ss_cold | extracted core |
+| noise (stretch), passband output noise, an estimate from .noise | at most 300 uVrms | 215 uVrms worst | ss_hot | extracted cells |
+| step_err_20mhz (stretch) | at most 1% | 0.263% worst (0.009% at best) | ss_hot | extracted cells |
+| offset (stretch), untrimmed | no limit | 3.52 mV sigma of six samples | tt | extracted cells |
+| step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.048% | ss_cold | extracted cells |
+| step_err_full_scale (project row), 0.7 V step about VCM | at most 1% | 0.100% worst | ss_hot | extracted cells |
 | sw_ron (project row), transmission gate over VCM +- 0.2 V | at most 2 kohm | 1092 ohm | ss_cold | schematic |
 | clk_idle_ff_hot (project row), clock generator with PD high | at most 1 uA | 0.820 uA at 1.32 V, 0.754 uA at 1.08 V | ff, 125 C | schematic |
-| otacm_gain (hq_otacm), one OTA under its integrator load | at least 55 dB | 60.3 dB worst | ss_hot | extracted core |
-| layout_rules (hq_otacm), own LU.b and wide-metal rules | 0 violations | 0 | drawn | layout |
+| otacm_gain (hq_otacm), one OTA under its integrator load | at least 55 dB | 73.0 dB worst | ss_hot | extracted core |
+| otacm_balance (hq_otacm), worst P/N capacitance imbalance | at most 3% | 0.98% | drawn | layout |
+| sc1_ratio (hq_sc1), a1 and a4 against the schematic network | at most 0.05% | 0.104% worst, open | ss_cold | extracted network |
+| sc2_ratio (hq_sc2), a2 and a3 against the schematic network | at most 0.05% | 0.094% worst, open | ss_cold | extracted network |
+| layout_rules (each drawn cell), own LU.b and wide-metal rules | 0 violations | 0 | drawn | layout |
 
-The planted faults are caught: the minimum-length NMOS cascodes fail ota_headroom_vcm (-5.4 mV at ss_hot; the
-boosted OTA keeps 70.6 dB of gain with them), CR3's switches on swapped phases fail model_f0 (20.0% at every corner, where the
-transistors read 625 kHz and the model 500 kHz), READY one cycle early fails the controller's testbench (2233
-failures), and the input pair wired to the wrong diagonal fails LVS. The capacitor Monte Carlo (`make montecarlo`) puts every one of
-10,000 draws within 0.5%, the full-scale step (`make full-scale` on commit 84e0218, its start settled, extracted
-core) reads 0.17% at ss_cold and 0.42% at ss_hot, and the crossings of the ranges are in
-[doc/crossings.rst](doc/crossings.rst). The model's frequency response and long spectrum are make targets with
-their records in runs/.
+The planted faults are caught: the minimum-length NMOS cascodes fail ota_headroom_vcm at ss_hot (the boosted OTA
+keeps its gain with them), CR3's switches on swapped phases fail model_f0 (the transistors read about 625 kHz and
+the model 500 kHz), READY one cycle early fails the controller's testbench, the input pair wired to the wrong
+diagonal fails LVS, and one folding track drawn beside the VSS line fails otacm_balance. The sixth, a CR2 bottom
+plate brought up over a unit of CI2, cannot be judged while sc2_ratio fails without it, and is listed as open. The
+capacitor Monte Carlo (`make montecarlo`) puts every one of 10,000 draws within 0.5%, and the crossings of the
+ranges are in [doc/crossings.rst](doc/crossings.rst), made on commit 7b280d6 before the networks were drawn. The
+model's frequency response and long spectrum are make targets with their records in runs/.
 
 You can find the open items in [signoff/pending](signoff/pending), which `make check` prints, the design record
 in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
@@ -82,6 +88,10 @@ in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
 ![Step response at tt from the schematic and from the extracted core, `make datasheet-step` at commit 4b367fa](doc/step_tt.png)
 
 ![Drawn core hq_otacm, 179 x 162 um](doc/hq_otacm_layout.png)
+
+![Drawn network hq_sc1, 173.8 x 163.3 um](doc/hq_sc1_layout.png)
+
+![Drawn network hq_sc2, 187.6 x 208.8 um](doc/hq_sc2_layout.png)
 
 ## Interface
 
