@@ -270,6 +270,60 @@ Virtual-ground load above its estimate
    integrators now estimate only the links between the OTA core and its network, 5 fF on each virtual ground and
    10 fF on each output, and the static benches' loads follow (5 fF and 70 fF with the core's lines).
 
+What the networks' extraction moved
+   The table compares CI's run of commit fd242b9 (the networks as schematic with their estimated wire loads, the
+   core extracted one device a finger) with CI's run of commit 2f217cd (both networks and the core extracted,
+   fingers merged). The merging alone reads the same figures (see Parallel fingers merged in the simulated
+   extraction), so the differences are the networks' extraction and the wire loads that it replaced, together
+   with each run's own integration steps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - row
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - f0, kHz, schematic networks
+        - 499.71
+        - 499.71
+        - 499.46
+        - 499.80
+      * - f0, kHz, extracted networks
+        - 499.83
+        - 499.86
+        - 499.87
+        - 499.81
+      * - step error, %, schematic networks
+        - 0.024
+        - 0.093
+        - 0.056
+        - 0.051
+      * - step error, %, extracted networks
+        - 0.028
+        - 0.071
+        - 0.037
+        - 0.019
+      * - SFDR, dB, schematic networks
+        - 91.5
+        - 100.3
+        - 76.0
+        - 86.4
+      * - SFDR, dB, extracted networks
+        - 97.6
+        - 95.0
+        - 86.4
+        - 95.2
+
+   f0 rose by 0.01 to 0.4 kHz, in line with the phi2 moves of a1 and a4 (+0.015 to +0.02%) that the ratio bench
+   reads on hq_sc1. The step error stays below 0.1% at every corner. In the error budget the virtual-ground and
+   plate parasitics sit with the ratios: the step at tt moved by 0.004%. The SFDR at ss_cold rose by 10.4 dB. The
+   deck's reading there had been 8.7 dB below its tight reference (Run cost, Integration settings), and no run
+   separated the extraction's share from the integration's, so that rise is not credited to the layout. The
+   20 MHz step at ss_hot (stretch) went from 0.113% to 0.263%, and the noise estimate rose by about 10% (194 to
+   215 uVrms at ss_hot). Neither was traced to one capacitance.
+
 Charge ratios of the drawn hq_sc1 move with the branch plates' load
    The ratio bench compares each drawn network with its schematic, both loaded by the OTA core's schematic, and
    reads each ratio at the end of phi1 (what the next stage samples) and at the end of phi2. On hq_sc1 (layout of
