@@ -162,6 +162,19 @@ Booster gain near 19
    step error at tt fell from 0.110% to 0.029% (``step`` bench at tt, schematic, before and after the cascode).
    The four boosters take 145 uA of the OTA's 533 uA at tt, against 180 uA of 575 uA before the re-budget.
 
+Step error budget after the re-budget
+   At tt the step bench reads 0.028% and the model bench's shorter step 0.021% on the transistors (CI's run of
+   commit 2f217cd, extracted cells). The real-number model on that corner's block figures (OTA gain 78.7 dB,
+   78.2 dB at 0.3 V of swing, unity-gain frequencies of 62 to 100 MHz, the slew rates and the usable phase)
+   reads 0.035% on the same step. Rerun by hand on those recorded parameters, it reads 0.035% with the settling
+   made instant and no slew limit, and 0.0000% with the gain made 1e9 as well, so in the model the whole error
+   is the OTA's finite gain and nothing is left to settling at 10 MHz. The transistors' remaining difference from
+   the model, 0.015% (model_step_err), holds what the model leaves out: charge injection, which the bottom-plate
+   switching and the differential structure cancel to first order, and the capacitor ratios with their parasitics,
+   which the networks' extraction moved the step by +0.004% at tt (What the networks' extraction moved). Against
+   the 0.5% limit at tt the budget therefore stands at about 0.03% for gain, nil for settling and under 0.02% for
+   injection, ratios and parasitics together.
+
 Common-mode loop crossing over with the NMOS booster
    On the extracted core the gain-boost margin read 57.0 deg at tt and 59.95 deg at ff_cold, and OTA1's phi2
    common-mode loop 64.6 deg at tt (``loop`` bench on commit 953bd69). Cause: the weak-inversion CMC sinks load CMC
