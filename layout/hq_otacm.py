@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 from arrays import ARRAYS, ArrangementError, array_sequence, find_twins, read_devices, unit_choices  # noqa: E402
+from drawing import CUT, Drawing, fail, snap, um  # noqa: E402
 
 OUTPUT = os.path.join(ROOT, "build", "gds", "hq_otacm.gds")
 CELLS = os.path.join(ROOT, "cells")
@@ -52,10 +53,8 @@ ROWS = [
 ]
 
 # drawing rules, nm
-GRID = 5
 LINE = 300          # Metal2 to Metal4 routing width
 PITCH = 600         # routing pitch
-CUT = 190           # Via1 to Via4
 SPACE = 300         # least space kept between wires of Metal2 to Metal4
 UNIT_GAP = 700      # between units of one group, pSD.b between PMOS units
 TAP_GAP = 800       # between a tap and a device
@@ -64,60 +63,6 @@ WELL_MARGIN = 400   # NWell around the PMOS active areas
 TAP_EVERY = 24000   # longest run of devices between taps
 REACH = 18000       # longest run of array units from the axis to its nearest tap
 TWIST = 600         # half length of the crossover of a twisted pair
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
-    "Metal3.pin": (30, 2),
-}
-
-
-def fail(message):
-    # KLayout swallows the text of SystemExit, so print it and leave with an error status
-    print("error: " + message, flush=True)
-    os._exit(1)
-
-
-def snap(value):
-    return int(round(value / GRID)) * GRID
-
-
-def um(value):
-    return "%gu" % (value / 1000.0)
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("hq_otacm")
-        self.layers = {k: self.layout.layer(*v) for k, v in LAYERS.items()}
-        self.pcells = {}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layers[layer]).insert(
-            pya.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-    def pcell(self, name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                fail("PCell %s %s was not made" % (name, params))
-            self.pcells[key] = cell
-        return self.pcells[key]
-
-    def place(self, cell, x, y):
-        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(snap(x), snap(y)))))
-
-    def boxes(self, cell, layer):
-        found = []
-        for shape in cell.begin_shapes_rec(self.layers[layer]):
-            if shape.shape().is_box():
-                found.append(shape.shape().box.transformed(shape.trans()))
-        return found
 
 
 # units of a row
@@ -496,7 +441,7 @@ def main():
         side_of[first], side_of[second] = 0, 2
         net_twin[first], net_twin[second] = second, first
 
-    drawing = Drawing()
+    drawing = Drawing("hq_otacm")
     rows = build_units(drawing, devices, twins, halves)
 
     # pins of each row

@@ -5,48 +5,14 @@ import os
 import random
 import re
 
-
-class ArrangementError(Exception):
-    """No balanced arrangement exists for the counts given."""
-
-
-def parse_value(text):
-    scale = {"u": 1e3, "n": 1, "p": 1e-3}
-    match = re.fullmatch(r"([0-9.eE+-]+)([unp]?)", text)
-    if match is None:
-        raise ArrangementError("can't read the size %s" % text)
-    return float(match.group(1)) * scale.get(match.group(2), 1e9)
-
-
-def read_subckts(path):
-    lines = []
-    for raw in open(path).read().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    subckts = {}
-    name = None
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            name = words[1]
-            subckts[name] = {"ports": words[2:], "instances": []}
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name:
-            subckts[name]["instances"].append(words)
-    return subckts
+from arrays import ArrangementError, parse_value, read_subckt
 
 
 def read_network(folder, cell, children=("hq_tg", "hq_nsw")):
     """Ports, capacitors, switches and the switches' own devices of one network cell, sizes in nm."""
     subckts = {}
     for name in (cell,) + tuple(children):
-        subckts.update(read_subckts(os.path.join(folder, name + ".spice")))
+        subckts.update(read_subckt(os.path.join(folder, name + ".spice")))
     if cell not in subckts:
         raise ArrangementError("no subcircuit %s" % cell)
     caps = {}
