@@ -64,3 +64,13 @@ class Drawing:
             if shape.shape().is_box():
                 found.append(shape.shape().box.transformed(shape.trans()))
         return found
+
+    def mos_parts(self, cell, kind, fingers):
+        """Active area, gate spans and source/drain strip centres of a MOS PCell, checked against its fingers."""
+        active = max(self.boxes(cell, "Activ"), key=lambda b: b.area())
+        gates = sorted({(b.left, b.right) for b in self.boxes(cell, "GatPoly")})
+        strips = sorted({(b.left + b.right) // 2 for b in self.boxes(cell, "Metal1")
+                         if b.bottom <= active.bottom and b.top >= active.top})
+        if len(gates) != fingers or len(strips) != fingers + 1:
+            fail("unexpected %s PCell: %d gates, %d strips" % (kind, len(gates), len(strips)))
+        return active, gates, strips

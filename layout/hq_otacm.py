@@ -80,12 +80,7 @@ class Unit:
 
 def mos_unit(drawing, kind, finger_w, length, fingers, nets, reverse):
     cell = drawing.pcell(kind, {"w": um(finger_w * fingers), "l": um(length), "ng": str(fingers)})
-    active = max(drawing.boxes(cell, "Activ"), key=lambda b: b.area())
-    gates = sorted({(b.left, b.right) for b in drawing.boxes(cell, "GatPoly")})
-    strips = sorted({(b.left + b.right) // 2 for b in drawing.boxes(cell, "Metal1")
-                     if b.bottom <= active.bottom and b.top >= active.top})
-    if len(gates) != fingers or len(strips) != fingers + 1:
-        fail("unexpected %s PCell: %d gates, %d strips" % (kind, len(gates), len(strips)))
+    active, gates, strips = drawing.mos_parts(cell, kind, fingers)
     order = ["s", "d"] * (fingers + 1)
     roles = order[:fingers + 1]
     if reverse:

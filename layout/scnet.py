@@ -112,12 +112,7 @@ class Unit:
 def mos_unit(drawing, device, nets, reverse):
     kind, fingers = device["kind"], device["ng"]
     cell = drawing.pcell(kind, {"w": um(device["w"]), "l": um(device["l"]), "ng": str(fingers)})
-    active = max(drawing.boxes(cell, "Activ"), key=lambda b: b.area())
-    gates = sorted({(b.left, b.right) for b in drawing.boxes(cell, "GatPoly")})
-    strips = sorted({(b.left + b.right) // 2 for b in drawing.boxes(cell, "Metal1")
-                     if b.bottom <= active.bottom and b.top >= active.top})
-    if len(gates) != fingers or len(strips) != fingers + 1:
-        fail("unexpected %s PCell: %d gates, %d strips" % (kind, len(gates), len(strips)))
+    active, gates, strips = drawing.mos_parts(cell, kind, fingers)
     roles = (["s", "d"] * (fingers + 1))[:fingers + 1]
     if reverse:
         roles = list(reversed(roles))
