@@ -154,7 +154,8 @@ sign-off.
   axis (arrays.py holds the unit sequences, tested in `tests/`); hq_sc1.py and hq_sc2.py draw the networks
   through scnet.py, with their capacitor arrays common-centroid in a ring of dummies (sc_arrays.py); rules.py
   measures LU.b and the wide-metal spacing rules on each drawn cell, because the kit's LU.b check passes an N+
-  area when any part of it lies near a tie; fingers.py merges the extraction's parallel fingers for `make pex`.
+  area when any part of it lies near a tie; drawing.py holds the drawing steps that the scripts share; fingers.py
+  merges the extraction's parallel fingers for `make pex`.
 - `benches/`: plain ngspice decks, one for each row of the specification and for the block budgets, and the
   command benches that build their decks from the netlist that signoff hands them: ota.py (gain and the
   headroom of every signal-path device), loop.py, model.py, ctrl.py, balance.py (the drawn core's P/N
