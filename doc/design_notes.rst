@@ -1450,6 +1450,13 @@ Whole CI
         - exit 0: SIGNOFF PASS for hq_otacm; SIGNOFF OPEN for hq_sc1, hq_sc2 and hutquad, each with only its
           pending rows missed (sc1_ratio, sc2_ratio with the hq_sc2 layout fault that it cannot judge yet, and
           ota_headroom_swing); the other five planted faults caught
+      * - cb1f50b
+        - 24.1 min
+        - 145.2 min (8,625 s user, 86 s system)
+        - 940 s
+        - 171 s
+        - exit 0: the same verdicts, and every figure of values.csv the same as in the run of commit 2f217cd (the
+          layout scripts' shared drawing steps moved into one module in between, the GDS files unchanged)
 
    In the run of commit b2598b5 the Python environment, the tests and hq_otacm's sign-off took the first
    50 s, the spec check from 0.8 to 35.2 minutes, the faults check to 41.4 minutes and ``make run`` to 45.6.
