@@ -362,8 +362,8 @@ Ratio bench stopped at ss_cold on the drawn hq_sc2
    hq_sc1 reads 0.0003% at tt and 0.0013% at ss_cold (0.0011% and 0.0048% at the project's 1e-4). hq_sc2 then
    reads 0.031 to 0.036% at tt, ss_hot and ff_cold and 0.094% at ss_cold (a3 at the end of phi2), which is open.
    With every wire capacitance of the extraction removed the bench reads 0.009% at ss_cold (by hand, on the
-   netlist of that run), and ss_hot, with the same capacitor corner, reads 0.036%, so the move follows the OTA
-   core's settling with the corner as on hq_sc1. No layout attempt was made on hq_sc2.
+   netlist of that run), and ss_hot, with the same capacitor corner, reads 0.036%, which points at the OTA
+   core's settling, as on hq_sc1. No layout attempt was made on hq_sc2.
 
 Bias generator
 --------------
