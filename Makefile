@@ -78,17 +78,17 @@ montecarlo: venv
 	$(PY) -m measure.montecarlo --output runs/montecarlo.txt
 
 # Each block's shortest bench at the crossings of the ranges, tabled in doc/crossings.rst
-crossings: venv gds logic
+crossings: venv gds pex logic
 	$(PY) runs/crossings.py
 
-# Step at tt from the schematic and from the extracted core, side by side in the datasheet
+# Step at tt from the schematic and from the extracted cells, side by side in the datasheet
 .PHONY: datasheet-step
-datasheet-step: venv gds
+datasheet-step: venv gds pex logic
 	signoff sim runs/schematic.toml step --corner tt --samples 0 --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3 --out build/datasheet/schematic & \
 	signoff sim signoff/hutquad.toml step --corner tt --samples 0 --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3 --out build/datasheet/extracted; \
 	status=$$?; wait $$! && [ $$status -eq 0 ]
 	$(PY) -m measure.plot_step doc/step_tt.png "build/datasheet/schematic/spec=schematic, tt" \
-		"build/datasheet/extracted/spec=extracted core, tt"
+		"build/datasheet/extracted/spec=extracted cells, tt"
 
 clean:
 	rm -rf build $(VENV)
@@ -108,7 +108,7 @@ ctrl-layout: ctrl-flow
 
 # Model bench at every corner, recorded in runs/model_corners.txt
 .PHONY: model-corners model-response model-spectrum
-model-corners: venv gds
+model-corners: venv gds pex logic
 	$(PY) runs/model_corners.py
 
 # Model frequency response and 4096-sample spectrum at tt, from the block figures in runs/model_corners.txt
