@@ -379,9 +379,9 @@ Curves
 .. figure:: step_tt.png
 
    Step response at tt against the filter's difference equation, from the schematic (``signoff sim
-   runs/schematic.toml step`` at commit 4b367fa, 0.118% step error) and from the extracted core (``signoff sim
-   signoff/hutquad.toml step`` at the same commit, 0.117%, as CI's run of it read), both by ``make
-   datasheet-step``.
+   runs/schematic.toml step``, 0.0230% step error, f0 499.76 kHz) and from the extracted cells (``signoff sim
+   signoff/hutquad.toml step``, 0.0276%, 499.83 kHz, as CI's run of commit 2f217cd read it), both by ``make
+   datasheet-step`` on commit 5de03ea.
 
 .. figure:: model_response.png
 

@@ -85,7 +85,7 @@ You can find the open items in [signoff/pending](signoff/pending), which `make c
 in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
 [doc/design_review.rst](doc/design_review.rst).
 
-![Step response at tt from the schematic and from the extracted core, `make datasheet-step` at commit 4b367fa](doc/step_tt.png)
+![Step response at tt from the schematic and from the extracted cells, `make datasheet-step` on commit 5de03ea](doc/step_tt.png)
 
 ![Drawn core hq_otacm, 179 x 162 um](doc/hq_otacm_layout.png)
 
