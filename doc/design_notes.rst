@@ -867,7 +867,10 @@ Start-up common mode at the hot crossings
    68c9319) they read 36.2 mV and 23.3 mV. Cause: the CMC offset of the OTA, which is largest where the bias generator's resistor-set cascode voltage
    is lowest (0.173 V of drain voltage on the PMOS unit against 0.200 V at ss_cold) and the die is hot. It is not
    mended yet, because a change in hq_bias moves the balance of the 17-unit tail at every corner. The OTA's
-   re-budget mended it (Bias generator, VBN reference out of saturation at ff 125 C).
+   re-budget mended it (Bias generator, VBN reference out of saturation at ff 125 C). On the three extracted cells
+   (``make crossings`` on commit 70fc435) the same cases read 5.8 and 14.9 mV, and the worst crossing is now ff,
+   1.32 V, 125 C with wcs passives at 19.0 mV (14.4 mV before the networks were drawn), inside the 20 mV with
+   1 mV to spare.
 
 Full-scale step
    ``make full-scale`` steps the input from -0.35 V to +0.35 V differential about VCM, the whole 0.7 Vppd full scale,
