@@ -1463,6 +1463,12 @@ Whole CI
         - 171 s
         - exit 0: the same verdicts, and every figure of values.csv the same as in the run of commit 2f217cd (the
           layout scripts' shared drawing steps moved into one module in between, the GDS files unchanged)
+      * - b79c4ea
+        - 23.9 min
+        - 144.7 min (8,598 s user, 84 s system)
+        - 947 s
+        - 158 s
+        - exit 0: the same verdicts and the same figures
 
    In the run of commit b2598b5 the Python environment, the tests and hq_otacm's sign-off took the first
    50 s, the spec check from 0.8 to 35.2 minutes, the faults check to 41.4 minutes and ``make run`` to 45.6.
