@@ -40,6 +40,11 @@ def run_deck(folder, name, text, bench, echo=False):
     return run.stdout, log
 
 
+def data_row_counts(log):
+    """Every count of time points that ngspice's log gives, in order."""
+    return [int(rows) for rows in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log)]
+
+
 class BenchError(Exception):
     """The bench can't be built or run."""
 

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from command import BenchError, DeckError, compose, run_deck, signoff_inputs  # noqa: E402
+from command import BenchError, DeckError, compose, data_row_counts, run_deck, signoff_inputs  # noqa: E402
 from measure import model  # noqa: E402
 from measure.biquad import coefficients, ratios  # noqa: E402
 from measure.samples import sampled  # noqa: E402
@@ -187,10 +187,10 @@ def slew_rates(folder):
 
 
 def data_rows(log):
-    rows = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log)
+    rows = data_row_counts(log)
     if not rows:
         raise BenchError("the step log gives no number of data rows")
-    return int(rows[-1])
+    return rows[-1]
 
 
 def block_figures(results, folder, level):

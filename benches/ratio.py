@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from command import ROOT, BenchError, DeckError, run_deck, signoff_inputs
+from command import ROOT, BenchError, DeckError, data_row_counts, run_deck, signoff_inputs
 
 CELLS = ROOT / "cells"
 
@@ -75,9 +75,6 @@ SC1_INPUT = 8
 SC1_FEEDBACK = 10
 SC2_INPUT = 10
 SC2_FIRST = 7
-
-DATA_ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
-
 
 def subckt_ports(text, name):
     """Port names of subcircuit NAME in a netlist; exactly one definition is allowed."""
@@ -320,10 +317,10 @@ def checked_ratios(network, found, run):
 
 
 def data_rows(log):
-    rows = DATA_ROWS.findall(log)
+    rows = data_row_counts(log)
     if len(rows) != 1:
         raise BenchError(f"the log gives {len(rows)} counts of data rows, not one")
-    return int(rows[0])
+    return rows[0]
 
 
 def simulate(folder, network, run, text):

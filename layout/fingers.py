@@ -62,7 +62,6 @@ def oriented(nets, parameters):
 def merge(text):
     """The netlist with each set of parallel fingers as one instance; (text, fingers before, devices after)."""
     groups = {}
-    order = []
     lines = []
     for line in text.splitlines():
         found = device(line)
@@ -75,7 +74,6 @@ def merge(text):
         key = (model, nets, round(value(parameters["w"]) * 1e9), rest)
         if key not in groups:
             groups[key] = (name, [])
-            order.append(key)
             lines.append(key)
         groups[key][1].append(parameters)
     merged = []

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .biquad import capacitance, ratios
+from .biquad import capacitance, capacitor_sizes, ratios
 from .waveform import MeasureError
 
 BOLTZMANN = 1.380649e-23
@@ -79,11 +79,8 @@ def estimate(totals, temperature_c, capacitors, fclk=10e6, f0=500e3):
 
 def schematic_capacitors(root="."):
     """Branch capacitors of the integrators in F, each the sum of its P half's units, from the networks' schematics."""
-    sizes = {}
-    for stage in (1, 2):
-        text = Path(root, "cells", f"hq_sc{stage}.spice").read_text()
-        for name, width, length in re.findall(r"(?im)^x(cr[1-4])p_\w+\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", text):
-            sizes[name.lower()] = sizes.get(name.lower(), 0.0) + capacitance(float(width), float(length))
+    sizes = {name: sum(capacitance(*unit) for unit in units)
+             for (name, half), units in capacitor_sizes(root).items() if half == "p" and name.startswith("cr")}
     if sorted(sizes) != ["cr1", "cr2", "cr3", "cr4"]:
         raise MeasureError(f"branch capacitors found: {sorted(sizes)}")
     return sizes
