@@ -1469,6 +1469,13 @@ Whole CI
         - 947 s
         - 158 s
         - exit 0: the same verdicts and the same figures
+      * - 6e21a03
+        - 25.5 min
+        - 155.8 min (9,256 s user, 91 s system)
+        - 1009 s
+        - 177 s
+        - exit 0: the same verdicts and the same figures, after the data-row count and the noise estimate's
+          capacitor reading were shared
 
    In the run of commit b2598b5 the Python environment, the tests and hq_otacm's sign-off took the first
    50 s, the spec check from 0.8 to 35.2 minutes, the faults check to 41.4 minutes and ``make run`` to 45.6.
