@@ -1,9 +1,11 @@
-"""Loop stability bench: the OTA loops of loop.sp and every gain-boost loop, each broken at its booster's input.
+"""Loop stability bench: the OTA loops of loop.sp, every gain-boost loop, each broken at its booster's input, and
+the bias generator's VBN follower loop, broken at the follower's gate.
 
 signoff runs this once for each corner and sample. The booster inputs are gates inside hq_otacm, where a deck
 can't insert a break, so the bench copies the cell from $SIGNOFF_NETLIST (schematic or extraction) as
 hq_otacm_brk, with each booster input gate on a net of its own and both sides of the break brought out as ports.
-With the break sources at zero the copy is the same circuit as the cell.
+hq_bias is copied as hq_bias_brk the same way. With the break sources at zero each copy is the same circuit as
+its cell.
 """
 
 import re
@@ -18,6 +20,10 @@ HERE = Path(__file__).resolve().parent
 BREAKS = ["FOLDP", "FOLDN", "SRCP", "SRCN"]
 
 TOP = "hq_otacm"
+
+# The VBN follower's gate sits on the diode node of the bias generator
+BIAS = "hq_bias"
+FOLLOWER_GATE = "vbn_diode"
 MOS = re.compile(r"(?i)^sg13_(lv|hv)_(n|p)mos$")
 
 
@@ -121,6 +127,29 @@ def split_breaks(cells):
     return "\n\n".join(text for text in copies.values() if text)
 
 
+def split_bias(cells):
+    """A copy of hq_bias, hq_bias_brk, with the VBN follower's gate split from the diode node.
+
+    The copy gains two ports: the diode node, then the follower's gate."""
+    if BIAS not in cells:
+        raise BenchError(f"no subcircuit {BIAS} in the netlist")
+    ports, body = cells[BIAS]
+    if FOLLOWER_GATE in (port.lower() for port in ports):
+        raise BenchError(f"{BIAS}: the follower's gate net {FOLLOWER_GATE} is already a port")
+    lines, split = [], 0
+    for line in body:
+        if line.lower().startswith("x"):
+            label, nets, model, params = instance(line)
+            if MOS.match(model) and len(nets) == 4 and nets[1].lower() == FOLLOWER_GATE:
+                line = " ".join([label, nets[0], "brk_vbn_gate", *nets[2:], model, *params])
+                split += 1
+        lines.append(line)
+    if split != 1:
+        raise BenchError(f"{BIAS}: {split} gates on {FOLLOWER_GATE}, not the follower's alone")
+    return "\n".join([f".subckt {BIAS}_brk {' '.join(ports + [FOLLOWER_GATE, 'brk_vbn_gate'])}", *lines,
+                      f".ends {BIAS}_brk"])
+
+
 def static_bench():
     """filter_phase.inc with both OTAs as hq_otacm_brk and a break probe at each booster input."""
     text = (HERE / "filter_phase.inc").read_text()
@@ -137,7 +166,14 @@ def static_bench():
     if "\n.ends filter_phase" not in text:
         raise BenchError("filter_phase.inc: no .ends filter_phase")
     block = "* booster loop-break probes, open at zero\n" + "\n".join(probes) + "\n"
-    return text.replace("\n.ends filter_phase", "\n" + block + ".ends filter_phase", 1)
+    text = text.replace("\n.ends filter_phase", "\n" + block + ".ends filter_phase", 1)
+
+    # bias generator with its follower loop broken, probe open at zero
+    pattern = re.compile(rf"(?m)^(xbias .*) {BIAS}\s*$")
+    if len(pattern.findall(text)) != 1:
+        raise BenchError(f"filter_phase.inc: not one instance xbias of {BIAS}")
+    probe = "vbvbn bvbn_gate bvbn_drive dc 0 ac 0\nibvbn 0 bvbn_drive dc 0 ac 0"
+    return pattern.sub(lambda match: f"{match[1]} bvbn_drive bvbn_gate {BIAS}_brk\n{probe}", text)
 
 
 def deck(header, netlist):
@@ -151,7 +187,8 @@ def deck(header, netlist):
             continue
         body.append(line)
     title, rest = body[0], body[1:]
-    return "\n".join([title, header, netlist, split_breaks(subcircuits(netlist)), *rest, ""])
+    cells = subcircuits(netlist)
+    return "\n".join([title, header, netlist, split_breaks(cells), split_bias(cells), *rest, ""])
 
 
 def main():

@@ -1,4 +1,4 @@
-Hutquad OTA loop stability
+Hutquad OTA and bias loop stability
 
 .include cells/hq_ota.spice
 .include cells/hq_cmfb.spice
@@ -170,6 +170,47 @@ foreach ph 1 2
    echo "boost_pm_deg = $&pmb"
   end
  end
+
+ * Break the bias generator's VBN follower loop at the follower's gate
+ * loop.py brings out the diode node as bvbn_drive and the follower's gate as bvbn_gate, with a probe between.
+ reset
+ option noopiter=0 rshunt=1e12
+ alter vbvbn acmag = 1
+ set before = $curplot
+ ac dec 20 1k 10g
+ strcmp same $curplot $before
+ if $same = 0
+  echo "Error: voltage injection failed, VBN follower phi$ph"
+  quit 1
+ end
+ set vplot = $curplot
+ let tv = -v(bvbn_drive)/v(bvbn_gate)
+
+ reset
+ option noopiter=0 rshunt=1e12
+ alter ibvbn acmag = 1
+ set before = $curplot
+ ac dec 20 1k 10g
+ strcmp same $curplot $before
+ if $same = 0
+  echo "Error: current injection failed, VBN follower phi$ph"
+  quit 1
+ end
+ let iload = -i(vbvbn)
+ let ti = (1 - iload)/iload
+
+ let tf = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+ let tfmag = mag(tf)
+ let tfdeg = 180/pi*cph(tf)
+ let tf1k = db(tf[0])
+ meas ac fcf when tfmag=1 fall=1
+ meas ac phf find tfdeg when tfmag=1 fall=1
+ let pmf = 180 + phf
+ let fcfmhz = fcf/1e6
+ echo "vbn_t1k_phi{$ph}_db = $&tf1k"
+ echo "vbn_fc_phi{$ph}_mhz = $&fcfmhz"
+ echo "vbn_pm_phi{$ph}_deg = $&pmf"
+ echo "vbn_pm_deg = $&pmf"
 end
 .endc
 

@@ -48,7 +48,7 @@ def need(figures, name, deck):
 
 
 def without_boosters(text):
-    """loop.sp with its gain-boost loop breaks left out, which need the split copy of loop.py."""
+    """loop.sp with its gain-boost and VBN follower loop breaks left out, which need the split copies of loop.py."""
     lines = text.splitlines()
     start = next((i for i, line in enumerate(lines) if re.match(r"^\s*\*\s*Break each gain-boost loop", line)), None)
     close = next((i for i in range(len(lines) - 1, -1, -1) if lines[i].strip().lower() == ".endc"), None)

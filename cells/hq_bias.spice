@@ -46,6 +46,11 @@ xvbn_sink2 vbn_cascode VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56
 xvbn_follow vbn_follow_top vbn_diode VBN VSS sg13_lv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ N_u, so the lift is one N_u VGS
 xvbn_follow_on vbn_follow_top PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off in power-down, where the follower alone leaked 1.5 uA at ff 125 C
 xvbn_load VBN IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reference unit, 10 uA, the follower's bias
+* The follower loop has two poles of a few MHz, the diode node's and VBN's with every sink gate of both OTAs on it,
+* and 52 dB of gain, so it crossed over near 60 MHz with 5 deg. The series RC on the diode node makes that pole
+* dominant and its zero takes back the phase of VBN's pole.
+xvbn_comp_res vbn_diode vbn_comp VSS rppd w=1u l=38.6u $ 10 kohm, the zero near 5 MHz
+xvbn_comp_cap vbn_comp VSS cap_cmim w=44.6u l=44.6u $ 3 pF: 80 deg at 10 to 30 MHz, where 2 pF left 71 deg at ss_hot
 
 * power-down inverter
 xpd_n pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum

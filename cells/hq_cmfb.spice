@@ -27,4 +27,10 @@ xttnn TOPN P2 OUTN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68
 xttnp TOPN P2B OUTN VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xrtpp
 xtbnn BOTN P2 CMC VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xrbpn
 
+* dummy on CMC, on in phi1
+* The channels of xtbpn and xtbnn empty almost wholly into CMC when P2 opens, and the hold phase then carries the
+* charge on Cc as an output common-mode step of up to 20 mV (fast, cold). A dummy of both switches' size takes it
+* back as P2B rises.
+xtdn CMC P2B CMC VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u $ two fingers of xtbpn's size, source and drain on CMC
+
 .ends hq_cmfb

@@ -49,7 +49,7 @@ ROWS = [
     ("switch", "down", [
         ("nmos", "VSS", ["xrtpn", "xrbpn", "xttpn", "xtbpn"]),
         ("pmos", "VDD", ["xrtpp", "xttpp"]),
-    ], []),
+    ], [("nmos", "VSS", ["xtdn"])]),
 ]
 
 # drawing rules, nm

@@ -121,7 +121,7 @@ def test_schematic_twins():
     devices = schematic()
     twins, halves = find_twins(devices)
     assert set(halves) == set(HALVES)
-    shared = {"xtail", "xnrefd", "xnrefc", "xnrefs", "xprefs", "xprefc", "xprefd"}
+    shared = {"xtail", "xnrefd", "xnrefc", "xnrefs", "xprefs", "xprefc", "xprefd", "xtdn"}
     assert set(devices) - set(twins) == shared
     for name, twin in twins.items():
         assert twins[twin] == name

@@ -66,3 +66,43 @@ def test_booster_input_on_a_port_fails():
 def test_no_core_fails():
     with pytest.raises(loop.BenchError, match="no subcircuit hq_otacm"):
         loop.split_breaks(loop.subcircuits(".subckt other A\n.ends other\n"))
+
+
+BIAS = """.subckt hq_bias VDD VSS IREF PD VBN
+xvbn_cascode1 vbn_diode VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1
+xvbn_sink1 vbn_cascode VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=2
+xvbn_follow vbn_follow_top vbn_diode VBN VSS sg13_lv_nmos w=24u l=1u
++ ng=2
+.ends hq_bias
+"""
+
+
+def test_follower_gate_split_and_brought_out():
+    lines = loop.split_bias(loop.subcircuits(BIAS)).splitlines()
+    assert lines[0] == ".subckt hq_bias_brk VDD VSS IREF PD VBN vbn_diode brk_vbn_gate"
+    assert "xvbn_follow vbn_follow_top brk_vbn_gate VBN VSS sg13_lv_nmos w=24u l=1u ng=2" in lines
+    # the cascode's drain stays on the diode node: only the gate is split
+    assert "xvbn_cascode1 vbn_diode VBNC vbn_cascode VSS sg13_lv_nmos w=2u l=0.5u ng=1" in lines
+    assert lines[-1] == ".ends hq_bias_brk"
+
+
+def test_static_bench_breaks_the_follower():
+    text = loop.static_bench()
+    assert "xbias vdd 0 iref pd vbp vbpc vbnc vbn bvbn_drive bvbn_gate hq_bias_brk" in text.splitlines()
+    assert "vbvbn bvbn_gate bvbn_drive dc 0 ac 0" in text.splitlines()
+
+
+def test_missing_follower_fails():
+    with pytest.raises(loop.BenchError, match="0 gates on vbn_diode"):
+        loop.split_bias(loop.subcircuits(BIAS.replace("vbn_follow_top vbn_diode VBN", "vbn_follow_top VBP VBN")))
+
+
+def test_second_gate_on_diode_node_fails():
+    twice = BIAS.replace(".ends hq_bias\n", "xextra q vbn_diode VSS VSS sg13_lv_nmos w=1u l=1u\n.ends hq_bias\n")
+    with pytest.raises(loop.BenchError, match="2 gates on vbn_diode"):
+        loop.split_bias(loop.subcircuits(twice))
+
+
+def test_no_bias_fails():
+    with pytest.raises(loop.BenchError, match="no subcircuit hq_bias"):
+        loop.split_bias(loop.subcircuits(OTA))
