@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The specification's ranges also allow the crossings below, and each block's shortest bench is run once at each of them, outside CI. Every figure in this page comes from ``signoff sim`` of the configuration ``runs/crossings.toml``, which includes the sign-off configuration and adds the crossing corners. The table of netlists below says which blocks each bench simulated from their schematics, with junction areas and estimated wire loads, and the rest come from their extracted layout. The runs below were made by ``runs/crossings.py``, which ``make crossings`` calls, on commit 70fc435.
+The sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The specification's ranges also allow the crossings below, and each block's shortest bench is run once at each of them, outside CI. Every figure in this page comes from ``signoff sim`` of the configuration ``runs/crossings.toml``, which includes the sign-off configuration and adds the crossing corners. The table of netlists below says which blocks each bench simulated from their schematics, with junction areas and estimated wire loads, and the rest come from their extracted layout. The runs below were made by ``runs/crossings.py``, which ``make crossings`` calls, on commit c8255b4.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ The sign-off corners pair slow transistors with low supply and worst-case passiv
      - Schematic of hq_tg, hq_bias, hq_clkgen
    * - startup
      - whole filter
-     - Schematic of hq_bias, hq_clkgen
+     - Schematic of hq_tg, hq_bias, hq_clkgen
    * - loop
      - OTA core
      - Schematic of hq_tg, hq_nsw, hq_bias
@@ -78,82 +78,92 @@ Each figure is the worst of its run. A row that the configuration restricts to n
      - step_err_tt
      - specification, holds at tt only
      - at most 0.5 %
-     - 0.0368977
-     - 0.146471
-     - 0.0338984
-     - 0.079634
-     - 0.0193288
-     - 0.102174
+     - 0.0329207
+     - 0.139361
+     - 0.03706
+     - 0.0837115
+     - 0.0172414
+     - 0.094984
    * - step
      - step_err
      - specification
      - at most 1 %
-     - 0.0368977
-     - 0.146471
-     - 0.0338984
-     - 0.079634
-     - 0.0193288
-     - 0.102174
+     - 0.0329207
+     - 0.139361
+     - 0.03706
+     - 0.0837115
+     - 0.0172414
+     - 0.094984
    * - step
      - f0
      - specification
      - at least 485, at most 515 kHz
-     - 499.866
+     - 499.762
      - 499.881
-     - 499.806
-     - 499.843
-     - 499.815
-     - 499.913
+     - 499.685
+     - 499.837
+     - 499.818
+     - 499.916
    * - step
      - power
      - specification, holds at tt only
      - at most 2.5 mW
-     - 1.20336
-     - 1.2784
-     - 1.21493
-     - 1.22742
-     - 1.61148
-     - 1.63479
+     - 1.20237
+     - 1.2702
+     - 1.21423
+     - 1.22639
+     - 1.61109
+     - 1.62063
    * - startup
      - startup
      - specification
      - at most 20 mV
-     - 3.04838
-     - 14.9381
-     - 2.73787
-     - 5.79958
-     - 2.867
-     - 18.9715
+     - 3.81178
+     - 8.41575
+     - 4.06986
+     - 6.55244
+     - 2.61235
+     - 10.027
    * - loop
      - ota_pm
      - specification
      - at least 60 deg
-     - 87.9884
-     - 83.4404
-     - 87.7886
-     - 86.289
-     - 81.0621
-     - 81.6387
+     - 87.1916
+     - 83.0989
+     - 87.3284
+     - 85.9628
+     - 80.7178
+     - 81.2557
    * - loop
      - boost_pm
      - project
      - at least 60 deg
-     - 66.7666
-     - 76.8587
-     - 67.4577
-     - 76.3327
-     - 67.5245
-     - 73.8314
+     - 69.7928
+     - 74.9687
+     - 70.2692
+     - 73.1163
+     - 66.6514
+     - 71.9147
+   * - loop
+     - bias_pm
+     - project
+     - at least 60 deg
+     - 79.0798
+     - 78.9209
+     - 80.5408
+     - 77.7139
+     - 82.4834
+     - 87.0186
    * - ota
      - ota_gain
      - specification, holds at ss_hot only
      - at least 55 dB
-     - 77.2332
-     - 67.7138
-     - 77.2996
-     - 72.0281
+     - 77.229
+     - 68.1804
+     - 77.2972
+     - 72.0481
      - 82.325
-     - 71.2713
+     - 71.774
    * - ota
      - ota_headroom_vcm
      - project
@@ -163,17 +173,17 @@ Each figure is the worst of its run. A row that the configuration restricts to n
      - 68.84
      - 16.67 (missed on the schematic)
      - 124.3
-     - 71.7
+     - 74.33
    * - ota
      - ota_headroom_swing
      - project
      - at least 20 mV
-     - 25.77
-     - -11.07 (missed on the schematic)
-     - 56.77
-     - -5.173 (missed on the schematic)
-     - 121.8
-     - 60.89
+     - 25.59
+     - -12.56 (missed on the schematic)
+     - 56.52
+     - -5.467 (missed on the schematic)
+     - 121.7
+     - 58.92
    * - clk
      - clk_nonoverlap_min
      - project
@@ -338,22 +348,22 @@ Each figure is the worst of its run. A row that the configuration restricts to n
      - bias_n_vds
      - project
      - at least 0.15 V
-     - 0.201205
-     - 0.181006
-     - 0.169837
-     - 0.176187
-     - 0.223441
-     - 0.224907
+     - 0.201704
+     - 0.185071
+     - 0.170248
+     - 0.177026
+     - 0.223699
+     - 0.230032
    * - bias
      - bias_idle
      - project
      - at most 1 uA
-     - 6.83243e-05
-     - 0.449835
-     - 6.83249e-05
-     - 0.0616686
-     - 0.00123278
-     - 0.483876
+     - 6.8325e-05
+     - 0.449788
+     - 6.83257e-05
+     - 0.0616682
+     - 0.00123261
+     - 0.483809
    * - bias
      - bias_p_vds_max
      - project
@@ -368,20 +378,20 @@ Each figure is the worst of its run. A row that the configuration restricts to n
      - bias_n_vds_max
      - project
      - at most 0.3 V
-     - 0.201205
-     - 0.181006
-     - 0.169837
-     - 0.176187
-     - 0.223441
-     - 0.224907
+     - 0.201704
+     - 0.185071
+     - 0.170248
+     - 0.177026
+     - 0.223699
+     - 0.230032
 
 Misses and failed runs
 ----------------------
 
 - fast_hot_low, row ota_headroom_vcm (ota bench): 25.01 mV against at least 50 mV, missed on the schematic, at ff_cold temp=125.0 vdd=1.08.
 - ss_bcs_hot, row ota_headroom_vcm (ota bench): 16.67 mV against at least 50 mV, missed on the schematic, at ss_bcs_hot.
-- fast_hot_low, row ota_headroom_swing (ota bench): -11.07 mV against at least 20 mV, missed on the schematic, at ff_cold temp=125.0 vdd=1.08.
-- ss_bcs_hot, row ota_headroom_swing (ota bench): -5.173 mV against at least 20 mV, missed on the schematic, at ss_bcs_hot.
+- fast_hot_low, row ota_headroom_swing (ota bench): -12.56 mV against at least 20 mV, missed on the schematic, at ff_cold temp=125.0 vdd=1.08.
+- ss_bcs_hot, row ota_headroom_swing (ota bench): -5.467 mV against at least 20 mV, missed on the schematic, at ss_bcs_hot.
 
 Runs
 ----
@@ -400,152 +410,152 @@ Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/
      - step
      - ``signoff sim runs/crossings.toml step --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/step --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3``
      - 0
-     - 2.1
+     - 3.7
    * - fast_hot_low
      - step
      - ``signoff sim runs/crossings.toml step --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/step --at vdd=1.08 --at temp=125 --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3``
      - 0
-     - 1.9
+     - 3.7
    * - ss_bcs_cold
      - step
      - ``signoff sim runs/crossings.toml step --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/step --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3``
      - 0
-     - 1.9
+     - 3.3
    * - ss_bcs_hot
      - step
      - ``signoff sim runs/crossings.toml step --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/step --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3``
      - 0
-     - 1.9
+     - 3.2
    * - ff_wcs_cold
      - step
      - ``signoff sim runs/crossings.toml step --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/step --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3``
      - 0
-     - 2.1
+     - 4.0
    * - ff_wcs_hot
      - step
      - ``signoff sim runs/crossings.toml step --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/step --at fclk=10e6 --at vicm=0 --at vstart=0 --at vstep=0.3``
      - 0
-     - 2.0
+     - 3.8
    * - slow_cold
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/startup``
      - 0
-     - 1.2
+     - 2.5
    * - fast_hot_low
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/startup --at vdd=1.08 --at temp=125``
      - 0
-     - 1.1
+     - 2.3
    * - ss_bcs_cold
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/startup``
      - 0
-     - 1.1
+     - 2.2
    * - ss_bcs_hot
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/startup``
      - 0
-     - 1.0
+     - 2.2
    * - ff_wcs_cold
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/startup``
      - 0
-     - 1.2
+     - 2.4
    * - ff_wcs_hot
      - startup
      - ``signoff sim runs/crossings.toml startup --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/startup``
      - 0
-     - 1.1
+     - 2.2
    * - slow_cold
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/loop``
      - 0
-     - 1.1
+     - 4.1
    * - fast_hot_low
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/loop --at vdd=1.08 --at temp=125``
      - 0
-     - 1.0
+     - 1.7
    * - ss_bcs_cold
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/loop``
      - 0
-     - 2.3
+     - 4.6
    * - ss_bcs_hot
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/loop``
      - 0
-     - 1.1
+     - 1.7
    * - ff_wcs_cold
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/loop``
      - 0
-     - 1.1
+     - 1.8
    * - ff_wcs_hot
      - loop
      - ``signoff sim runs/crossings.toml loop --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/loop``
      - 0
-     - 1.1
+     - 1.8
    * - slow_cold
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/ota``
      - 0
-     - 0.3
+     - 0.9
    * - fast_hot_low
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/ota --at vdd=1.08 --at temp=125``
      - 1
-     - 0.2
+     - 0.4
    * - ss_bcs_cold
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/ota``
      - 0
-     - 0.3
+     - 0.8
    * - ss_bcs_hot
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/ota``
      - 1
-     - 0.5
+     - 0.4
    * - ff_wcs_cold
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/ota``
      - 0
-     - 0.3
+     - 0.6
    * - ff_wcs_hot
      - ota
      - ``signoff sim runs/crossings.toml ota --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/ota``
      - 0
-     - 0.2
+     - 0.4
    * - slow_cold
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/clk``
      - 0
-     - 1.2
+     - 1.9
    * - fast_hot_low
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/clk --at vdd=1.08 --at temp=125``
      - 0
-     - 0.6
+     - 0.8
    * - ss_bcs_cold
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/clk``
      - 0
-     - 1.2
+     - 1.9
    * - ss_bcs_hot
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/clk``
      - 0
-     - 1.2
+     - 1.7
    * - ff_wcs_cold
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/clk``
      - 0
-     - 1.3
+     - 2.0
    * - ff_wcs_hot
      - clk
      - ``signoff sim runs/crossings.toml clk --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/clk``
      - 0
-     - 1.2
+     - 1.8
    * - slow_cold
      - sw
      - ``signoff sim runs/crossings.toml sw --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/sw``
@@ -580,29 +590,29 @@ Each run wrote its deck, log and figures under ``build/crossings/CROSSING/BENCH/
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ss_cold --samples 0 -j 1 --out build/crossings/slow_cold/bias``
      - 0
-     - 0.0
+     - 0.1
    * - fast_hot_low
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ff_cold --samples 0 -j 1 --out build/crossings/fast_hot_low/bias --at vdd=1.08 --at temp=125``
      - 0
-     - 0.0
+     - 0.1
    * - ss_bcs_cold
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ss_bcs_cold --samples 0 -j 1 --out build/crossings/ss_bcs_cold/bias``
      - 0
-     - 0.0
+     - 0.1
    * - ss_bcs_hot
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ss_bcs_hot --samples 0 -j 1 --out build/crossings/ss_bcs_hot/bias``
      - 0
-     - 0.0
+     - 0.1
    * - ff_wcs_cold
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ff_wcs_cold --samples 0 -j 1 --out build/crossings/ff_wcs_cold/bias``
      - 0
-     - 0.0
+     - 0.1
    * - ff_wcs_hot
      - bias
      - ``signoff sim runs/crossings.toml bias --corner ff_wcs_hot --samples 0 -j 1 --out build/crossings/ff_wcs_hot/bias``
      - 0
-     - 0.0
+     - 0.1

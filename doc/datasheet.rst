@@ -433,7 +433,7 @@ with their figures (CI's run of commit 2f217cd unless named).
 * The drawn networks' charge ratios move from their schematics' by up to 0.104% (hq_sc1, a4 read at the end of
   phi1, ss_cold) and 0.094% (hq_sc2, a3 at the end of phi2, ss_cold), against 0.05%. The filter's own rows carry
   both extracted networks and are met.
-* At the crossings of the ranges outside the sign-off corners (``make crossings`` on commit 70fc435, extracted
+* At the crossings of the ranges outside the sign-off corners (``make crossings`` on commit c8255b4, extracted
   cells), the OTA's headroom at VCM reads 16.7 mV at ss, 125 C with the passives at bcs and 25.0 mV at ff, 125 C
   and 1.08 V, against 50 mV. The output common mode after power-up stays within its 20 mV at every crossing, at
-  19.0 mV at worst (ff, 1.32 V, 125 C, wcs passives).
+  10.0 mV at worst (ff, 1.32 V, 125 C, wcs passives).

@@ -234,6 +234,44 @@ Differential routes unbalanced by construction
    imbalance of the redrawn core with today's OTA is 0.79% (INP/INN), every other pair within 0.13%
    (``signoff run signoff/hq_otacm.toml`` on commit 953bd69, before the CMFB capacitors were halved).
 
+Output common mode 26 mV above mid-supply where the ADC samples it
+   The start-up row read the output common mode at its run's last time point, a rising CLK edge at the end of
+   phi2 before the P2 switches open, with fixed 1 pF loads. Read as the ADC holds it, 2 ns after SMP falls with
+   the bench sampler as the load, it gave 23.9 mV (VO1) and 26.3 mV (VO2) at ff_cold against 20 mV (``signoff sim
+   signoff/hutquad.toml startup`` on commit e548f91, extracted cells), and 33.4 and 38.6 mV with the schematic
+   core. VO2 sat 6.2 mV above VDD/2 at the end of phi2 and 26.2 mV in the hold. Cause: the channels of the P2
+   switches on CMC (xtbpn, xtbnn) empty almost wholly into CMC when P2 opens, and through the hold phase the
+   common-mode loop carries that charge on Cc as an output step (20 mV on 250 fF is 5 fC). The bias generator's
+   VBN loop rang on top of it (Bias generator, VBN follower loop with 5 degrees of phase margin). Fix: a dummy
+   NMOS on CMC (xtdn), two fingers of the switches' size with its gate on P2B, drawn on the axis of the switch
+   row. The attempts on the schematic core at ff_cold, with the same startup bench:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - VO1, VO2 held
+      * - none
+        - 33.4, 38.6 mV
+      * - dummy of half the switches' size
+        - 21.7, 26.3 mV
+      * - dummy of the switches' size
+        - 10.2, 14.6 mV
+      * - dummy of the switches' size and the VBN loop compensated (kept)
+        - 8.1, 13.2 mV
+      * - the kept change, with dummies of half or whole size on the Cs bottom plates (gate P1B)
+        - -26.8, -23.1 mV and -58.0, -54.7 mV
+
+   The plates of Cs are 50 fF, so a bottom-plate dummy moves the common mode by tens of mV and was dropped. On the
+   extracted cells the kept dummy overshoots the charge by 1.3 to 3.1 mV of hold step at the four corners (commit
+   d191bdf). At the crossings with fast transistors at 125 C it then uncovered a CMC offset that the switches' charge
+   had cancelled: the row read 21.1 mV at ff, 1.08 V, 125 C and 25.5 mV at ff, 1.32 V, 125 C with wcs passives, where
+   the circuit without the dummy read 2.1 and 3.4 mV (``make crossings`` on commit d191bdf and ``signoff sim
+   runs/crossings.toml startup`` on commit e548f91, extracted cells). That offset is mended in the bias generator
+   (Bias generator, CMC 12 to 16 mV below VBN at ff 125 C). The row now reads 6.6 mV at worst at the four corners
+   (ss_hot) and 10.0 mV at worst at the crossings (ff, 1.32 V, 125 C, wcs passives), ``signoff sim
+   runs/crossings.toml startup`` on commit c8255b4, extracted cells.
+
 Switched-capacitor networks
 ---------------------------
 
@@ -387,6 +425,67 @@ VBN reference out of saturation at ff 125 C
    VBN at the sign-off corners and 10 mV at ff, 125 C, and the start-up row reads 10.8 mV at ff, 1.08 V, 125 C
    (23.3 mV before the re-budget) and 4.7 mV at ss, 125 C with bcs passives (36.2 mV before), ``startup`` bench at
    those crossings on a branch with today's cells, extracted core.
+
+VBN follower loop with 5 degrees of phase margin
+   Broken at the follower's gate under the load of both OTAs and their common-mode feedback, the VBN loop read 52 dB
+   at 1 kHz with two poles near 3 MHz, one at the diode node and one at VBN, which carries every sink gate of both
+   OTAs. It crossed over at 38 to 67 MHz with 3.5 to 8.8 deg (a copy of the loop bench's deck with the follower's
+   gate split, at the four corners on commit d5fe0e5, extracted core), and the output common mode rang by 2 to 4 mV
+   through each phase. Fix: a resistor and 3 pF in series from the diode node to VSS, which makes that node's pole
+   dominant and puts a zero a few MHz up. With 10 kohm the loop read 77.7 to 84.8 deg at the four corners (commit
+   d191bdf), and 15 kohm took its place when the follower was narrowed (next note), because 10 kohm then left 66 deg
+   at ss, 125 C with bcs passives. The loop bench now breaks this loop too, and the project row bias_pm reads 79.1 to
+   85.0 deg at the four corners (``signoff sim signoff/hutquad.toml loop`` on commit c8255b4, extracted cells).
+   The copy of the deck with an ideal 2 pF in place of 3 pF read 71 deg at ss_hot. A 5 kohm resistor between the
+   follower and VBN with 1 pF on the diode node gave 78 deg too, but then VBN settled through 5 kohm on its gate load
+   for the whole phase, and the output common mode drifted by 4 to 8 mV through the hold (startup bench, schematic
+   core, four corners).
+
+CMC 12 to 16 mV below VBN at ff 125 C
+   With fast transistors at 125 C, CMC sat 12.4 mV (1.08 V) and 15.6 mV (1.32 V, wcs passives) below VBN in the loop
+   bench's operating point, against 1.4 to 5.2 mV at the other corners and crossings (``make crossings`` on commit
+   d191bdf). Cause: VBN is only 0.12 V there, and the follower, an N_u, lifted the diode node by one N_u VGS to 0.21
+   V, which left the reference's Nc_u cascode 0.065 V of drain voltage. The reference N_u then sat at 0.145 V against
+   the folding sinks' 0.228 V, and the sinks ran 9% above it (11.4 against 10.5 uA a unit). Fix: the follower at 4/1
+   um in place of 24/1 um, which lifts the diode node by about 0.24 V at ff, 125 C and 0.46 V at ss_cold, where the
+   feed's PMOS cascode keeps 0.107 V. The widths tried, each in a copy of the loop deck at its operating point
+   (commit d191bdf):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - follower
+        - CMC - VBN, ff, 1.32 V, 125 C, wcs
+        - CMC - VBN, ss_cold
+        - feed cascode VSD, ss_cold
+      * - 24/1 um (N_u)
+        - -15.6 mV
+        - -3.0 mV
+        - 0.207 V
+      * - 6/1 um
+        - -6.3 mV
+        - -2.4 mV
+        - 0.134 V
+      * - 4/1 um (kept)
+        - -4.7 mV
+        - -2.0 mV
+        - 0.107 V
+      * - 3/1 um
+        - -4.0 mV
+        - -1.6 mV
+        - 0.090 V
+      * - 2/1 um
+        - -3.3 mV
+        - -0.6 mV
+        - 0.070 V
+      * - 1/1 um
+        - -2.5 mV
+        - +3.1 mV
+        - 0.044 V
+
+   CMC now sits within 5 mV of VBN at every corner and crossing (ota bench, -3.5 mV at ss_hot and -4.7 mV at ff, 1.32
+   V, 125 C, ``signoff sim runs/crossings.toml ota`` on commit c8255b4), and ota_headroom_vcm and the gain are
+   unchanged at the four corners.
 
 Clock generator
 ---------------
@@ -821,8 +920,10 @@ XSPICE devices cut trtol to 1
 
 Start-up and power-down through the controller
    The startup bench ramps the supply from zero in 1 us with EN low and raises EN at 10.24 cycles. The
-   controller releases PD at 12.01 cycles and RST at 20.01 cycles, and the output common mode is read at 40
-   cycles (``signoff sim signoff/hutquad.toml startup --corner tt,ss_cold --samples 0``, extracted core).
+   controller releases PD at 12.01 cycles and RST at 20.01 cycles. The first bench read the output common mode at
+   40 cycles (``signoff sim signoff/hutquad.toml startup --corner tt,ss_cold --samples 0``, extracted core), and
+   the table holds its figures. The bench now reads the held output (OTA and common-mode feedback, Output common
+   mode 26 mV above mid-supply where the ADC samples it).
 
    .. list-table::
       :header-rows: 1
@@ -870,7 +971,8 @@ Start-up common mode at the hot crossings
    re-budget mended it (Bias generator, VBN reference out of saturation at ff 125 C). On the three extracted cells
    (``make crossings`` on commit 70fc435) the same cases read 5.8 and 14.9 mV, and the worst crossing is now ff,
    1.32 V, 125 C with wcs passives at 19.0 mV (14.4 mV before the networks were drawn), inside the 20 mV with
-   1 mV to spare.
+   1 mV to spare. Read since at the ADC's sampling instant, with the dummy on CMC and the narrower VBN follower,
+   it reads 10.0 mV there (``make crossings`` on commit c8255b4).
 
 Full-scale step
    ``make full-scale`` steps the input from -0.35 V to +0.35 V differential about VCM, the whole 0.7 Vppd full scale,
@@ -1204,8 +1306,10 @@ Integration settings
         - 64,873
         - 80.14 dB
 
-   The startup bench ran at the project's reltol of 1e-4. At 1e-3 it read common-mode errors of 5.45 and 5.81 mV
-   at tt with 10,805 points, against 5.47 and 5.86 mV with 22,419, so it now runs at 1e-3.
+   The startup bench runs at a reltol of 1e-3. Reading the held output, it moves each common-mode error by at most
+   1.0 mV from the project's 1e-4 (3.94 and 2.96 mV against 4.27 and 3.40 mV at tt, with 9,973 points against
+   20,309, and 0.47 and 2.89 mV against 0.14 and 1.86 mV at ff_cold, runs of the deck of commit d191bdf by hand,
+   extracted cells).
 
 Clock bench's largest time step
    The clk deck ran with a 20 ps largest step, 81,962 points at tt, though the truncation error control already

@@ -155,7 +155,7 @@ Review of the built design
 The whole built design was read again (cells, layout script, extraction, benches, measurements, model, controller
 and datasheet) with short simulations. The step bench was rerun at tt and ss_cold and the model, loop, controller
 and drawn-core benches at tt, and the step waveforms were read by an independent implementation of the difference
-equation (0.125% against the bench's 0.121% at tt, f0 499.73 kHz, Q 0.706).
+equation (0.125% against the bench's 0.121% at tt, f0 499.73 kHz, Q 0.706). Case BD13 was found later.
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +255,12 @@ equation (0.125% against the bench's 0.121% at tt, f0 499.73 kHz, Q 0.706).
        11,701 time points in 45 cycles, the SFDR run 34,096 at tt, and the whole CI of commit b2598b5 took 45.6
        minutes of wall time and 285 CPU-minutes, over the 30 minutes and 200 CPU-minutes aimed at; the controller's
        flow runs once
+   * - BD13
+     - Held for the ADC, the output common mode read 26 mV at ff_cold; the start-up row read phi2's end.
+     - high
+     - dummy on CMC; VBN loop compensated
+     - startup row at the sampling instant; bias_pm
+     - covered (extracted cells)
 
 Review of the run-cost work
 ---------------------------

@@ -78,7 +78,7 @@ the model 500 kHz), READY one cycle early fails the controller's testbench, the 
 diagonal fails LVS, and one folding track drawn beside the VSS line fails otacm_balance. The sixth, a CR2 bottom
 plate brought up over a unit of CI2, cannot be judged while sc2_ratio fails without it, and is listed as open. The
 capacitor Monte Carlo (`make montecarlo`) puts every one of 10,000 draws within 0.5%, and the crossings of the
-ranges are in [doc/crossings.rst](doc/crossings.rst), made on commit 70fc435 with the three extracted cells. The
+ranges are in [doc/crossings.rst](doc/crossings.rst), made on commit c8255b4 with the three extracted cells. The
 model's frequency response and long spectrum are make targets with their records in runs/.
 
 You can find the open items in [signoff/pending](signoff/pending), which `make check` prints, the design record
