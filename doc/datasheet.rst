@@ -139,6 +139,8 @@ edge, so the integrators leave reset at the start of phi1. READY rises exactly 6
 filter has then settled on its input to within 0.05% of its final value, which it reaches about 35 cycles after
 RST falls. When EN falls, PD and RST are asserted at once and READY falls, whether CLK runs or not.
 
+Hold EN or RSTN low until VDD is within its range and CLK runs, because the controller has no power-on reset.
+
 .. code-block:: text
 
     CLK    _/~\_/~\_/~\_/~\_/~\_/~\_  ...  _/~\_/~\_  ...  _/~\_/~\_/~\_/~\_

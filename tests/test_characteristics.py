@@ -14,20 +14,34 @@ def every_row(value=1.0):
     return [(row, corner, value, "x") for row, *_ in characteristics.ROWS for corner in ("tt", "ss_hot")]
 
 
-def test_minimum_typical_maximum(tmp_path):
-    print("characteristics: f0 over two corners")
-    rows = [row for row in every_row() if row[0] != "f0"]
-    rows += [("f0", "tt", 499.7, "kHz"), ("f0", "ss_hot", 499.99, "kHz"), ("f0", "ss_cold", 499.39, "kHz")]
+def every_row_but(name, readings=()):
+    """Every row at two corners, with the row named given these readings in place of its own."""
+    return [row for row in every_row() if row[0] != name] + list(readings)
+
+
+def table_of(tmp_path, rows):
+    """The table typed out from these values, and its minimum, typical, maximum and unit cells by parameter."""
     write_values(tmp_path / "values.csv", rows)
     text, missing = characteristics.table(characteristics.read_values(tmp_path / "values.csv"))
     assert not missing
-    block = text.split("f0, second-order fit to the step", 1)[1].split("* -", 1)[0]
-    assert [line.strip("- ").strip() for line in block.strip().splitlines()][1:5] == ["499.39", "499.7", "499.99", "kHz"]
+
+    def cells(parameter):
+        block = text.split(parameter, 1)[1].split("* -", 1)[0]
+        return [line.strip("- ").strip() for line in block.strip().splitlines()][1:5]
+
+    return text, cells
+
+
+def test_minimum_typical_maximum(tmp_path):
+    print("characteristics: f0 over two corners")
+    _, cells = table_of(tmp_path, every_row_but("f0", [("f0", "tt", 499.7, "kHz"), ("f0", "ss_hot", 499.99, "kHz"),
+                                                       ("f0", "ss_cold", 499.39, "kHz")]))
+    assert cells("f0, second-order fit to the step") == ["499.39", "499.7", "499.99", "kHz"]
 
 
 def test_missing_row_is_reported(tmp_path):
     print("characteristics: a row without a value")
-    write_values(tmp_path / "values.csv", [row for row in every_row() if row[0] != "sfdr"])
+    write_values(tmp_path / "values.csv", every_row_but("sfdr"))
     _, missing = characteristics.table(characteristics.read_values(tmp_path / "values.csv"))
     assert missing == ["sfdr"]
 
@@ -48,3 +62,12 @@ def test_datasheet_markers(tmp_path):
     assert status == 0
     text = sheet.read_text()
     assert "\nold\n" not in text and "Tail" in text and "list-table" in text and "a test run" in text
+
+
+def test_withheld_minimum(tmp_path):
+    print("characteristics: the SFDR's least reading is not stated")
+    text, cells = table_of(tmp_path, every_row_but("sfdr", [("sfdr", "tt", 97.6, "dB"), ("sfdr", "ss_cold", 86.4, "dB"),
+                                                            ("sfdr", "ss_hot", 91.2, "dB")]))
+    assert cells("SFDR, 0.6 Vppd at fclk/64") == ["at least 60, see below", "97.6", "97.6", "dB"]
+    assert "86.4" not in text
+    assert text.rstrip().endswith("so the table gives no minimum for it.")

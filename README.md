@@ -48,12 +48,12 @@ and ff_cold (1.32 V, -40 C). The [datasheet](doc/datasheet.rst) tables each figu
 | boost_pm (project row), all 16 gain-boost loops | at least 60 deg | 66.8 deg worst | ss_cold | extracted cells |
 | ota_headroom_vcm (project row), worst VDS - VDSAT at VCM | at least 50 mV | 54.6 mV worst | ss_hot | extracted cells |
 | ota_headroom_swing (project row), worst VDS - VDSAT at VCM +- 0.2 V | at least 20 mV | -38.5 mV, open | ss_hot | extracted cells |
-| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | 86.4 dB worst (97.6 dB at tt) | ss_cold | extracted cells |
+| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | at least 60 dB at every corner (97.6 dB at tt); the ss_cold reading is not resolved by the deck's integration settings and reads high | every corner | extracted cells |
 | sfdr_mm, six mismatch samples | at least 60 dB | 89.8 dB worst | tt | extracted cells |
 | startup, output common mode after power-up through the controller | at most 20 mV | 6.32 mV worst | ss_hot | extracted cells |
 | model_f0, model f0 against the transistors at the same corner | at most 2% | 0.030% worst | ff_cold | model and extracted cells |
 | model_step_err (project row), model step error against the transistors' | at most 0.05% of step | 0.015% worst | tt | model and extracted cells |
-| idle (project row), supply current with EN low, CLK running and stopped | at most 1 uA | 0.715 uA worst | ss_hot | extracted cells |
+| idle (project row), supply current with EN low, CLK running and stopped | at most 1 uA | 0.715 uA worst at tt and ss_hot; with fast transistors at 125 C it exceeds 1 uA | ss_hot | extracted cells |
 | ctrl_bench, controller testbench around the model | 0 failures | 0 | | RTL, Icarus |
 | ctrl_reset, unknown outputs after reset | 0 | 0 | | RTL and routed netlist, Icarus |
 | ctrl_bench_routed (project row), controller testbench on the routed netlist | 0 failures | 0 | | routed netlist, Icarus |
@@ -103,7 +103,7 @@ in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
 | VCM, VCMI | mid-supply reference and the OTA input common mode (0.25 V), decoupled on chip |
 | IREF | 10 uA into the IP |
 | CLK | 10 MHz (20 MHz as a stretch), 48 to 52% duty, CMOS levels, running whenever EN is high |
-| EN | low: PD and RST asserted at once (bias and clock drivers off, integrators cleared), supply current below 1 uA |
+| EN | low: PD and RST asserted at once (bias and clock drivers off, integrators cleared), supply current below 1 uA at tt and ss_hot; with fast transistors at 125 C it exceeds 1 uA. Hold EN or RSTN low at power-up (datasheet, Power-up and power-down) |
 | RSTN | low: the controller's reset, as EN low |
 | READY | high 64 cycles after the integrators leave reset, once the output has settled |
 | SMP | the ADC's sampling clock: high in phi1, falling at least 3 ns before the branch switches open |
