@@ -183,9 +183,9 @@ whole-filter run through ngspice's d_cosim with Icarus, which leaves the logic's
 
 .. characteristics: begin
 
-.. Typed out by measure/characteristics.py from CI's run of commit 2f217cd (.ci/run on a clean clone).
+.. Typed out by measure/characteristics.py from CI's run of commit 00a81bf (.ci/run on a clean clone).
 
-The figures below come from CI's run of commit 2f217cd (.ci/run on a clean clone).
+The figures below come from CI's run of commit 00a81bf (.ci/run on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -199,107 +199,107 @@ The figures below come from CI's run of commit 2f217cd (.ci/run on a clean clone
      - source
    * - f0, second-order fit to the step
      - every corner
-     - 499.81
+     - 499.76
      - 499.83
-     - 499.87
+     - 499.86
      - kHz
      - extracted cells
    * - step error against the difference equation
      - 0.3 V step, every corner
-     - 0.018842
-     - 0.02758
-     - 0.07128
+     - 0.015948
+     - 0.025823
+     - 0.075099
      - %
      - extracted cells
    * - step error, six mismatch samples
      - tt
-     - 0.034692
+     - 0.055058
      -
-     - 0.2107
+     - 0.18805
      - %
      - extracted cells
    * - step error, input common mode VCM +- 0.1 V
      - ss_cold
-     - 0.031883
+     - 0.033206
      -
-     - 0.047899
+     - 0.038651
      - %
      - extracted cells
    * - step error, 0.7 V step about VCM
      - ss_hot, ss_cold
-     - 0.069701
+     - 0.070493
      -
-     - 0.10031
+     - 0.10223
      - %
      - extracted cells
    * - SFDR, 0.6 Vppd at fclk/64
      - every corner
-     - 86.442
-     - 97.645
-     - 97.645
+     - at least 60, see below
+     - 99.945
+     - 99.967
      - dB
      - extracted cells
    * - SFDR, six mismatch samples
      - tt
-     - 89.77
+     - 92.589
      -
-     - 99.566
+     - 104.1
      - dB
      - extracted cells
    * - supply power while filtering
      - tt
-     - 1.4076
-     - 1.4076
-     - 1.4076
+     - 1.4071
+     - 1.4071
+     - 1.4071
      - mW
      - extracted cells
    * - supply current with EN low, CLK running and stopped
-     - tt, ss_hot
-     - 0.047425
-     - 0.047425 to 0.055278
-     - 0.71479
+     - tt and ss_hot; with fast transistors at 125 C it exceeds 1 uA
+     - 0.047993
+     - 0.047993 to 0.056098
+     - 0.71483
      - uA
      - extracted cells
-   * - output common mode error after power-up
+   * - output common mode error after power-up, worst held sample of the last eight cycles
      - every corner
-     - 0.58151
-     - 0.58151 to 0.91135
-     - 6.3222
+     - 1.3195
+     - 2.0474 to 2.8641
+     - 6.5542
      - mV
      - extracted cells
    * - passband output noise, an estimate from .noise
      - every corner
-     - 159.98
-     - 197.92
-     - 214.56
+     - 160.73
+     - 198.82
+     - 215.39
      - uV
      - extracted cells
    * - differential output offset, sigma of six samples
      - tt
-     - 3.5173
+     - 8.0803
      -
-     - 3.5173
+     - 8.0803
      - mV
      - extracted cells
    * - model f0 against the transistor-level f0
      - every corner
-     - 0.019364
-     - 0.024593
-     - 0.029776
+     - 0.019182
+     - 0.026358
+     - 0.038261
      - %
      - model and extracted cells
    * - model step error against the transistor-level step error
      - every corner
-     - 0.006168
-     - 0.014637
-     - 0.014637
+     - 0.003972
+     - 0.0064373
+     - 0.010408
      - %
      - model and extracted cells
    * - OTA DC gain under its load
      - ss_hot
-     - 72.997
+     - 73.006
      -
-     - 72.997
+     - 73.006
      - dB
      - extracted cells
    * - OTA's worst VDS - VDSAT, outputs at VCM
@@ -311,23 +311,30 @@ The figures below come from CI's run of commit 2f217cd (.ci/run on a clean clone
      - extracted cells
    * - OTA's worst VDS - VDSAT, outputs at VCM +- 0.2 V
      - every corner
-     - -38.51
-     - 64.82
+     - -38.8
+     - 64.68
      - 83.35
      - mV
      - extracted cells
    * - OTA phase margin, eight loops
      - every corner
-     - 81.23
-     - 83.423 to 96.953
-     - 100.48
+     - 80.888
+     - 83.082 to 98.217
+     - 101.8
      - deg
      - extracted cells
    * - gain-boost loop phase margin, sixteen loops
      - every corner
-     - 66.767
-     - 71.736 to 77.418
-     - 78.867
+     - 67.163
+     - 70.883 to 72.335
+     - 76.993
+     - deg
+     - extracted cells
+   * - bias generator's VBN loop phase margin, both phases
+     - every corner
+     - 79.08
+     - 83.403 to 83.899
+     - 85.01
      - deg
      - extracted cells
    * - transmission gate on-resistance, VCM +- 0.2 V
@@ -353,9 +360,9 @@ The figures below come from CI's run of commit 2f217cd (.ci/run on a clean clone
      - schematic
    * - step error at a 20 MHz clock (stretch)
      - every corner
-     - 0.0094048
-     - 0.0094048
-     - 0.26323
+     - 0.016719
+     - 0.01946
+     - 0.24708
      - %
      - extracted cells
    * - controller's worst setup or hold slack, 5% derate
@@ -373,6 +380,8 @@ The figures below come from CI's run of commit 2f217cd (.ci/run on a clean clone
      -
      - routed block
 
+The SFDR is at least 60 dB at every corner. Its reading at ss_cold is not resolved by the deck's integration settings and reads high, so the table gives no minimum for it.
+
 .. characteristics: end
 
 Curves
@@ -381,9 +390,9 @@ Curves
 .. figure:: step_tt.png
 
    Step response at tt against the filter's difference equation, from the schematic (``signoff sim
-   runs/schematic.toml step``, 0.0230% step error, f0 499.76 kHz) and from the extracted cells (``signoff sim
-   signoff/hutquad.toml step``, 0.0276%, 499.83 kHz, as CI's run of commit 2f217cd read it), both by ``make
-   datasheet-step`` on commit 5de03ea.
+   runs/schematic.toml step``, 0.0248% step error, f0 499.73 kHz) and from the extracted cells (``signoff sim
+   signoff/hutquad.toml step``, 0.0258%, 499.83 kHz, as CI's run of commit 00a81bf read it), both by ``make
+   datasheet-step`` on commit 00a81bf.
 
 .. figure:: model_response.png
 
@@ -399,7 +408,7 @@ Curves
 
 .. figure:: hq_otacm_layout.png
 
-   Layout of the OTA core hq_otacm, 179 x 162 um, from layout/hq_otacm.py.
+   Layout of the OTA core hq_otacm, 179 x 161.4 um, from layout/hq_otacm.py.
 
 .. figure:: hq_sc1_layout.png
 
@@ -419,21 +428,22 @@ Curves
 Area
 ----
 
-The drawn cells take 125,553 um2: two OTA cores hq_otacm of 179 x 162 um, hq_sc1 of 173.8 x 163.3 um and hq_sc2 of
-187.6 x 208.8 um. Their capacitors hold 9,874 um2 of MIM, 27,006 um2 with the dummy units. The bias and clock
-generators and the assembly of the core are not drawn yet, so the filter's whole area is not stated.
+The drawn cells take 125,338 um2: two OTA cores hq_otacm of 179 x 161.4 um, hq_sc1 of 173.8 x 163.3 um and hq_sc2
+of 187.6 x 208.8 um. Their capacitors hold 9,874 um2 of MIM, 27,006 um2 with the dummy units. The bias and clock
+generators and the assembly of the core are not drawn yet, so the filter's whole area is not stated; the bias
+generator's 3 pF compensation capacitor adds 1,989 um2 of MIM.
 
 Limits not met
 --------------
 
 Every row of the specification is met at the four corners. The project's own rows below are not, and are stated
-with their figures (CI's run of commit 2f217cd unless named).
+with their figures (CI's run of commit 00a81bf unless named).
 
-* With both outputs held at VCM +- 0.2 V, the OTA's PMOS cascode lacks 38.5 mV of its saturation voltage at ss,
+* With both outputs held at VCM +- 0.2 V, the OTA's PMOS cascode lacks 38.8 mV of its saturation voltage at ss,
   125 C and 1.08 V, against a margin of 20 mV (ota_headroom_swing, extracted cells). The full-scale step settles
-  to within 0.100% there all the same.
-* The drawn networks' charge ratios move from their schematics' by up to 0.104% (hq_sc1, a4 read at the end of
-  phi1, ss_cold) and 0.094% (hq_sc2, a3 at the end of phi2, ss_cold), against 0.05%. The filter's own rows carry
+  to within 0.102% there all the same.
+* The drawn networks' charge ratios move from their schematics' by up to 0.108% (hq_sc1, read at the end of
+  phi1, ss_cold) and 0.082% (hq_sc2, read at the end of phi2, ss_cold), against 0.05%. The filter's own rows carry
   both extracted networks and are met.
 * At the crossings of the ranges outside the sign-off corners (``make crossings`` on commit c8255b4, extracted
   cells), the OTA's headroom at VCM reads 16.7 mV at ss, 125 C with the passives at bcs and 25.0 mV at ff, 125 C

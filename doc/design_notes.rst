@@ -960,6 +960,17 @@ Capacitor mismatch of the difference equation
    the sigma 0.035% and the worst 0.237%. f0 reads 499.968 kHz on average with a sigma of 0.137 kHz, from 499.45
    to 500.51 kHz (``runs/montecarlo.txt``, seed 20240).
 
+Output offset sigma moved with the mismatch draws
+   CI's run of commit 00a81bf read the untrimmed offset at 8.08 mV sigma of six samples, where the run of commit
+   2f217cd read 3.52 mV. Twelve samples of each read 7.09 mV (commit 00a81bf) and 3.29 mV (commit d5fe0e5), from
+   ``signoff sim signoff/hutquad.toml step --corner tt --samples 12``. The kit's mismatch draws follow the
+   netlist's order, and the devices added since (the CMFB dummy, the compensation's resistor and capacitor) shift
+   every later draw. With those devices and the narrower follower added to the deck of commit d5fe0e5 at the end
+   of its netlist, so that every older device keeps its draw, the six samples read the same offsets to 0.04 mV as
+   without them (runs of the step deck by hand, each change alone and all together), so the circuit's sensitivity
+   to mismatch is unchanged and the two CI runs differ in their draws. A sigma from twelve samples is known only to
+   within about -30% and +70%.
+
 Start-up common mode at the hot crossings
    ``make crossings`` read the start-up row at 31.8 mV at ss, 125 C with bcs passives and 20.002 mV at ff, 125 C
    and 1.08 V, against 20 mV, on the first cut's schematic (``doc/crossings.rst``). Rerun on the redesigned
@@ -1580,6 +1591,21 @@ Whole CI
         - 177 s
         - exit 0: the same verdicts and the same figures, after the data-row count and the noise estimate's
           capacitor reading were shared
+      * - 00a81bf
+        - 39.1 min
+        - 237.3 min (14,103 s user, 135 s system)
+        - 1562 s
+        - 268 s
+        - exit 0: the same verdicts, with the start-up row read at the sampling instant, the CMFB dummy, the
+          compensated VBN loop and its bias_pm row; on another machine (below)
+
+   The run of commit 00a81bf ran on a machine that takes longer for each time point than the one that made the
+   earlier records. Run side by side there, the step at tt of commit d5fe0e5 took 205.8 s of CPU time and that
+   of commit 00a81bf 200.9 s (``/usr/bin/time`` of ``signoff sim signoff/hutquad.toml step --corner tt`` on
+   each, 11,727 and 11,709 time points), against the 113 s a run that the budget above records, so the longer
+   CI comes from the machine, not from the change. The start-up bench, with the ADC sampler as its load, now
+   takes 9,978 time points at tt (9,164 before), and the loop bench 52 AC sweeps a corner (48 before). On two cores it would take about 237 / 2 = 119 minutes (an
+   estimate from the CPU time, not run), at the edge of the 120-minute limit.
 
    In the run of commit b2598b5 the Python environment, the tests and hq_otacm's sign-off took the first
    50 s, the spec check from 0.8 to 35.2 minutes, the faults check to 41.4 minutes and ``make run`` to 45.6.

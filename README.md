@@ -31,28 +31,29 @@ blocks) stay schematic, with junction areas and estimated wire loads. The whole-
 hutquad, in which the controller acts through ngspice's d_cosim (Icarus). signoff labels a row "met on the
 schematic" while any block of its bench is schematic, so every figure below marked "extracted cells" comes from
 the three extracted cells inside otherwise schematic benches. Every figure was made by CI's `signoff run`
-(`.ci/run` on a clean clone of commit 2f217cd, 24.9 minutes of wall time and 150.1 CPU-minutes on eight cores),
+(`.ci/run` on a clean clone of commit 00a81bf, 39.1 minutes of wall time and 237.3 CPU-minutes on eight cores),
 which ended SIGNOFF PASS for hq_otacm and SIGNOFF OPEN for hq_sc1, hq_sc2 and hutquad, each with only its open
 items missed, stretch rows met. The corners are tt (1.2 V, 25 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C)
 and ff_cold (1.32 V, -40 C). The [datasheet](doc/datasheet.rst) tables each figure's minimum, typical and maximum.
 
 | row | limit | value | corner | source |
 |---|---|---|---|---|
-| step_err_tt, step error against the difference equation | at most 0.5% | 0.028% | tt | extracted cells |
-| step_err, step error at every corner | at most 1% | 0.071% worst (0.019% at best) | ss_hot | extracted cells |
-| step_err_mm, six mismatch samples | at most 0.5% | 0.211% worst | tt | extracted cells |
-| f0 from a second-order fit | 485 to 515 kHz | 499.81 to 499.87 kHz | all four | extracted cells |
+| step_err_tt, step error against the difference equation | at most 0.5% | 0.026% | tt | extracted cells |
+| step_err, step error at every corner | at most 1% | 0.075% worst (0.016% at best) | ss_hot | extracted cells |
+| step_err_mm, six mismatch samples | at most 0.5% | 0.188% worst | tt | extracted cells |
+| f0 from a second-order fit | 485 to 515 kHz | 499.76 to 499.86 kHz | all four | extracted cells |
 | power while filtering | at most 2.5 mW | 1.41 mW | tt | extracted cells |
 | ota_gain, OTA DC gain under its load | at least 55 dB | 73.0 dB | ss_hot | extracted cells |
-| ota_pm, all eight loops | at least 60 deg | 81.2 deg worst | ff_cold | extracted cells |
-| boost_pm (project row), all 16 gain-boost loops | at least 60 deg | 66.8 deg worst | ss_cold | extracted cells |
+| ota_pm, all eight loops | at least 60 deg | 80.9 deg worst | ff_cold | extracted cells |
+| boost_pm (project row), all 16 gain-boost loops | at least 60 deg | 67.2 deg worst | ff_cold | extracted cells |
+| bias_pm (project row), the bias generator's VBN loop, both phases | at least 60 deg | 79.1 deg worst | ss_cold | extracted cells |
 | ota_headroom_vcm (project row), worst VDS - VDSAT at VCM | at least 50 mV | 54.6 mV worst | ss_hot | extracted cells |
-| ota_headroom_swing (project row), worst VDS - VDSAT at VCM +- 0.2 V | at least 20 mV | -38.5 mV, open | ss_hot | extracted cells |
-| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | at least 60 dB at every corner (97.6 dB at tt); the ss_cold reading is not resolved by the deck's integration settings and reads high | every corner | extracted cells |
-| sfdr_mm, six mismatch samples | at least 60 dB | 89.8 dB worst | tt | extracted cells |
-| startup, output common mode after power-up through the controller | at most 20 mV | 6.32 mV worst | ss_hot | extracted cells |
-| model_f0, model f0 against the transistors at the same corner | at most 2% | 0.030% worst | ff_cold | model and extracted cells |
-| model_step_err (project row), model step error against the transistors' | at most 0.05% of step | 0.015% worst | tt | model and extracted cells |
+| ota_headroom_swing (project row), worst VDS - VDSAT at VCM +- 0.2 V | at least 20 mV | -38.8 mV, open | ss_hot | extracted cells |
+| sfdr, 0.6 Vppd at fclk/64 | at least 60 dB | at least 60 dB at every corner (99.9 dB at tt); the ss_cold reading is not resolved by the deck's integration settings and reads high | every corner | extracted cells |
+| sfdr_mm, six mismatch samples | at least 60 dB | 92.6 dB worst | tt | extracted cells |
+| startup, output common mode of both OTAs after power-up through the controller, held for the ADC, worst of the last eight cycles | at most 20 mV | 6.55 mV worst | ss_hot | extracted cells |
+| model_f0, model f0 against the transistors at the same corner | at most 2% | 0.038% worst | ss_cold | model and extracted cells |
+| model_step_err (project row), model step error against the transistors' | at most 0.05% of step | 0.010% worst | ss_cold | model and extracted cells |
 | idle (project row), supply current with EN low, CLK running and stopped | at most 1 uA | 0.715 uA worst at tt and ss_hot; with fast transistors at 125 C it exceeds 1 uA | ss_hot | extracted cells |
 | ctrl_bench, controller testbench around the model | 0 failures | 0 | | RTL, Icarus |
 | ctrl_reset, unknown outputs after reset | 0 | 0 | | RTL and routed netlist, Icarus |
@@ -60,16 +61,16 @@ and ff_cold (1.32 V, -40 C). The [datasheet](doc/datasheet.rst) tables each figu
 | ctrl_route, routing and DRC violations | 0 | 0 | | routed block |
 | ctrl_slack, worst setup or hold slack, 5% derate | at least 0 ns | 0.086 ns (hold) | fast Liberty | routed block |
 | noise (stretch), passband output noise, an estimate from .noise | at most 300 uVrms | 215 uVrms worst | ss_hot | extracted cells |
-| step_err_20mhz (stretch) | at most 1% | 0.263% worst (0.009% at best) | ss_hot | extracted cells |
-| offset (stretch), untrimmed | no limit | 3.52 mV sigma of six samples | tt | extracted cells |
-| step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.048% | ss_cold | extracted cells |
-| step_err_full_scale (project row), 0.7 V step about VCM | at most 1% | 0.100% worst | ss_hot | extracted cells |
+| step_err_20mhz (stretch) | at most 1% | 0.247% worst (0.017% at best) | ss_hot | extracted cells |
+| offset (stretch), untrimmed | no limit | 8.08 mV sigma of six samples | tt | extracted cells |
+| step_err_icm (project row), input common mode at VCM +- 0.1 V | at most 1% | 0.039% | ss_cold | extracted cells |
+| step_err_full_scale (project row), 0.7 V step about VCM | at most 1% | 0.102% worst | ss_hot | extracted cells |
 | sw_ron (project row), transmission gate over VCM +- 0.2 V | at most 2 kohm | 1092 ohm | ss_cold | schematic |
 | clk_idle_ff_hot (project row), clock generator with PD high | at most 1 uA | 0.820 uA at 1.32 V, 0.754 uA at 1.08 V | ff, 125 C | schematic |
 | otacm_gain (hq_otacm), one OTA under its integrator load | at least 55 dB | 73.0 dB worst | ss_hot | extracted core |
 | otacm_balance (hq_otacm), worst P/N capacitance imbalance | at most 3% | 0.98% | drawn | layout |
-| sc1_ratio (hq_sc1), a1 and a4 against the schematic network | at most 0.05% | 0.104% worst, open | ss_cold | extracted network |
-| sc2_ratio (hq_sc2), a2 and a3 against the schematic network | at most 0.05% | 0.094% worst, open | ss_cold | extracted network |
+| sc1_ratio (hq_sc1), a1 and a4 against the schematic network | at most 0.05% | 0.108% worst, open | ss_cold | extracted network |
+| sc2_ratio (hq_sc2), a2 and a3 against the schematic network | at most 0.05% | 0.082% worst, open | ss_cold | extracted network |
 | layout_rules (each drawn cell), own LU.b and wide-metal rules | 0 violations | 0 | drawn | layout |
 
 The planted faults are caught: the minimum-length NMOS cascodes fail ota_headroom_vcm at ss_hot (the boosted OTA
@@ -85,9 +86,9 @@ You can find the open items in [signoff/pending](signoff/pending), which `make c
 in [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
 [doc/design_review.rst](doc/design_review.rst).
 
-![Step response at tt from the schematic and from the extracted cells, `make datasheet-step` on commit 5de03ea](doc/step_tt.png)
+![Step response at tt from the schematic and from the extracted cells, `make datasheet-step` on commit 00a81bf](doc/step_tt.png)
 
-![Drawn core hq_otacm, 179 x 162 um](doc/hq_otacm_layout.png)
+![Drawn core hq_otacm, 179 x 161.4 um](doc/hq_otacm_layout.png)
 
 ![Drawn network hq_sc1, 173.8 x 163.3 um](doc/hq_sc1_layout.png)
 
@@ -156,10 +157,11 @@ sign-off.
   measures LU.b and the wide-metal spacing rules on each drawn cell, because the kit's LU.b check passes an N+
   area when any part of it lies near a tie; drawing.py holds the drawing steps that the scripts share; fingers.py
   merges the extraction's parallel fingers for `make pex`.
-- `benches/`: plain ngspice decks, one for each row of the specification and for the block budgets, and the
-  command benches that build their decks from the netlist that signoff hands them: ota.py (gain and the
-  headroom of every signal-path device), loop.py, model.py, ctrl.py, balance.py (the drawn core's P/N
-  capacitance balance) and ratio.py (a drawn network's charge ratios against its schematic).
+- `benches/`: plain ngspice decks, one for each row of the specification and for the block budgets, with the
+  filter's sources and its ADC sampler in two includes, and the command benches that build their decks from the
+  netlist that signoff hands them: ota.py (gain and the headroom of every signal-path device), loop.py (every
+  OTA loop, every gain-boost loop and the bias generator's VBN loop), model.py, ctrl.py, balance.py (the drawn
+  core's P/N capacitance balance) and ratio.py (a drawn network's charge ratios against its schematic).
 - `measure/`: the Python measurements (step error and f0 fit against the difference equation, SFDR, noise
   estimate), tested in `tests/`.
 - `signoff/`: hutquad.limits.toml, an unchanged copy of the locked limits; hutquad.toml, the project's cells,
