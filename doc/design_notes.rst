@@ -963,13 +963,13 @@ Capacitor mismatch of the difference equation
 Output offset sigma moved with the mismatch draws
    CI's run of commit 00a81bf read the untrimmed offset at 8.08 mV sigma of six samples, where the run of commit
    2f217cd read 3.52 mV. Twelve samples of each read 7.09 mV (commit 00a81bf) and 3.29 mV (commit d5fe0e5), from
-   ``signoff sim signoff/hutquad.toml step --corner tt --samples 12``. The kit's mismatch draws follow the
-   netlist's order, and the devices added since (the CMFB dummy, the compensation's resistor and capacitor) shift
-   every later draw. With those devices and the narrower follower added to the deck of commit d5fe0e5 at the end
-   of its netlist, so that every older device keeps its draw, the six samples read the same offsets to 0.04 mV as
-   without them (runs of the step deck by hand, each change alone and all together), so the circuit's sensitivity
-   to mismatch is unchanged and the two CI runs differ in their draws. A sigma from twelve samples is known only to
-   within about -30% and +70%.
+   ``signoff sim signoff/hutquad.toml step --corner tt --samples 12``. The kit's mismatch draws follow the netlist's
+   order, and the devices added since (the CMFB dummy, the compensation's resistor and capacitor) shift every later
+   draw. With those devices appended at the end of the netlist of commit d5fe0e5's deck and its follower narrowed in
+   place, so that every older device keeps its draw, the six samples read the same offsets to 0.04 mV as without them
+   (runs of the step deck by hand, each change alone and all together), so the circuit's sensitivity to mismatch is
+   unchanged and the two CI runs differ in their draws. A sigma from twelve samples is known only to within about
+   -30% and +70%.
 
 Start-up common mode at the hot crossings
    ``make crossings`` read the start-up row at 31.8 mV at ss, 125 C with bcs passives and 20.002 mV at ff, 125 C
@@ -1598,6 +1598,13 @@ Whole CI
         - 268 s
         - exit 0: the same verdicts, with the start-up row read at the sampling instant, the CMFB dummy, the
           compensated VBN loop and its bias_pm row; on another machine (below)
+      * - 57906fb
+        - 38.2 min
+        - 225.4 min (13,394 s user, 132 s system)
+        - 1435 s
+        - 326 s
+        - exit 0: the same verdicts, and the datasheet's table typed out from its values the same as from the run
+          of commit 00a81bf (documents only in between)
 
    The run of commit 00a81bf ran on a machine that takes longer for each time point than the one that made the
    earlier records. Run side by side there, the step at tt of commit d5fe0e5 took 205.8 s of CPU time and that
